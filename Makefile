@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile: schematics, netlists, tests and sign-off of llapso
+# ----------------------------------------------------------------------------
+
+SHELL        := bash
+PYTHON       ?= python3
+VENV         := build/venv
+export PDK   ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CELLS        := llapso_trim llapso_stage llapso_core llapso_bias llapso_buffer llapso
+SOURCES      := $(CELLS:%=cells/%.cir)
+SCHEMATICS   := $(CELLS:%=xschem/%.sch)
+NETLISTS     := $(CELLS:%=build/spice/%.spice)
+XSCHEM       := xschem --rcfile $(CURDIR)/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all schematics netlists venv test carrier signoff check stage-op clean
+
+all: netlists
+
+# ============================================================================
+# Schematics and netlists
+# ============================================================================
+
+schematics: $(SCHEMATICS)
+
+$(SCHEMATICS) &: $(SOURCES) tools/cir2sch.py
+	$(PYTHON) tools/cir2sch.py $(SOURCES) --out xschem
+
+netlists: $(NETLISTS)
+
+# xschem writes a cell with every cell below it; the top level keeps only
+# its own subcircuit, because signoff supplies the listed cells
+build/spice/%.spice: xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build/spice build/xschem "$$HOME/.xschem"
+	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	$(PYTHON) tools/netlist_cell.py build/xschem/$*.spice $* $(if $(filter llapso,$*),--top-only) -o $@
+
+# ============================================================================
+# Python and tests
+# ============================================================================
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+test: netlists venv
+	$(PYTHON) tools/cir2sch.py $(SOURCES) --out xschem --check
+	$(VENV)/bin/python -m pytest -q tests
+
+# ============================================================================
+# Benches and sign-off
+# ============================================================================
+
+carrier: netlists venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/llapso.toml carrier --corner tt
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists venv
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+llapso overlap: codes pair and pair + 1, each at Vcnt 0.3 and 0.9 V
+* ----------------------------------------------------------------------------
+* overlap.spice: frequency overlap of one pair of adjacent trim codes
+* ----------------------------------------------------------------------------
+.include build/spice/llapso.spice
+.include benches/mixer_load.spice
+.include benches/fixture.spice
+
+* code bits of the pair
+.param code_low  = {pair}
+.param code_high = {pair + 1}
+.param low0  = {floor(code_low / 1) - 2 * floor(code_low / 2)}
+.param low1  = {floor(code_low / 2) - 2 * floor(code_low / 4)}
+.param low2  = {floor(code_low / 4) - 2 * floor(code_low / 8)}
+.param high0 = {floor(code_high / 1) - 2 * floor(code_high / 2)}
+.param high1 = {floor(code_high / 2) - 2 * floor(code_high / 4)}
+.param high2 = {floor(code_high / 4) - 2 * floor(code_high / 8)}
+
+* four segments: low at 0.3 V, low at 0.9 V, high at 0.9 V, high at 0.3 V
+ven     en_edge 0 pwl(0 0 5n 0 5.1n {vdd})
+vref    ref_on 0 1
+vvcnt   vcnt_set 0 pwl(0 0.3 110n 0.3 110.1n 0.9 230n 0.9 230.1n 0.3)
+vtrim0  trim0_set 0 pwl(0 {low0 * vdd} 170n {low0 * vdd} 170.1n {high0 * vdd})
+vtrim1  trim1_set 0 pwl(0 {low1 * vdd} 170n {low1 * vdd} 170.1n {high1 * vdd})
+vtrim2  trim2_set 0 pwl(0 {low2 * vdd} 170n {low2 * vdd} 170.1n {high2 * vdd})
+
+.options method=gear reltol=1e-4
+.control
+save v(en) v(lo_p) v(lo_n) v(vdd) i(vsup) v(vcnt_set) v(trim0_set) v(trim1_set) v(trim2_set)
+tran 5p 290n 0 5p
+write overlap.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup) v(vcnt_set) v(trim0_set) v(trim1_set) v(trim2_set)
+.endc
+.end

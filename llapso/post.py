@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# post.py: bench figures from ngspice raw files
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency,
+                            overlap, phase_error, range_extremes, segments,
+                            settle_time, swing)
+from llapso.phase_noise import impulse_times, phase_noise_dbc, rms_of_fit, sensitivity
+from llapso.rawfile import Plot, RawFileError, read_raw
+
+
+class PostError(Exception):
+    pass
+
+
+# ============================================================================
+# Settings
+# ============================================================================
+
+CARRIER_WINDOW   = 40e-9
+POWERDOWN_WINDOW = 30e-9
+SETTLE_FRACTION  = 0.7
+VCNT_ENDS        = (0.3, 0.9)
+VCNT_TOLERANCE   = 0.025
+MIN_SUPPLY       = 0.5
+SLEEP_WINDOW     = (50e-9, 20e-9)
+IMPULSE_GAIN     = 100e-6
+NOISE_OFFSET     = 1e6
+CONTROLS         = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
+
+
+# ============================================================================
+# Common steps
+# ============================================================================
+
+@contextmanager
+def _about(label: str):
+    try:
+        yield
+    except (MeasureError, PostError) as error:
+        raise type(error)(f"{label}: {error}") from None
+
+
+def _transient_plots(plots: list[Plot], count: int) -> list[Plot]:
+    transient = [plot for plot in plots if plot.names[0] == "time" and not plot.is_complex]
+    if len(transient) != count:
+        raise PostError(f"holds {len(transient)} transient plots, {count} expected")
+    return transient
+
+
+def _supply(plot: Plot, start: float, stop: float) -> float:
+    vdd = average(plot["time"], plot["v(vdd)"], start, stop)
+    if vdd < MIN_SUPPLY:
+        raise PostError(f"v(vdd) averages {vdd:.3g} V, the supply is not up")
+    return vdd
+
+
+def _enable_time(plot: Plot, vdd: float) -> float:
+    try:
+        rising = crossings(plot["time"], plot["v(en)"], vdd / 2.0, "rising")
+    except MeasureError:
+        raise PostError("v(en) never rises") from None
+    if rising.size != 1:
+        raise PostError(f"v(en) rises {rising.size} times, once expected")
+    return float(rising[0])
+
+
+def _final_window(plot: Plot, length: float) -> tuple[float, float]:
+    stop = float(plot["time"][-1])
+    start = stop - length
+    if start < plot["time"][0]:
+        raise PostError(f"record is shorter than {length * 1e9:g} ns")
+    return start, stop
+
+
+def _carrier_frequency(plot: Plot) -> tuple[float, float, float, float, float]:
+    start, stop = _final_window(plot, CARRIER_WINDOW)
+    vdd = _supply(plot, start, stop)
+    enable = _enable_time(plot, vdd)
+    if enable >= start:
+        raise PostError(f"v(en) rises inside the last {CARRIER_WINDOW * 1e9:g} ns")
+    with _about("v(lo_p) frequency"):
+        f = frequency(plot["time"], plot["v(lo_p)"], vdd / 2.0, start, stop)
+    return f, vdd, enable, start, stop
+
+
+# ============================================================================
+# Benches
+# ============================================================================
+
+def carrier_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    (plot,) = _transient_plots(plots, 1)
+    t = plot["time"]
+    outputs = {name: plot[name] for name in ("v(lo_p)", "v(lo_n)")}
+    lo_p, lo_n = outputs.values()
+    f, vdd, enable, start, stop = _carrier_frequency(plot)
+
+    figures = [("freq_mhz", f / 1e6)]
+    for name, output in outputs.items():
+        with _about(f"{name} swing"):
+            figures.append(("swing_pct", swing(t, output, start, stop) / vdd * 100.0))
+    for name, output in outputs.items():
+        with _about(f"{name} duty cycle"):
+            figures.append(("duty_pct", duty_cycle(t, output, vdd / 2.0, start, stop)))
+
+    with _about("settling time"):
+        figures.append(("settle_ns", settle_time(t, lo_p, lo_n, enable)))
+    with _about("antiphase error"):
+        phase = phase_error(t, lo_p, lo_n, f, start, stop)
+    figures.append(("phase_error_deg", abs(phase.dft_deg)))
+    figures.append(("phase_centres_deg", abs(phase.centres_deg)))
+
+    supply_current = -average(t, plot["i(vsup)"], start, stop)
+    figures.append(("idd_ma", supply_current * 1e3))
+    return figures
+
+
+def _segment_frequencies(plot: Plot) -> dict[tuple[int, float], float]:
+    t = plot["time"]
+    controls = [plot[name] for name in CONTROLS]
+    found = segments(t, controls, SETTLE_FRACTION)
+    if len(found) != 4:
+        raise PostError(f"holds {len(found)} control segments, 4 expected")
+
+    table = {}
+    for segment in found:
+        vdd = _supply(plot, segment.settled, segment.stop)
+        where = f"segment at {segment.start * 1e9:.1f} ns"
+
+        if average(t, plot["v(en)"], segment.settled, segment.stop) < vdd / 2.0:
+            raise PostError(f"{where}: EN is low")
+
+        vcnt, *trims = segment.values
+        nearest = min(VCNT_ENDS, key=lambda end: abs(end - vcnt))
+        if abs(nearest - vcnt) > VCNT_TOLERANCE:
+            raise PostError(f"{where}: Vcnt {vcnt:.3f} V is at neither end of 0.3 to 0.9 V")
+
+        code = 0
+        for bit, level in enumerate(trims):
+            if 0.25 * vdd < level < 0.75 * vdd:
+                raise PostError(f"{where}: trim bit {bit} sits at {level:.3f} V, no logic level")
+            code |= int(level > vdd / 2.0) << bit
+
+        key = (code, nearest)
+        if key in table:
+            raise PostError(f"{where}: code {code} at Vcnt {nearest} V is set twice")
+        with _about(f"{where}, v(lo_p) frequency"):
+            table[key] = frequency(t, plot["v(lo_p)"], vdd / 2.0,
+                                   segment.settled, segment.stop)
+    return table
+
+
+def _frequency_name(code: int, vcnt: float) -> str:
+    return f"f_code{code}_vcnt{vcnt:.1f}_mhz".replace(".", "p")
+
+
+def _listing(table, codes) -> list[tuple[str, float]]:
+    missing = [(code, vcnt) for code in codes for vcnt in VCNT_ENDS if (code, vcnt) not in table]
+    if missing:
+        code, vcnt = missing[0]
+        raise PostError(f"no segment at code {code} and Vcnt {vcnt} V")
+    return [(_frequency_name(code, vcnt), table[code, vcnt] / 1e6)
+            for code in codes for vcnt in VCNT_ENDS]
+
+
+def range_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    (plot,) = _transient_plots(plots, 1)
+    table = _segment_frequencies(plot)
+    listing = _listing(table, (7, 0))
+    extremes = range_extremes(table, slow_code=7, fast_code=0)
+    return [
+        ("f_low_mhz",   extremes.f_low / 1e6),
+        ("f_high_mhz",  extremes.f_high / 1e6),
+        ("slope_code7", extremes.slopes[7]),
+        ("slope_code0", extremes.slopes[0]),
+    ] + listing
+
+
+def overlap_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    (plot,) = _transient_plots(plots, 1)
+    table = _segment_frequencies(plot)
+    codes = sorted({code for code, _ in table})
+    if len(codes) != 2 or codes[1] != codes[0] + 1:
+        raise PostError(f"codes {codes} are not one adjacent pair")
+    k = codes[0]
+    listing = _listing(table, (k, k + 1))
+    result = overlap(table, k)
+    return [
+        ("overlap_mhz",     result.overlap / 1e6),
+        ("slope_code_low",  result.slopes[k]),
+        ("slope_code_high", result.slopes[k + 1]),
+    ] + listing
+
+
+def powerdown_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    (plot,) = _transient_plots(plots, 1)
+    start, stop = _final_window(plot, POWERDOWN_WINDOW)
+    _supply(plot, start, stop)
+    supply_current = -average(plot["time"], plot["i(vsup)"], start, stop)
+    return [("idd_ua", supply_current * 1e6)]
+
+
+def tempco_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    cold, hot = _transient_plots(plots, 2)
+    with _about("0 C record"):
+        f_cold = _carrier_frequency(cold)[0]
+    with _about("70 C record"):
+        f_hot = _carrier_frequency(hot)[0]
+
+    # Drift is taken against the mean of the two frequencies, so neither end
+    # of the temperature range is favoured as the reference.
+    drift = 100.0 * abs(f_hot - f_cold) / ((f_hot + f_cold) / 2.0)
+    return [
+        ("f_0c_mhz",  f_cold / 1e6),
+        ("f_70c_mhz", f_hot / 1e6),
+        ("drift_pct", drift),
+    ]
+
+
+def restart_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    (plot,) = _transient_plots(plots, 1)
+    t = plot["time"]
+    stop = float(t[-1])
+    vdd = _supply(plot, stop - CARRIER_WINDOW, stop)
+    try:
+        rising = crossings(t, plot["v(en)"], vdd / 2.0, "rising")
+        falling = crossings(t, plot["v(en)"], vdd / 2.0, "falling")
+    except MeasureError:
+        raise PostError("v(en) must rise, fall and rise again") from None
+    if rising.size != 2 or falling.size != 1 or not rising[0] < falling[0] < rising[1]:
+        raise PostError("v(en) must rise, fall and rise again")
+    second = float(rising[1])
+
+    # sleep current before the reference comes back for the second burst
+    sleep_start, sleep_stop = second - SLEEP_WINDOW[0], second - SLEEP_WINDOW[1]
+    if sleep_start < falling[0]:
+        raise PostError("sleep between the bursts is too short to measure")
+    sleep_current = -average(t, plot["i(vsup)"], sleep_start, sleep_stop)
+
+    after = t >= second - 1e-9
+    with _about("second start"):
+        settle = settle_time(t[after], plot["v(lo_p)"][after], plot["v(lo_n)"][after], second)
+    with _about("v(lo_p) frequency"):
+        f = frequency(t, plot["v(lo_p)"], vdd / 2.0, stop - CARRIER_WINDOW, stop)
+    return [
+        ("idd_sleep_ua", sleep_current * 1e6),
+        ("settle2_ns",   settle),
+        ("freq2_mhz",    f / 1e6),
+    ]
+
+
+def noise_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    if len(plots) != 3:
+        raise PostError(f"holds {len(plots)} plots, 3 expected (two transients and .noise)")
+    quiet, disturbed = _transient_plots(plots[:2], 2)
+    spectrum = plots[2]
+    if spectrum.names[0] != "frequency":
+        raise PostError("the third plot is not a .noise spectrum")
+
+    shape = disturbed["v(impulse_shape)"]
+    injections = impulse_times(disturbed["time"], shape)
+    area = float(np.sum(np.diff(disturbed["time"]) * (shape[1:] + shape[:-1]) / 2.0))
+    charge = IMPULSE_GAIN * area / injections.size
+
+    with _about("impulse sensitivity"):
+        phases, steps, period = sensitivity(
+            quiet["time"], quiet["v(xdut.xa)"] - quiet["v(xdut.xb)"],
+            disturbed["time"], disturbed["v(xdut.xa)"] - disturbed["v(xdut.xb)"],
+            injections, charge)
+        gamma_over_q = rms_of_fit(phases, steps)
+
+    frequencies = np.real(spectrum["frequency"])
+    density = np.real(spectrum["inoise_spectrum"])
+    carrier = 1.0 / period
+    if not frequencies[0] <= carrier <= frequencies[-1]:
+        raise PostError(f"carrier {carrier / 1e6:.1f} MHz is outside the .noise sweep")
+    node_noise = float(np.interp(carrier, frequencies, density))
+    with _about("phase noise"):
+        level = phase_noise_dbc(gamma_over_q, node_noise, NOISE_OFFSET)
+    return [
+        ("pn_1mhz_dbc",        level),
+        ("gamma_per_fc",       gamma_over_q * 1e-15),
+        ("node_noise_pa_rthz", node_noise * 1e12),
+        ("noise_freq_mhz",     carrier / 1e6),
+    ]
+
+
+BENCHES = {
+    "carrier":   carrier_figures,
+    "restart":   restart_figures,
+    "noise":     noise_figures,
+    "range":     range_figures,
+    "overlap":   overlap_figures,
+    "powerdown": powerdown_figures,
+    "tempco":    tempco_figures,
+}
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def figures(bench: str, path: str | Path) -> list[tuple[str, float]]:
+    if bench not in BENCHES:
+        raise PostError(f"unknown bench {bench!r} (known: {', '.join(BENCHES)})")
+    results = BENCHES[bench](read_raw(path))
+    for name, value in results:
+        if not np.isfinite(value):
+            raise PostError(f"{name} is not a finite number")
+    return results
+
+
+def default_rawfile(bench: str) -> Path:
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder or ".") / f"{bench}.raw"
+
+
+def _format(value) -> str:
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) not in (1, 2):
+        print("usage: python -m llapso.post BENCH [RAWFILE]", file=sys.stderr)
+        return 2
+
+    bench = arguments[0]
+    path = Path(arguments[1]) if len(arguments) == 2 else default_rawfile(bench)
+    try:
+        results = figures(bench, path)
+    except RawFileError as error:
+        message = " ".join(str(error).split())
+    except (PostError, MeasureError) as error:
+        message = f"{path}: " + " ".join(str(error).split())
+    else:
+        for name, value in results:
+            print(f"{name} = {_format(value)}")
+        return 0
+
+    print(f"llapso.post {bench}: {message}", file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

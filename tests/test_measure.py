@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------------
+# test_measure.py: tests of the waveform measurements
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency,
+                            overlap, phase_error, range_extremes, segments,
+                            settle_time, swing)
+
+F_LO = 870e6
+
+
+# ============================================================================
+# Synthetic waveforms
+# ============================================================================
+
+def uneven_time(stop, step=2e-12, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.8, int(1.2 * stop / step)) * step
+    t = np.cumsum(steps)
+    return np.concatenate(([0.0], t[t < stop - 0.2 * step], [stop]))
+
+
+def square(phase, duty, edge=0.02):
+    # Trapezoid of unit height, crossing one half at phase 0 and at duty.
+    x = np.mod(phase + edge / 2, 1.0)
+    rise = np.clip(x / edge, 0.0, 1.0)
+    fall = np.clip((x - duty) / edge, 0.0, 1.0)
+    return rise - fall
+
+
+def square_wave(t, f=F_LO, duty=0.5, delay=0.0, high=1.2):
+    return high * square((t - delay) * f, duty)
+
+
+# ============================================================================
+# Crossings, frequency, duty cycle, swing
+# ============================================================================
+
+def test_crossings_of_a_sine():
+    t = uneven_time(20e-9, step=5e-12)
+    v = np.sin(2 * np.pi * 250e6 * t)
+    rising = crossings(t, v, 0.0, "rising")
+    falling = crossings(t, v, 0.0, "falling")
+
+    np.testing.assert_allclose(rising, np.arange(5) * 4e-9, atol=1e-14)
+    np.testing.assert_allclose(falling, np.arange(5) * 4e-9 + 2e-9, atol=1e-14)
+    np.testing.assert_allclose(crossings(t, v, 0.0, "both"),
+                               np.sort(np.concatenate((rising, falling))))
+
+
+def test_crossing_level():
+    t = uneven_time(20e-9, step=5e-12)
+    v = np.sin(2 * np.pi * 250e6 * t)
+    rising = crossings(t, v, 0.5, "rising")
+    np.testing.assert_allclose(rising[:2], np.array([1, 13]) * 4e-9 / 12, rtol=1e-4)
+
+
+def test_frequency():
+    t = uneven_time(100e-9)
+    v = square_wave(t)
+    assert frequency(t, v, 0.6) == pytest.approx(F_LO, rel=1e-6)
+    assert frequency(t, v, 0.6, 60e-9, 100e-9) == pytest.approx(F_LO, rel=1e-6)
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.5, 0.55])
+def test_duty_cycle(duty):
+    t = uneven_time(60e-9)
+    v = square_wave(t, duty=duty)
+    assert duty_cycle(t, v, 0.6, 20e-9, 60e-9) == pytest.approx(duty * 100, abs=0.02)
+    assert duty_cycle(t, 1.2 - v, 0.6, 20e-9, 60e-9) == pytest.approx(100 - duty * 100, abs=0.02)
+
+
+def test_swing_and_average():
+    t = uneven_time(40e-9)
+    v = 0.1 + square_wave(t, high=1.1)
+    assert swing(t, v, 10e-9, 40e-9) == pytest.approx(1.1, rel=1e-9)
+
+    # dense samples at 1 V, sparse samples at 3 V: the time-weighted mean is 2 V
+    t = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 2e-9, 10)))
+    v = np.where(t <= 1e-9, 1.0, 3.0)
+    assert average(t, v, 0.0, 2e-9) == pytest.approx(2.0, rel=0.03)
+
+
+def test_measure_rejects_bad_input():
+    t = uneven_time(20e-9)
+    v = square_wave(t)
+
+    with pytest.raises(MeasureError, match="monotonic"):
+        frequency(t[::-1], v, 0.6)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        crossings(t, np.zeros_like(t), 0.6)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        frequency(t, v, 0.6, 18e-9, 20e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        swing(t, v, 10e-9, 30e-9)
+    with pytest.raises(MeasureError, match="edge"):
+        crossings(t, v, 0.6, "up")
+
+
+# ============================================================================
+# Antiphase error
+# ============================================================================
+
+def test_complementary_45_percent_reads_zero():
+    t = uneven_time(60e-9)
+    v_p = square_wave(t, duty=0.45)
+    v_n = 1.2 - v_p
+
+    # Rising crossings alone would put these 18 deg from antiphase.
+    lag = (crossings(t, v_n, 0.6)[5] - crossings(t, v_p, 0.6)[5]) * F_LO * 360
+    assert lag == pytest.approx(162.0, abs=0.05)
+
+    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9)
+    assert result.dft_deg == pytest.approx(0.0, abs=0.01)
+    assert result.centres_deg == pytest.approx(0.0, abs=0.01)
+
+
+def test_delay_of_10_ps():
+    t = uneven_time(60e-9)
+    v_p = square_wave(t)
+    v_n = square_wave(t, delay=0.5 / F_LO + 10e-12)
+    expected = 10e-12 * F_LO * 360
+
+    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9)
+    assert expected == pytest.approx(3.132, abs=1e-3)
+    assert result.dft_deg == pytest.approx(expected, abs=0.01)
+    assert result.centres_deg == pytest.approx(expected, abs=0.01)
+
+    swapped = phase_error(t, v_n, v_p, F_LO, 20e-9, 60e-9)
+    assert swapped.dft_deg == pytest.approx(-expected, abs=0.01)
+    assert swapped.centres_deg == pytest.approx(-expected, abs=0.01)
+
+
+def test_phase_with_unequal_duty_and_offset():
+    # v_n's pulse centres sit half a period and 5 ps before those of v_p
+    t = uneven_time(60e-9)
+    v_p = square_wave(t, duty=0.47)
+    v_n = 0.05 + square_wave(t, duty=0.53, delay=0.47 / F_LO - 5e-12)
+    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9)
+    assert result.dft_deg == pytest.approx(-5e-12 * F_LO * 360, abs=0.01)
+    assert result.centres_deg == pytest.approx(-5e-12 * F_LO * 360, abs=0.01)
+
+
+def test_phase_rejects_flat_output():
+    t = uneven_time(40e-9)
+    with pytest.raises(MeasureError, match="fundamental"):
+        phase_error(t, square_wave(t), np.full_like(t, 0.6), F_LO)
+
+
+# ============================================================================
+# Start-up
+# ============================================================================
+
+def startup(t, t_enable, tau_amplitude, tau_frequency, chirp=0.2, amplitude=1.0):
+    since = np.clip(t - t_enable, 0.0, None)
+    envelope = amplitude * (1.0 - np.exp(-since / tau_amplitude))
+
+    # f(t) = F_LO (1 - chirp exp(-t / tau)), integrated in closed form
+    cycles = F_LO * (since - chirp * tau_frequency * (1.0 - np.exp(-since / tau_frequency)))
+    difference = envelope * np.sin(2 * np.pi * cycles)
+    return 0.6 + difference / 2, 0.6 - difference / 2
+
+
+@pytest.mark.parametrize("tau_amplitude, tau_frequency", [(10e-9, 5e-9), (4e-9, 10e-9)])
+def test_settle_time(tau_amplitude, tau_frequency):
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, tau_amplitude, tau_frequency)
+
+    # 90 % of the amplitude after tau ln 10, 1 % of the frequency after tau ln 20
+    expected = max(tau_amplitude * np.log(10), tau_frequency * np.log(20)) * 1e9
+    assert settle_time(t, v_p, v_n, 5e-9) == pytest.approx(expected, abs=1.0 / F_LO * 1e9 * 1.5)
+
+
+def test_settle_time_rejects_wandering_and_silent():
+    t = uneven_time(150e-9, step=4e-12)
+    difference = (1.0 + 0.5 * np.sin(2 * np.pi * t / 25e-9)) * np.sin(2 * np.pi * F_LO * t)
+    with pytest.raises(MeasureError, match="settle"):
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9)
+
+    flat = np.full_like(t, 0.6)
+    with pytest.raises(MeasureError, match="oscillate"):
+        settle_time(t, flat, flat, 5e-9)
+
+
+# ============================================================================
+# Control segments
+# ============================================================================
+
+def pwl(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def test_segments():
+    t = uneven_time(160e-9, step=20e-12)
+    vcnt = pwl(t, [(0, 0.9), (40e-9, 0.9), (40.5e-9, 0.3), (120e-9, 0.3),
+                   (120.5e-9, 0.9), (160e-9, 0.9)])
+    trim = pwl(t, [(0, 1.2), (80e-9, 1.2), (80.1e-9, 0.0), (160e-9, 0.0)])
+    found = segments(t, [vcnt, trim], 0.7)
+
+    assert len(found) == 4
+    starts = [segment.start for segment in found]
+    stops = [segment.stop for segment in found]
+    np.testing.assert_allclose(starts, [0, 40.5e-9, 80.1e-9, 120.5e-9], atol=0.05e-9)
+    np.testing.assert_allclose(stops, [40e-9, 80e-9, 120e-9, 160e-9], atol=0.05e-9)
+    for segment in found:
+        assert segment.settled == pytest.approx(segment.start + 0.7 * (segment.stop - segment.start))
+    values = [tuple(round(x, 3) for x in segment.values) for segment in found]
+    assert values == [(0.9, 1.2), (0.3, 1.2), (0.3, 0.0), (0.9, 0.0)]
+
+
+# ============================================================================
+# Range and overlap picks
+# ============================================================================
+
+RISING = {(7, 0.3): 845e6, (7, 0.9): 905e6, (0, 0.3): 1010e6, (0, 0.9): 1090e6}
+FALLING = {(7, 0.3): 905e6, (7, 0.9): 845e6, (0, 0.3): 1090e6, (0, 0.9): 1010e6}
+
+
+@pytest.mark.parametrize("table, slope", [(RISING, 1), (FALLING, -1)])
+def test_range_extremes_in_both_orders(table, slope):
+    forward = list(table.items())
+    for items in (forward, forward[::-1], forward[1::2] + forward[0::2]):
+        result = range_extremes(dict(items))
+        assert result.f_low == 845e6
+        assert result.f_high == 1090e6
+        assert result.slopes == {7: slope, 0: slope}
+
+        triples = [(code, vcnt, f) for (code, vcnt), f in items]
+        assert range_extremes(triples) == result
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_overlap_in_both_orders(slope):
+    # code 3 spans 900 to 960 MHz and code 4 spans 850 to 910 MHz
+    ends = (0.3, 0.9) if slope > 0 else (0.9, 0.3)
+    table = {(3, ends[0]): 900e6, (3, ends[1]): 960e6,
+             (4, ends[0]): 850e6, (4, ends[1]): 910e6}
+    forward = list(table.items())
+    for items in (forward, forward[::-1]):
+        result = overlap(dict(items), 3)
+        assert result.overlap == pytest.approx(10e6)
+        assert result.slopes == {3: slope, 4: slope}
+
+    gap = dict(table)
+    gap[(4, ends[1])] = 880e6
+    assert overlap(gap, 3).overlap == pytest.approx(-20e6)
+
+
+def test_picks_reject_incomplete_tables():
+    with pytest.raises(MeasureError, match="code 0"):
+        range_extremes({(7, 0.3): 1e9, (7, 0.9): 1e9, (0, 0.3): 1e9})
+    with pytest.raises(MeasureError, match="twice"):
+        overlap([(3, 0.3, 1e9), (3, 0.3, 1e9)], 3)
