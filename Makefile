@@ -5,7 +5,7 @@
 SHELL        := bash
 PYTHON       ?= python3
 VENV         := build/venv
-export PDK   ?= ihp-sg13g2
+export PDK   := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CELLS        := llapso_trim llapso_stage llapso_core llapso_bias llapso_buffer llapso
@@ -57,6 +57,18 @@ test: netlists venv
 
 carrier: netlists venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/llapso.toml carrier --corner tt
+
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+space   := $(subst ,, )
+comma   := ,
+
+# R1, R2, R4 and R13 figures at every corner, into the design notes
+stage-op: netlists venv
+	@mkdir -p build/stage_op
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/llapso.toml stage_op \
+	  --corner $(subst $(space),$(comma),$(CORNERS)) --out build/stage_op/signoff > build/stage_op/printout.txt \
+	  || { cat build/stage_op/printout.txt; exit 1; }
+	$(PYTHON) tools/stage_op_table.py build/stage_op/printout.txt -o doc/stage_operating_point.table
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

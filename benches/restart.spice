@@ -17,7 +17,7 @@ vtrim2  trim2_set 0 {vdd}
 .options method=gear reltol=1e-4
 .control
 save v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
-tran 5p 330n 0 5p
+tran 10p 330n 0 10p
 write restart.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
 .endc
 .end

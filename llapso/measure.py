@@ -104,6 +104,14 @@ def _rising_in_window(t, v, level, t_start, t_stop):
     return t, v, rising
 
 
+def holds_still(t, v, level: float, t_start=None, t_stop=None) -> bool:
+    """True where the trace stays on one side of the level for the whole window."""
+    t, v = _trace(t, v)
+    start, stop = _window(t, t_start, t_stop)
+    _, values = _clip(t, v, start, stop)
+    return bool(np.all(values > level) or np.all(values < level))
+
+
 def frequency(t, v, level: float, t_start=None, t_stop=None) -> float:
     _, _, rising = _rising_in_window(t, v, level, t_start, t_stop)
     return (rising.size - 1) / (rising[-1] - rising[0])

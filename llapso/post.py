@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency,
+from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency, holds_still,
                             overlap, phase_error, range_extremes, segments,
                             settle_time, swing)
 from llapso.phase_noise import impulse_times, phase_noise_dbc, rms_of_fit, sensitivity
@@ -35,6 +35,7 @@ MIN_SUPPLY       = 0.5
 SLEEP_WINDOW     = (50e-9, 20e-9)
 IMPULSE_GAIN     = 100e-6
 NOISE_OFFSET     = 1e6
+STAGE_OP_ORDER   = ((0, 0.3), (7, 0.3), (0, 0.9), (7, 0.9))
 CONTROLS         = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
 
 
@@ -102,8 +103,21 @@ def carrier_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     t = plot["time"]
     outputs = {name: plot[name] for name in ("v(lo_p)", "v(lo_n)")}
     lo_p, lo_n = outputs.values()
-    f, vdd, enable, start, stop = _carrier_frequency(plot)
 
+    # A stopped loop is a measured result, so it reads 0 MHz and leaves out
+    # the figures that need cycles.
+    start, stop = _final_window(plot, CARRIER_WINDOW)
+    vdd = _supply(plot, start, stop)
+    if holds_still(t, lo_p, vdd / 2.0, start, stop):
+        _enable_time(plot, vdd)
+        print(f"carrier: v(lo_p) holds still over the last {CARRIER_WINDOW * 1e9:g} ns", file=sys.stderr)
+        figures = [("freq_mhz", 0.0)]
+        for name, output in outputs.items():
+            figures.append(("swing_pct", swing(t, output, start, stop) / vdd * 100.0))
+        figures.append(("idd_ma", -average(t, plot["i(vsup)"], start, stop) * 1e3))
+        return figures
+
+    f, vdd, enable, start, stop = _carrier_frequency(plot)
     figures = [("freq_mhz", f / 1e6)]
     for name, output in outputs.items():
         with _about(f"{name} swing"):
@@ -294,8 +308,54 @@ def noise_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     ]
 
 
+def loop_gain(frequencies, transfer) -> tuple[float, float]:
+    """Gain and frequency of a broken loop where its phase passes a whole turn.
+
+    Where the phase passes several whole turns, the one with the highest
+    gain is taken, because that is where the loop starts, and the lowest
+    of equal gains.
+    """
+    frequencies = np.real(np.asarray(frequencies))
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequencies.size < 2 or frequencies.size != transfer.size:
+        raise PostError("loop transfer needs two or more points")
+    if not np.all(np.isfinite(transfer)) or np.any(transfer == 0):
+        raise PostError("loop transfer holds zero or non-finite points")
+    turns = np.unwrap(np.angle(transfer)) / (2.0 * np.pi)
+    best = None
+    for index in range(frequencies.size - 1):
+        low, high = np.floor(turns[index]), np.floor(turns[index + 1])
+        if low == high:
+            continue
+        target = max(low, high)
+        fraction = (target - turns[index]) / (turns[index + 1] - turns[index])
+        f = frequencies[index] * (frequencies[index + 1] / frequencies[index]) ** fraction
+        magnitude = np.exp(np.interp(fraction, [0.0, 1.0], np.log(np.abs(transfer[index:index + 2]))))
+        if best is None or magnitude > best[0] * (1.0 + 1e-6):
+            best = (float(magnitude), float(f))
+    if best is None:
+        raise PostError("loop phase never passes a whole turn in the sweep")
+    return best
+
+
+def stage_op_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    sweeps = [plot for plot in plots if plot.names[0] == "frequency"]
+    if len(sweeps) != 4 or len(plots) != 4:
+        raise PostError(f"holds {len(sweeps)} AC plots of {len(plots)}, 4 expected")
+    results = []
+    gains = []
+    for plot, (code, vcnt) in zip(sweeps, STAGE_OP_ORDER):
+        with _about(f"code {code}, Vcnt {vcnt} V"):
+            gain, f = loop_gain(plot["frequency"], plot["v(lg_ret)"] / plot["v(lg_ina)"])
+        suffix = f"code{code}_v{int(round(vcnt * 10)):02d}"
+        results += [(f"loop_gain_{suffix}", gain), (f"loop_freq_mhz_{suffix}", f / 1e6)]
+        gains.append(gain)
+    return results + [("loop_gain_min", min(gains))]
+
+
 BENCHES = {
     "carrier":   carrier_figures,
+    "stage_op":  stage_op_figures,
     "restart":   restart_figures,
     "noise":     noise_figures,
     "range":     range_figures,

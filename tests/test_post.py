@@ -157,6 +157,32 @@ def test_carrier_prints_magnitude_for_a_leading_output(tmp_path):
     assert figures["phase_centres_deg"] == pytest.approx(6.264, abs=0.01)
 
 
+def test_carrier_stopped_loop_reads_zero(tmp_path):
+    data = carrier_record()
+    t = data["table"][:, 0]
+    # LO_P stops high at 60 ns, as with an output clamped by its kick switch
+    column = 1 + [name for name, _ in data["variables"][1:]].index("v(lo_p)")
+    data["table"][t > 60e-9, column] = VDD
+    path = write_raw(tmp_path / "carrier.raw", [data])
+    run = run_post("carrier", path, cwd=tmp_path)
+    assert run.returncode == 0
+    assert "holds still" in run.stderr
+    lines = [line.partition(" = ") for line in run.stdout.splitlines()]
+    assert [name for name, _, _ in lines] == ["freq_mhz", "swing_pct", "swing_pct", "idd_ma"]
+    assert float(lines[0][2]) == 0.0
+    assert float(lines[1][2]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_carrier_one_late_edge_fails(tmp_path):
+    data = carrier_record()
+    t = data["table"][:, 0]
+    # one edge inside the window is neither a frequency nor a stopped loop
+    column = 1 + [name for name, _ in data["variables"][1:]].index("v(lo_p)")
+    data["table"][t > 60e-9, column] = np.where(t[t > 60e-9] > 130e-9, VDD, 0.0)
+    path = write_raw(tmp_path / "carrier.raw", [data])
+    check_fails(run_post("carrier", path, cwd=tmp_path), "cycles")
+
+
 def test_range_with_frequency_falling_with_vcnt(tmp_path):
     settings = [(0, 0.9, 990e6), (7, 0.3, 850e6), (0, 0.3, 1010e6), (7, 0.9, 830e6)]
     path = write_raw(tmp_path / "range.raw", [segment_record(settings)])
@@ -322,3 +348,48 @@ def test_noise(tmp_path):
 def test_noise_without_spectrum_fails(tmp_path):
     path = write_raw(tmp_path / "noise.raw", noise_records()[:2])
     check_fails(run_post("noise", path, cwd=tmp_path), "3 expected")
+
+
+# ============================================================================
+# Broken-loop gain of the stage operating-point bench
+# ============================================================================
+
+from llapso.post import PostError, loop_gain  # noqa: E402
+
+
+def test_loop_gain_of_a_delay_line():
+    f = np.logspace(8, 10, 161)
+    gain, crossing = loop_gain(f, 2.5 * np.exp(-2j * np.pi * f * 1e-9))
+    assert crossing == pytest.approx(1e9, rel=1e-3)
+    assert gain == pytest.approx(2.5, rel=1e-6)
+
+
+def test_loop_gain_takes_the_stronger_turn_in_both_orders():
+    f = np.logspace(8, 10, 321)
+    delay = np.exp(-2j * np.pi * f * 1e-9)
+    rising = np.interp(np.log(f), np.log([1e8, 1e10]), [0.5, 4.0])
+    falling = rising[::-1]
+    gain, crossing = loop_gain(f, rising * delay)
+    assert crossing > 5e9 and gain > 3.0
+    gain, crossing = loop_gain(f, falling * delay)
+    assert crossing == pytest.approx(1e9, rel=1e-2) and gain > 2.0
+
+
+def test_loop_gain_reads_magnitude_not_its_square():
+    f = np.logspace(8, 10, 161)
+    gain, _ = loop_gain(f, 0.8 * np.exp(-2j * np.pi * f * 1e-9))
+    assert gain == pytest.approx(0.8, rel=1e-6)
+
+
+def test_loop_without_a_whole_turn_fails():
+    f = np.logspace(8, 9, 41)
+    with pytest.raises(PostError):
+        loop_gain(f, 3.0 / (1 + 1j * f / 1e8))
+
+
+def test_loop_with_garbage_fails():
+    f = np.logspace(8, 10, 11)
+    transfer = np.exp(-2j * np.pi * f * 1e-9)
+    transfer[4] = np.nan
+    with pytest.raises(PostError):
+        loop_gain(f, transfer)

@@ -12,6 +12,8 @@ def subcircuits(text):
     current = None
     for line in text.splitlines():
         words = line.split()
+        if "IS MISSING" in line:
+            raise ValueError(f"xschem found no symbol: {line.strip('* ')}")
         if not words or line.startswith("*"):
             continue
         keyword = words[0].lower()

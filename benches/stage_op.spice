@@ -1,0 +1,102 @@
+llapso stage_op: stage operating point and broken-loop gain, Vcnt 0.3 and 0.9 V
+* ----------------------------------------------------------------------------
+* stage_op.spice: headroom, gm R, TG resistance, bias ratio, loop gain
+* ----------------------------------------------------------------------------
+.include build/spice/llapso.spice
+.include benches/mixer_load.spice
+.include benches/fixture.spice
+
+* settings, EN held high
+ven     en_edge 0 {vdd}
+vref    ref_on 0 1
+vvcnt   vcnt_set 0 0.3
+vcode   code_bit 0 0
+btrim0  trim0_set 0 v = v(vlogic) * v(code_bit)
+btrim1  trim1_set 0 v = v(vlogic) * v(code_bit)
+btrim2  trim2_set 0 v = v(vlogic) * v(code_bit)
+
+* ============================================================================
+* Broken loop
+* ============================================================================
+
+* A copy of the core, cut at stage A's input. Stage A is driven from an AC
+* source through 1 F, which leaves its DC level to its own TG; stage B's C
+* ends on a copy of stage A and B, so the cut node carries its real load.
+xmlgout lg_ibias_m ref_d vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmlgsw  lg_ibias en_n lg_ibias_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlgbias vdd 0 en vcnt lg_ibias lg_nbias lg_vgn lg_vgp llapso_bias
+xmlghd  lg_vddc en_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+xlga    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ina lg_xa lg_inb llapso_stage
+xlgb    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inb lg_xb lg_ret llapso_stage
+xlgac   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ret lg_xac lg_inbc llapso_stage
+xlgbc   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inbc lg_xbc lg_ina llapso_stage
+vlgac   lg_src 0 dc 0 ac 1
+clgac   lg_src lg_ina 1
+
+* kick switches, dummies and buffer on every stage output
+xmlgka  lg_xa en_n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmlgda  lg_xa vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmlgkb  lg_xb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmlgdb  lg_xb 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xlgbuf  vdd 0 en cal_en lg_xa lg_xb lg_lop lg_lon lg_calclk llapso_buffer
+xlgmix  lg_lop lg_lon 0 mixer_load
+xmlgkac lg_xac en_n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmlgdac lg_xac vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmlgkbc lg_xbc en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmlgdbc lg_xbc 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xlgbufc vdd 0 en cal_en lg_xac lg_xbc lg_lopc lg_lonc lg_calclkc llapso_buffer
+xlgmixc lg_lopc lg_lonc 0 mixer_load
+
+.options method=gear reltol=1e-4
+.control
+foreach vcnt 0.3 0.9
+  alter vvcnt dc=$vcnt
+  op
+
+  * starving device, stage A and B tails
+  let headroom_a = v(xdut.xcore.xsta.tail) - @n.xdut.xcore.xsta.xmt.nsg13_lv_nmos[vdss]
+  let headroom_b = v(xdut.xcore.xstb.tail) - @n.xdut.xcore.xstb.xmt.nsg13_lv_nmos[vdss]
+
+  * gain stages
+  let r_a = 1 / (@n.xdut.xcore.xsta.xrn.nsg13_lv_nmos[gds] + @n.xdut.xcore.xsta.xrp.nsg13_lv_pmos[gds])
+  let r_b = 1 / (@n.xdut.xcore.xstb.xrn.nsg13_lv_nmos[gds] + @n.xdut.xcore.xstb.xrp.nsg13_lv_pmos[gds])
+  let gm_a = @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[gm] + @n.xdut.xcore.xsta.xmp.nsg13_lv_pmos[gm]
+  let gm_b = @n.xdut.xcore.xstb.xmn.nsg13_lv_nmos[gm] + @n.xdut.xcore.xstb.xmp.nsg13_lv_pmos[gm]
+  let gmr_a = gm_a * r_a
+  let gmr_b = gm_b * r_b
+  let r_tg_kohm = r_a / 1000
+  let tail_ua = @n.xdut.xcore.xsta.xmt.nsg13_lv_nmos[ids] * 1e6
+  let bias_ua = @n.xdut.xbias.xmd.nsg13_lv_nmos[ids] * 1e6
+  let trip_v = v(xdut.xa)
+  if $vcnt = 0.3
+    set bias_low = "$&bias_ua"
+    echo "headroom_v03 = $&headroom_a"
+    echo "headroom_b_v03 = $&headroom_b"
+    echo "gmr_v03 = $&gmr_a"
+    echo "gmr_b_v03 = $&gmr_b"
+    echo "r_tg_kohm_v03 = $&r_tg_kohm"
+    echo "tail_ua_v03 = $&tail_ua"
+    echo "trip_v03 = $&trip_v"
+  else
+    let bias_ratio = bias_ua / $bias_low
+    echo "headroom_v09 = $&headroom_a"
+    echo "headroom_b_v09 = $&headroom_b"
+    echo "gmr_v09 = $&gmr_a"
+    echo "gmr_b_v09 = $&gmr_b"
+    echo "r_tg_kohm_v09 = $&r_tg_kohm"
+    echo "tail_ua_v09 = $&tail_ua"
+    echo "trip_v09 = $&trip_v"
+    echo "bias_ratio = $&bias_ratio"
+  end
+
+  * broken loop at codes 0 and 7
+  * plots in the order code 0, code 7 at each Vcnt
+  foreach bit 0 1
+    alter vcode dc=$bit
+    ac dec 40 100meg 10g
+    write stage_op.raw v(lg_ret) v(lg_ina)
+    set appendwrite
+  end
+end
+.endc
+.end
