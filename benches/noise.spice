@@ -1,27 +1,30 @@
 llapso noise: impulse sensitivity from two transients, node noise from .noise
 * ----------------------------------------------------------------------------
-* noise.spice: inputs of the phase-noise estimate at code 4, Vcnt 0.6 V
+* noise.spice: inputs of the phase-noise estimate, in-band setting
 * ----------------------------------------------------------------------------
 .include build/spice/llapso.spice
 .include benches/mixer_load.spice
 .include benches/fixture.spice
 
-* settings; EN is high at the operating point of .noise (alter below)
+* settings; EN is high at the operating point of .noise (alter below).
+* The in-band code and Vcnt of each corner, as in carrier_inband.spice.
+.param slow = {vdd < 1.15}
+.param fast = {vdd > 1.25}
 ven     en_ctrl 0 dc 0 pwl(0 0 5n 0 5.1n 1)
 ben     en_edge 0 v = {vdd} * v(en_ctrl)
 vref    ref_on 0 1
-vvcnt   vcnt_set 0 0.6
-vtrim0  trim0_set 0 0
-vtrim1  trim1_set 0 0
-vtrim2  trim2_set 0 {vdd}
+bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.74 : 0.53) + {fast} * (temper > 35 ? 0.49 : 0.38) + (1 - {slow} - {fast}) * 0.6
+btrim0  trim0_set 0 v = {fast} * {vdd}
+btrim1  trim1_set 0 v = {fast} * {vdd}
+btrim2  trim2_set 0 v = (1 - {slow}) * {vdd}
 
-* charge impulses into XA: 10 triangles of 1 fC, 5.37 ns apart, so they
-* land at spread phases of the cycle; 1 V on impulse_shape is 100 uA
+* charge impulses into XA: 8 triangles of 1 fC, 5.3 to 5.9 ns apart. The
+* offsets were picked so that the phases cover the cycle for any period
+* from 1.0 to 1.3 ns; 1 V on impulse_shape is 100 uA
 vshape  impulse_shape 0 pwl(0 0
-+ 30.00n 0 30.01n 1 30.02n 0   35.37n 0 35.38n 1 35.39n 0   40.74n 0 40.75n 1 40.76n 0
-+ 46.11n 0 46.12n 1 46.13n 0   51.48n 0 51.49n 1 51.50n 0   56.85n 0 56.86n 1 56.87n 0
-+ 62.22n 0 62.23n 1 62.24n 0   67.59n 0 67.60n 1 67.61n 0   72.96n 0 72.97n 1 72.98n 0
-+ 78.33n 0 78.34n 1 78.35n 0)
++ 45.73n 0 45.74n 1 45.75n 0   51.58n 0 51.59n 1 51.60n 0   57.12n 0 57.13n 1 57.14n 0
++ 62.77n 0 62.78n 1 62.79n 0   68.37n 0 68.38n 1 68.39n 0   73.63n 0 73.64n 1 73.65n 0
++ 78.98n 0 78.99n 1 79.00n 0   84.31n 0 84.32n 1 84.33n 0)
 vimpon  impulse_on 0 0
 bimp    0 xdut.xa i = 100u * v(impulse_on) * v(impulse_shape)
 
@@ -32,10 +35,10 @@ iinj    0 xdut.xa dc 0 ac 1
 .control
 set appendwrite
 save v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd)
-tran 10p 86n 0 10p
+tran 10p 92n 0 10p
 write noise.raw v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd)
 alter vimpon dc=1
-tran 10p 86n 0 10p
+tran 10p 92n 0 10p
 write noise.raw v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd)
 alter vimpon dc=0
 alter ven dc=1

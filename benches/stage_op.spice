@@ -54,8 +54,8 @@ foreach vcnt 0.3 0.9
   op
 
   * starving device, stage A and B tails
-  let headroom_a = v(xdut.xcore.xsta.tail) - @n.xdut.xcore.xsta.xmt.nsg13_lv_nmos[vdss]
-  let headroom_b = v(xdut.xcore.xstb.tail) - @n.xdut.xcore.xstb.xmt.nsg13_lv_nmos[vdss]
+  let headroom_a = v(xdut.xa) - @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[vdss]
+  let headroom_b = v(xdut.xb) - @n.xdut.xcore.xstb.xmn.nsg13_lv_nmos[vdss]
 
   * gain stages
   let r_a = 1 / (@n.xdut.xcore.xsta.xrn.nsg13_lv_nmos[gds] + @n.xdut.xcore.xsta.xrp.nsg13_lv_pmos[gds])
@@ -65,7 +65,7 @@ foreach vcnt 0.3 0.9
   let gmr_a = gm_a * r_a
   let gmr_b = gm_b * r_b
   let r_tg_kohm = r_a / 1000
-  let tail_ua = @n.xdut.xcore.xsta.xmt.nsg13_lv_nmos[ids] * 1e6
+  let tail_ua = @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[ids] * 1e6
   let bias_ua = @n.xdut.xbias.xmd.nsg13_lv_nmos[ids] * 1e6
   let trip_v = v(xdut.xa)
   if $vcnt = 0.3

@@ -7,13 +7,14 @@ XMSN SLEEP EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; light load, static
 XMSP SLEEP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; light load, static
 
 * IBIAS input and tail diode
-XMIB IBIAS EN NBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; blocks IBIAS in sleep, 20 mV drop
-XMD NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; reference for the tails at a quarter of their width
+XMIB IBIAS EN NBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; blocks IBIAS in sleep, with the PMOS
+XMIBP IBIAS SLEEP NBIAS VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; carries IBIAS at ss, where the NMOS has no overdrive above NBIAS
+XMD NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; half the stage NMOS, same L for the mirror
 XMCL NBIAS SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds NBIAS and the tails in sleep
 
 * Vcnt transconductor
 XMGM PD VCNT SRC VSS sg13_lv_nmos w=4u l=2u ng=2 ; long L, on over all of 0.3 to 0.9 V
-XRDEG SRC FOOT VSS rhigh w=0.5u l=3.5u b=0 ; about 10 kOhm, sets the slope
+XRDEG SRC FOOT VSS rhigh w=0.5u l=2.1u b=0 ; about 6 kOhm, sets the slope, span 1.09 or more at ss
 XMFT FOOT EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; opens the transconductor in sleep
 
 * mirror adding to IBIAS
@@ -22,25 +23,24 @@ XMPO NBIAS PD VDD VDD sg13_lv_pmos w=4u l=1u ng=2 ; adds the Vcnt current to IBI
 XMPOFF PD EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the mirror off in sleep
 
 * replica current
-XMNR PR NBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; one copy of the bias current
+XMNR PR NBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; one copy of the bias current
 XMPR PR PR VDD VDD sg13_lv_pmos w=4u l=1u ng=2 ; folds it to VDD
 XMPROFF PR EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the fold off in sleep
 
 * replica inverter at its trip point
 XMRH VR SLEEP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; header copy
 XMRP VMID VMID VR VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; eighth of the stage PMOS
-XMRN VMID VMID RT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; eighth of the stage NMOS
-XMRT RT NBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; eighth of the stage tail
+XMRN VMID NBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; eighth of the stage NMOS
 
 * NMOS gate drive
 XMPGN VGN PR VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ; twice the bias current into the diode
-XMNGN VGN VGN NS VSS sg13_lv_nmos w=2u l=0.25u ng=1 ; four TG NMOS in parallel, same L
+XMNGN VGN VGN NS VSS sg13_lv_nmos w=8u l=0.25u ng=4 ; sixteen TG NMOS in parallel, same L, keeps VGN off the rail at ff
 XMSG NS EN VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; opens the diode stack in sleep
 XMGNUP VGN EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; TG fully on in sleep
 
 * PMOS gate drive
-XMPGP VGP VGP VMID VDD sg13_lv_pmos w=4u l=0.25u ng=2 ; four TG PMOS in parallel, same L
-XMNGP VGP NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ; twice the bias current out of the diode
+XMPGP VGP VGP VMID VDD sg13_lv_pmos w=16u l=0.25u ng=8 ; sixteen TG PMOS in parallel, same L, keeps VGP off the rail at ff
+XMNGP VGP NBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; twice the bias current out of the diode
 XMGPDN VGP SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; TG fully on in sleep
 
 * wiring

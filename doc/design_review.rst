@@ -32,18 +32,22 @@ that covers it.
        at a mid-rail trip point at ss_cold 1.08 V, so R and gm R spread
        several times over the corners.
      - high
-     - Transmission-gate devices of L 0.5 um or more, gates driven by the
-       bias block's open-loop replica, gm R held between 6 and 15.
-     - benches/stage_op.spice at five corners (doc/stage_operating_point.rst);
-       range rows at ss_hot and ff_cold.
+     - Gates driven by the bias block's open-loop replica, gm R held
+       between 6 and 15. The devices are L 0.25 um, not 0.5 um, to keep
+       their channel capacitance off the loop (failure log, item 1). The
+       replica regulates only at ff, and gm R is 14 to 20 (open, listed).
+     - benches/stage_op.spice at five corners (stage operating-point
+       notes); range rows at ss_hot and ff_cold.
    * - R2
      - Header, PMOS, NMOS and tail stacked at ss_cold 1.08 V leave no
        headroom, so the Vcnt span collapses.
      - high
-     - One starving device a stage (the NMOS tail); the header is a low-drop
-       switch and the inverter runs in moderate to weak inversion.
-     - benches/stage_op.spice prints the tail's VDS - VDSAT at both Vcnt
-       ends.
+     - One starving device a stage. A separate tail did not fit either
+       (failure log, item 4), so the inverter's own NMOS is the starving
+       device, biased as a mirror through a coupling capacitor; the header
+       is a low-drop switch.
+     - benches/stage_op.spice prints the NMOS's VDS - VDSAT at both Vcnt
+       ends, 0.24 V or more at every corner.
    * - R3
      - Overlap taken between the outer ends of two codes' ranges cannot fail.
      - high
@@ -95,8 +99,9 @@ that covers it.
      - The steady-state frequency is well below w0 of equation (3).
      - medium
      - Sizes from transient runs; equation (3) only checks the start.
-     - doc/stage_operating_point.rst compares the carrier frequency with the
-       small-signal start frequency.
+     - The stage operating-point notes compare the oscillation frequency
+       with the small-signal start frequency; the oscillation runs above
+       it here.
    * - R11
      - A minimum transmission gate gives sigma(ln R) of about 5 %, over
        3.5 deg of phase error worst of 30.
@@ -116,8 +121,9 @@ that covers it.
      - high
      - Loop gain at start of 3 or more with every parasitic; the replica's
        drive follows the tail current.
-     - benches/stage_op.spice prints the broken-loop gain at codes 0 and 7;
-       doc/stage_operating_point.rst records a run with the gate drive fixed.
+     - benches/stage_op.spice prints the broken-loop gain at codes 0 and 7
+       (1.3 to 4.0, below 3 at code 0: open, listed); the stage
+       operating-point notes record a run with the gate drive fixed.
    * - R14
      - With f falling with Vcnt, a bench that reads each code at one Vcnt end
        reports the wrong extremes.
@@ -150,8 +156,8 @@ table.
      - high
      - A carrier run from sleep at each corner's in-band code and Vcnt,
        held to the same limits.
-     - still open: the in-band setting of each corner is known only once the
-       corners close; listed on signoff/pending.
+     - fixed: benches/carrier_inband.spice runs each corner's in-band code
+       and Vcnt, with the inband rows (30 mismatch samples at tt).
    * - S2
      - Calibration sets only the trim code, so nothing finds the VCNT that
        puts the carrier in band.
@@ -183,3 +189,52 @@ table.
      - Vcnt span target raised to 1.20 at every corner, trim unit sized
        within 0.8 of that span.
      - range_low row at ff_cold; stage_op prints the bias current ratio.
+
+3. Review of the stage change
+=============================
+
+The gain stage was changed after the first simulations (failure log,
+item 4). The change was reviewed in the same way, by reading and
+arithmetic against the specification and the plan, and each case was then
+checked against the runs named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The replica's gate-drive diodes return their current through VMID.
+       Where the NMOS diode's source runs out of headroom (tt and ss), the
+       replica inverter must make up the difference, so VMID falls below
+       the stage's trip point and the gate drives stop tracking.
+     - high
+     - Accepted. A replica-inverter copy for each diode branch is planned;
+       the gates then rail where the headroom is gone.
+     - still open, listed on signoff/pending. The stage_op bench prints
+       gm R (14 to 20) and the TG resistance at every corner.
+   * - C2
+     - With a Vcnt span of 1.09 and f falling as C to the power -0.5,
+       code 7 at 0.3 V cannot reach 860 MHz at ff_cold.
+     - high
+     - None needed: the Vcnt span at ff_cold is 1.33 at code 7, not 1.09.
+     - range_low row: 821 MHz at ff_cold and 774 MHz at ff_hot.
+   * - C3
+     - At ss_cold the trim switches have almost no overdrive at the
+       stage's trip point, so a unit adds only part of its capacitance and
+       adds loss at code 7.
+     - medium
+     - None yet; the runs include the effect.
+     - stage_op loop gain at code 7, ss_cold (3.3 or more); trim_overlap at
+       ss_cold (22 MHz or more at every pair).
+   * - C4
+     - The stage current now comes from an L 0.13 um mirror, whose
+       mismatch between the stages turns into phase error.
+     - low
+     - Widen the mirror if the mismatch set shows more than 2 deg.
+     - antiphase_mismatch row: 1.54 deg worst of 30 at tt.
+

@@ -24,11 +24,11 @@ the gm R of the stage can make up.
 
 Fix: C raised to about 38 fF, transmission-gate L cut to 0.25 um, the trim
 switches moved to the driven side of the capacitors, a smaller trim unit
-and twice the replica current into the NMOS gate diode. The loop gain at
-tt rose to 2.7 to 3.0 over codes 0 and 7 (stage_op, tt, after re-centring).
+and twice the replica current into the NMOS gate diode. The loop gain of
+that core at tt rose to 2.7 to 3.0 over codes 0 and 7 (stage_op, tt).
 L 0.25 um departs from the plan's L of 0.5 um or more, which was set for
-matching; the antiphase_mismatch row holds the result (3.05 deg worst of 30
-at tt, carrier bench).
+matching. The antiphase_mismatch row holds the result (1.54 deg worst of 30
+at tt, signoff run of the present design).
 
 2. Carrier 11 % high once the real buffer loaded the core
 =========================================================
@@ -58,36 +58,94 @@ was unset.
 Fix: the Makefile sets PDK to ihp-sg13g2 unconditionally, and
 tools/netlist_cell.py fails on any symbol that xschem could not find.
 
-4. Tail in triode at every corner (open)
-========================================
+4. Tail in triode at every corner
+=================================
 
-The stage_op bench prints the tail's VDS - VDSAT at -0.08 to -0.22 V at
-every corner and both Vcnt ends (make stage-op, table in the stage
-operating-point notes). The tail is meant to be the one starving device.
+The stage_op bench printed the tail's VDS - VDSAT at -0.08 to -0.22 V at
+every corner and both Vcnt ends, with the first-cut stage of a CMOS
+inverter over an NMOS tail of eight times the bias diode.
 
 Cause: the self-biased inverter settles at its own trip point, where its
-current depends on the two thresholds and the supply. With a tail eight
-times the bias diode, that current (67 uA at tt, 12 uA at ss_cold,
-136 uA at ff_cold, Vcnt 0.3 V) is below what the tail would carry in
-saturation, so the tail only adds a series resistance. At ss_cold the two
-L 0.13 um thresholds alone take 0.92 V of the 1.08 V supply, which leaves no
-room for a saturated tail at any practical width.
+current depends on the two thresholds and the supply. That current (67 uA
+at tt, 12 uA at ss_cold, 136 uA at ff_cold, Vcnt 0.3 V) was below what the
+tail would carry in saturation, so the tail only added a series resistance.
+At ss_cold the two L 0.13 um thresholds alone take 0.92 V of the 1.08 V
+supply, which leaves no room for a saturated tail at any practical width.
 
-Fix: not found yet. Item 5 carries it.
+Fix: the NMOS of the inverter became the starving device. Its gate takes
+the signal through a 24 fF capacitor and its bias from NBIAS through
+55 kOhm, so it is a mirror of the bias diode, and the tail is gone. The
+PMOS and R self-bias the output where the PMOS carries that current. The
+NMOS now keeps 0.24 V or more of VDS - VDSAT at every corner (stage
+operating-point notes).
 
-5. Frequency spread of three over the corners (open)
-====================================================
+5. Frequency spread of three over the corners
+=============================================
 
-The range bench reads 341 to 535 MHz at ss_cold, 686 to 1091 MHz at tt and
-1000 to 1691 MHz at ff_cold over codes 0 and 7 and Vcnt 0.3 and 0.9 V
-(signoff sim range, schematic). range_high misses at ss_cold and ss_hot, and
-range_low at ff_cold and ff_hot.
+With the first-cut stage, the range bench read 341 to 535 MHz at ss_cold,
+686 to 1091 MHz at tt and 1000 to 1691 MHz at ff_cold over codes 0 and 7 and
+Vcnt 0.3 and 0.9 V (signoff sim range, schematic), so range_high missed at
+ss_cold and ss_hot and range_low at ff_cold and ff_hot.
 
-Cause: item 4. The stage current follows the thresholds and the supply
-instead of the bias, so gm, and with it the frequency, moves by a factor
-of three where the plan allowed about 15 %.
+Cause: item 4. The stage current followed the thresholds and the supply
+instead of the bias.
 
-Fix: not found yet. The rows stand on signoff/pending with their best
-figures. Candidates are a lower tail ratio with wider inverter devices so
-that the tail saturates at tt and ff, and a supply for the stages regulated
-from a replica, which moves the headroom problem out of the signal path.
+The attempts, each a range run at tt, ss_cold and ff_cold on a copy of
+the cells, were these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Code 0, 0.9 V, ss_cold
+     - Code 7, 0.3 V, ff_cold
+     - Outcome
+   * - 1
+     - Tail four times wider, so it no longer starves
+     - 660 MHz
+     - not run
+     - Vcnt span at tt fell to 1.04; rejected
+   * - 2
+     - Attempt 1 with C halved to 24 fF
+     - 740 MHz
+     - not run
+     - still short of 880 MHz
+   * - 3
+     - Attempt 1 with transmission gates twice as wide
+     - 545 MHz
+     - not run
+     - slower at ss_cold
+   * - 4
+     - C of 13.5 fF, tail at two and four times the diode
+     - no oscillation
+     - no oscillation
+     - loop dead at code 0
+   * - 5
+     - Stage of item 4 (NMOS as the starving mirror)
+     - 935 MHz
+     - 1070 MHz
+     - ff_cold 1.87 times ss_cold at code 4, against 3.2 before
+   * - 6
+     - Attempt 5 with replica diodes four times wider, 6 kOhm
+       degeneration, trim unit of 10 fF and C of 41 fF
+     - 947 MHz
+     - 821 MHz
+     - every range and overlap row met at the five corners
+
+Fix: attempt 6 is the design. At ss_hot code 0 reaches 887 MHz, which
+leaves 0.8 % of margin to range_high, and the smallest overlap is 19 MHz
+(pair 6, ss_hot).
+
+6. IBIAS starved at ss_cold
+===========================
+
+With the new stage, the stage current at ss_cold and Vcnt 0.3 V was 9 uA
+where 36 uA was expected (stage_op, ss_cold).
+
+Cause: the IBIAS switch was an NMOS with its gate at VDD and its source at
+NBIAS, about 0.6 V, which leaves it no overdrive at ss_cold. IBIAS then
+pushed the reference mirror of the bench out of saturation.
+
+Fix: a PMOS driven by SLEEP in parallel with the NMOS, so the switch is a
+transmission gate.

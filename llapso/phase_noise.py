@@ -28,6 +28,7 @@ from llapso.measure import MeasureError, crossings
 HARMONICS = 2
 GUARD_AFTER = 2e-9
 GUARD_BEFORE = 0.2e-9
+MAX_CONDITION = 100.0
 
 
 def impulse_times(time: np.ndarray, shape: np.ndarray, threshold: float = 0.5) -> np.ndarray:
@@ -86,6 +87,10 @@ def rms_of_fit(phases: np.ndarray, values: np.ndarray, harmonics: int = HARMONIC
     matrix = np.column_stack(columns)
     if phases.size < matrix.shape[1] + 2:
         raise MeasureError(f"{phases.size} impulses cannot fit {harmonics} harmonics")
+    # Impulses bunched at a few phases leave the series undetermined, and
+    # the fit then returns a large, meaningless RMS.
+    if np.linalg.cond(matrix) > MAX_CONDITION:
+        raise MeasureError("impulse phases do not cover the cycle")
     coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
     return float(math.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2))
 

@@ -355,6 +355,7 @@ def stage_op_figures(plots: list[Plot]) -> list[tuple[str, float]]:
 
 BENCHES = {
     "carrier":   carrier_figures,
+    "carrier_inband": carrier_figures,
     "stage_op":  stage_op_figures,
     "restart":   restart_figures,
     "noise":     noise_figures,
