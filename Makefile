@@ -14,7 +14,7 @@ SCHEMATICS   := $(CELLS:%=xschem/%.sch)
 NETLISTS     := $(CELLS:%=build/spice/%.spice)
 XSCHEM       := xschem --rcfile $(CURDIR)/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists venv test carrier signoff check stage-op clean
+.PHONY: all schematics netlists venv test carrier signoff check stage-op plots clean
 
 all: netlists
 
@@ -70,9 +70,16 @@ stage-op: netlists venv
 	  || { cat build/stage_op/printout.txt; exit 1; }
 	$(PYTHON) tools/stage_op_table.py build/stage_op/printout.txt -o doc/stage_operating_point.table
 
+# datasheet figures from the last signoff run
+plots: venv
+	$(VENV)/bin/pip install --quiet -e '.[plots]'
+	$(VENV)/bin/python tools/plots.py --run "signoff run $$(date -r build/signoff/llapso/report.json +%F)"
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# every open item, own rows too, is printed with the verdict
 signoff: netlists venv
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff

@@ -136,9 +136,74 @@ bench runs code 4 at 0.6 V.
 
 .. include:: results.table
 
+The figure below shows how far each trim code tunes over Vcnt at each
+corner, against the band. It is drawn by tools/plots.py (``make plots``)
+from the overlap runs of the same signoff run.
+
+.. figure:: tuning.png
+
+   Span of each trim code over Vcnt 0.3 to 0.9 V, schematic.
+
+The start-up at tt is shown below, from the carrier run. LO_N is high as
+soon as EN releases the buffer, because XB is held at VDD in power-down,
+and the loop settles within 28 ns of EN.
+
+.. figure:: startup.png
+
+   LO_P and LO_N after EN at tt, code 4, Vcnt 0.6 V, schematic.
+
 A swing above 100 % is edge overshoot of about 30 mV beyond each rail
 (carrier run at tt), which the peak-to-peak figure counts.
 
 Rows that are not met, and every part of the specification that is not
 built yet, are listed in signoff/pending. No figure in this release comes
 from an extracted layout.
+
+5. Crossings of the ranges
+==========================
+
+The carrier and range benches were also run once, outside CI, at the
+crossings that the specification's ranges allow. The first group used
+``signoff sim signoff/llapso.toml range carrier --samples 0 --at
+vdd=1.08,1.32`` at ss_cold, ss_hot, ff_cold and ff_hot. The second group
+swapped the passive corners against the transistors in a copy of the
+signoff decks, run by hand in ngspice with the same post-processing. The
+table lists the worst figures of each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code 7, 0.3 V (MHz)
+     - Code 0, 0.9 V (MHz)
+     - Start-up at code 4 (ns)
+   * - ff, 70 C, 1.08 V, passives bcs
+     - 673
+     - 1323
+     - 17.0
+   * - ff, 0 C, 1.08 V, passives bcs
+     - 707
+     - 1445
+     - 19.8
+   * - ss, 0 C, 1.32 V, passives wcs
+     - 650
+     - 1279
+     - 39.0
+   * - ss, 70 C, 1.32 V, passives wcs
+     - 590
+     - 1162
+     - 31.1
+   * - ss, 0 C, 1.08 V, passives bcs
+     - 551
+     - 1091
+     - 20.7
+   * - ff, 70 C, 1.32 V, passives wcs
+     - 706
+     - 1436
+     - 32.9
+
+Every crossing reaches both 860 and 880 MHz and starts within 40 ns, with
+duty cycles of 49.9 to 50.4 % and antiphase errors below 0.06 deg at
+code 4. The corners of the specification remain the worst cases for the
+range rows (ss_hot at 1.08 V for code 0, ff_cold at 1.32 V for code 7).
+

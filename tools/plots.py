@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plots.py: datasheet figures from a signoff run
+# ----------------------------------------------------------------------------
+"""Draw doc/tuning.png and doc/startup.png from build/signoff/llapso/spec.
+
+tuning.png shows, for each corner, the span of every trim code over Vcnt
+0.3 to 0.9 V (overlap bench), against the 860 to 880 MHz band.
+startup.png shows LO_P and LO_N after EN at tt (carrier bench).
+"""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from llapso.rawfile import read_raw  # noqa: E402
+
+CORNERS = ["ss_hot", "ss_cold", "tt", "ff_hot", "ff_cold"]
+FIGURE = re.compile(r"^f_code(\d)_vcnt0p([39])_mhz = (\S+)$")
+
+
+def spans(spec, corner):
+    found = {}
+    for pair in range(7):
+        log = spec / "overlap" / f"{corner}_pair_{pair}" / "post.log"
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                found[(int(match.group(1)), match.group(2))] = float(match.group(3))
+    if len(found) != 16:
+        raise SystemExit(f"plots: {corner}: {len(found)} of 16 code and Vcnt figures")
+    return {code: (found[(code, "3")], found[(code, "9")]) for code in range(8)}
+
+
+def tuning(spec, output, run):
+    figure, axes = plt.subplots(figsize=(7.0, 3.6), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        for code, (low, high) in spans(spec, corner).items():
+            x = index + (code - 3.5) * 0.1
+            axes.plot([x, x], [low, high], color=f"C{index}", linewidth=3)
+    axes.axhspan(860, 880, color="0.8", zorder=0)
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Span of codes 0 (left) to 7 (right) over Vcnt 0.3 to 0.9 V, band shaded", fontsize=10)
+    figure.text(0.01, 0.01, f"schematic, {run}, overlap bench", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def startup(spec, output, run):
+    (plot,) = read_raw(spec / "carrier" / "tt" / "carrier.raw")
+    time = plot["time"] * 1e9
+    keep = time <= 45
+    figure, axes = plt.subplots(figsize=(7.0, 3.0), dpi=100)
+    for name in ("v(en)", "v(lo_p)", "v(lo_n)"):
+        axes.plot(time[keep], plot[name][keep], linewidth=0.8, label=name[2:-1].upper())
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.legend(loc="upper left", fontsize=8, ncol=3)
+    axes.set_title("Start-up at tt, code 4, Vcnt 0.6 V", fontsize=10)
+    figure.text(0.01, 0.01, f"schematic, {run}, carrier bench", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--spec", type=pathlib.Path, default=pathlib.Path("build/signoff/llapso/spec"))
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
+    parser.add_argument("--run", required=True, help="words naming the run, printed on each plot")
+    args = parser.parse_args(argv)
+    tuning(args.spec, args.out / "tuning.png", args.run)
+    startup(args.spec, args.out / "startup.png", args.run)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
