@@ -13,7 +13,7 @@ llapso noise: impulse sensitivity from two transients, node noise from .noise
 ven     en_ctrl 0 dc 0 pwl(0 0 5n 0 5.1n 1)
 ben     en_edge 0 v = {vdd} * v(en_ctrl)
 vref    ref_on 0 1
-bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.74 : 0.53) + {fast} * (temper > 35 ? 0.49 : 0.38) + (1 - {slow} - {fast}) * 0.6
+bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.66 : 0.51) + {fast} * (temper > 35 ? 0.49 : 0.38) + (1 - {slow} - {fast}) * 0.6
 btrim0  trim0_set 0 v = {fast} * {vdd}
 btrim1  trim1_set 0 v = {fast} * {vdd}
 btrim2  trim2_set 0 v = (1 - {slow}) * {vdd}

@@ -53,7 +53,7 @@ foreach vcnt 0.3 0.9
   alter vvcnt dc=$vcnt
   op
 
-  * starving device, stage A and B tails
+  * starving NMOS of stages A and B
   let headroom_a = v(xdut.xa) - @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[vdss]
   let headroom_b = v(xdut.xb) - @n.xdut.xcore.xstb.xmn.nsg13_lv_nmos[vdss]
 
@@ -65,7 +65,7 @@ foreach vcnt 0.3 0.9
   let gmr_a = gm_a * r_a
   let gmr_b = gm_b * r_b
   let r_tg_kohm = r_a / 1000
-  let tail_ua = @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[ids] * 1e6
+  let stage_ua = @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[ids] * 1e6
   let bias_ua = @n.xdut.xbias.xmd.nsg13_lv_nmos[ids] * 1e6
   let trip_v = v(xdut.xa)
   if $vcnt = 0.3
@@ -75,7 +75,7 @@ foreach vcnt 0.3 0.9
     echo "gmr_v03 = $&gmr_a"
     echo "gmr_b_v03 = $&gmr_b"
     echo "r_tg_kohm_v03 = $&r_tg_kohm"
-    echo "tail_ua_v03 = $&tail_ua"
+    echo "stage_ua_v03 = $&stage_ua"
     echo "trip_v03 = $&trip_v"
   else
     let bias_ratio = bias_ua / $bias_low
@@ -84,7 +84,7 @@ foreach vcnt 0.3 0.9
     echo "gmr_v09 = $&gmr_a"
     echo "gmr_b_v09 = $&gmr_b"
     echo "r_tg_kohm_v09 = $&r_tg_kohm"
-    echo "tail_ua_v09 = $&tail_ua"
+    echo "stage_ua_v09 = $&stage_ua"
     echo "trip_v09 = $&trip_v"
     echo "bias_ratio = $&bias_ratio"
   end

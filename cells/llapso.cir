@@ -3,13 +3,13 @@
 * ----------------------------------------------------------------------------
 .subckt llapso VDD VSS EN VCNT IBIAS TRIM0 TRIM1 TRIM2 CAL_EN LO_P LO_N CAL_CLK
 * bias and tuning
-XBIAS VDD VSS EN VCNT IBIAS NBIAS VGN VGP llapso_bias ; tail and transmission-gate drive
+XBIAS VDD VSS EN VCNT IBIAS NBIAS VGN VGP llapso_bias ; stage bias and transmission-gate drive
 * oscillator core
 XCORE VDD VSS EN NBIAS VGN VGP TRIM0 TRIM1 TRIM2 XA XB llapso_core ; two-stage phase-shift loop
 * output buffer
 XBUF VDD VSS EN CAL_EN XA XB LO_P LO_N CAL_CLK llapso_buffer ; drives the mixer gates
 * wire loads between blocks
-XWNBIAS NBIAS VSS cparasitic c=8f ; about 40 um of Metal2 from bias to both tails
+XWNBIAS NBIAS VSS cparasitic c=8f ; about 40 um of Metal2 from bias to both stages
 XWVGN VGN VSS cparasitic c=6f ; about 30 um of Metal2 to both transmission gates
 XWVGP VGP VSS cparasitic c=6f ; routed beside VGN
 XWXA XA VSS cparasitic c=4f ; core to buffer, mirrored on XB

@@ -1,20 +1,20 @@
 * ----------------------------------------------------------------------------
-* llapso_bias.cir: tail bias, Vcnt transconductor and TG replica
+* llapso_bias.cir: stage bias, Vcnt transconductor and TG replica
 * ----------------------------------------------------------------------------
 .subckt llapso_bias VDD VSS EN VCNT IBIAS NBIAS VGN VGP
 * enable complement
 XMSN SLEEP EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; light load, static
 XMSP SLEEP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; light load, static
 
-* IBIAS input and tail diode
+* IBIAS input and bias diode
 XMIB IBIAS EN NBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; blocks IBIAS in sleep, with the PMOS
 XMIBP IBIAS SLEEP NBIAS VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; carries IBIAS at ss, where the NMOS has no overdrive above NBIAS
 XMD NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; half the stage NMOS, same L for the mirror
-XMCL NBIAS SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds NBIAS and the tails in sleep
+XMCL NBIAS SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds NBIAS and the stage NMOS gates in sleep
 
 * Vcnt transconductor
 XMGM PD VCNT SRC VSS sg13_lv_nmos w=4u l=2u ng=2 ; long L, on over all of 0.3 to 0.9 V
-XRDEG SRC FOOT VSS rhigh w=0.5u l=2.1u b=0 ; about 6 kOhm, sets the slope, span 1.09 or more at ss
+XRDEG SRC FOOT VSS rhigh w=0.5u l=1.4u b=0 ; about 4 kOhm, sets the slope, widens the span at ss with ff_cold code 7 kept below 860 MHz
 XMFT FOOT EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; opens the transconductor in sleep
 
 * mirror adding to IBIAS

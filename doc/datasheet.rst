@@ -146,7 +146,7 @@ from the overlap runs of the same signoff run.
 
 The start-up at tt is shown below, from the carrier run. LO_N is high as
 soon as EN releases the buffer, because XB is held at VDD in power-down,
-and the loop settles within 28 ns of EN.
+and the loop settles within 26 ns of EN.
 
 .. figure:: startup.png
 
@@ -178,32 +178,32 @@ table lists the worst figures of each crossing.
      - Code 0, 0.9 V (MHz)
      - Start-up at code 4 (ns)
    * - ff, 70 C, 1.08 V, passives bcs
-     - 673
-     - 1323
-     - 17.0
+     - 666
+     - 1352
+     - 15.6
    * - ff, 0 C, 1.08 V, passives bcs
-     - 707
-     - 1445
-     - 19.8
+     - 700
+     - 1487
+     - 19.3
    * - ss, 0 C, 1.32 V, passives wcs
-     - 650
-     - 1279
-     - 39.0
+     - 639
+     - 1314
+     - 37.0
    * - ss, 70 C, 1.32 V, passives wcs
-     - 590
-     - 1162
-     - 31.1
+     - 580
+     - 1187
+     - 30.5
    * - ss, 0 C, 1.08 V, passives bcs
-     - 551
-     - 1091
-     - 20.7
+     - 542
+     - 1112
+     - 20.3
    * - ff, 70 C, 1.32 V, passives wcs
-     - 706
-     - 1436
-     - 32.9
+     - 698
+     - 1485
+     - 31.1
 
 Every crossing reaches both 860 and 880 MHz and starts within 40 ns, with
-duty cycles of 49.9 to 50.4 % and antiphase errors below 0.06 deg at
+duty cycles of 50.0 to 50.4 % and antiphase errors below 0.06 deg at
 code 4. The corners of the specification remain the worst cases for the
 range rows (ss_hot at 1.08 V for code 0, ff_cold at 1.32 V for code 7).
 

@@ -47,7 +47,7 @@ that covers it.
        device, biased as a mirror through a coupling capacitor; the header
        is a low-drop switch.
      - benches/stage_op.spice prints the NMOS's VDS - VDSAT at both Vcnt
-       ends, 0.24 V or more at every corner.
+       ends, 0.23 V or more at every corner.
    * - R3
      - Overlap taken between the outer ends of two codes' ranges cannot fail.
      - high
@@ -122,7 +122,7 @@ that covers it.
      - Loop gain at start of 3 or more with every parasitic; the replica's
        drive follows the tail current.
      - benches/stage_op.spice prints the broken-loop gain at codes 0 and 7
-       (1.3 to 4.0, below 3 at code 0: open, listed); the stage
+       (1.3 to 4.1, below 3 at code 0: open, listed); the stage
        operating-point notes record a run with the gate drive fixed.
    * - R14
      - With f falling with Vcnt, a bench that reads each code at one Vcnt end
@@ -186,9 +186,12 @@ table.
      - A Vcnt span of 1.12 with steps of 0.8 of it cannot reach 860 MHz at
        ff_cold.
      - high
-     - Vcnt span target raised to 1.20 at every corner, trim unit sized
-       within 0.8 of that span.
-     - range_low row at ff_cold; stage_op prints the bias current ratio.
+     - Fixed by another route than a span of 1.20 everywhere. The span at
+       code 7 is 1.10 at ss, 1.18 at tt and 1.28 to 1.34 at ff, and the
+       trim unit is a fifth of C, so the wider span at ff covers the lower
+       end.
+     - range_low row (815 MHz at ff_cold); trim_overlap row (22 MHz least,
+       ss_hot pair 6); stage_op prints the bias current ratio.
 
 3. Review of the stage change
 =============================
@@ -222,7 +225,7 @@ checked against the runs named below.
        code 7 at 0.3 V cannot reach 860 MHz at ff_cold.
      - high
      - None needed: the Vcnt span at ff_cold is 1.33 at code 7, not 1.09.
-     - range_low row: 821 MHz at ff_cold and 774 MHz at ff_hot.
+     - range_low row: 815 MHz at ff_cold and 769 MHz at ff_hot.
    * - C3
      - At ss_cold the trim switches have almost no overdrive at the
        stage's trip point, so a unit adds only part of its capacitance and
@@ -230,11 +233,11 @@ checked against the runs named below.
      - medium
      - None yet; the runs include the effect.
      - stage_op loop gain at code 7, ss_cold (3.3 or more); trim_overlap at
-       ss_cold (22 MHz or more at every pair).
+       ss_cold (27 MHz or more at every pair).
    * - C4
      - The stage current now comes from an L 0.13 um mirror, whose
        mismatch between the stages turns into phase error.
      - low
      - Widen the mirror if the mismatch set shows more than 2 deg.
-     - antiphase_mismatch row: 1.54 deg worst of 30 at tt.
+     - antiphase_mismatch row: 1.55 deg worst of 30 at tt.
 

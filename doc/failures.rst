@@ -27,7 +27,7 @@ switches moved to the driven side of the capacitors, a smaller trim unit
 and twice the replica current into the NMOS gate diode. The loop gain of
 that core at tt rose to 2.7 to 3.0 over codes 0 and 7 (stage_op, tt).
 L 0.25 um departs from the plan's L of 0.5 um or more, which was set for
-matching. The antiphase_mismatch row holds the result (1.54 deg worst of 30
+matching. The antiphase_mismatch row holds the result (1.55 deg worst of 30
 at tt, signoff run of the present design).
 
 2. Carrier 11 % high once the real buffer loaded the core
@@ -76,7 +76,7 @@ Fix: the NMOS of the inverter became the starving device. Its gate takes
 the signal through a 24 fF capacitor and its bias from NBIAS through
 55 kOhm, so it is a mirror of the bias diode, and the tail is gone. The
 PMOS and R self-bias the output where the PMOS carries that current. The
-NMOS now keeps 0.24 V or more of VDS - VDSAT at every corner (stage
+NMOS now keeps 0.23 V or more of VDS - VDSAT at every corner (stage
 operating-point notes).
 
 5. Frequency spread of three over the corners
@@ -128,14 +128,23 @@ the cells, were these:
      - ff_cold 1.87 times ss_cold at code 4, against 3.2 before
    * - 6
      - Attempt 5 with replica diodes four times wider, 6 kOhm
-       degeneration, trim unit of 10 fF and C of 41 fF
+       degeneration, trim unit of 9.75 fF and C of 41 fF
      - 947 MHz
      - 821 MHz
-     - every range and overlap row met at the five corners
+     - every range and overlap row met at the five corners, but code 0
+       at ss_hot reached only 887 MHz, 0.8 % above range_high
+   * - 7
+     - Attempt 6 with 4 kOhm degeneration and a trim unit of 10.3 fF,
+       which re-centres tt
+     - 966 MHz
+     - 815 MHz
+     - every range and overlap row met, 2.4 % of margin at ss_hot
 
-Fix: attempt 6 is the design. At ss_hot code 0 reaches 887 MHz, which
-leaves 0.8 % of margin to range_high, and the smallest overlap is 19 MHz
-(pair 6, ss_hot).
+Fix: attempt 7 is the design. At ss_hot code 0 reaches 901 MHz, which
+leaves 2.4 % of margin to range_high, ff_cold code 7 stays at 815 MHz, and
+the smallest overlap is 22 MHz (pair 6, ss_hot). The plan expects the
+frequency to fall by 5 to 10 % after extraction, which this margin does not
+cover yet.
 
 6. IBIAS starved at ss_cold
 ===========================

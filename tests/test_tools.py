@@ -39,7 +39,7 @@ def test_unclosed_subcircuit_fails():
 # stage_op_table
 # ============================================================================
 
-FIGURES = ("headroom_v{v}", "gmr_v{v}", "r_tg_kohm_v{v}", "tail_ua_v{v}",
+FIGURES = ("headroom_v{v}", "gmr_v{v}", "r_tg_kohm_v{v}", "stage_ua_v{v}",
            "loop_gain_code0_v{v}", "loop_freq_mhz_code0_v{v}",
            "loop_gain_code7_v{v}", "loop_freq_mhz_code7_v{v}")
 

@@ -22,7 +22,7 @@ COLUMNS = [
     ("NMOS VDS-VDSAT (V)",   "headroom_v{v}",       "{:+.3f}"),
     ("gm R",                 "gmr_v{v}",            "{:.1f}"),
     ("R TG (kOhm)",          "r_tg_kohm_v{v}",      "{:.1f}"),
-    ("Stage current (uA)",   "tail_ua_v{v}",        "{:.1f}"),
+    ("Stage current (uA)",   "stage_ua_v{v}",        "{:.1f}"),
     ("Loop gain, code 0",    "loop_gain_code0_v{v}", "{:.2f}"),
     ("f start, code 0 (MHz)", "loop_freq_mhz_code0_v{v}", "{:.0f}"),
     ("Loop gain, code 7",    "loop_gain_code7_v{v}", "{:.2f}"),

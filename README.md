@@ -41,32 +41,32 @@ row does not run, and "not run" a row whose bench is not built yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| carrier_tt | 860 to 880 MHz | 867.6 |  |  |  |  |
-| carrier_swing | >= 90 % | 105.1 | 108.8 | 106.8 to 106.9 | 104.4 | 103.8 |
-| range_low | <= 860 MHz | 659.5 | 484.8 | 460.4 | 820.6 | 774.4 |
-| range_high | >= 880 MHz | 1323 | 947.1 | 886.7 | 1789 | 1624 |
-| trim_overlap | >= 0 MHz | 80.28 to 206.2 | 22.68 to 38.09 | 19.04 to 31.03 | 238.4 to 488.1 | 181.8 to 377.5 |
-| startup | <= 100 ns | 27.38 | 34.43 | 29.66 | 23.6 | 19.53 |
-| antiphase | <= 6 deg | 0.04271 | 0.04472 | 0.03663 | 0.04477 | 0.03258 |
-| antiphase_mismatch (30 samples) | <= 6 deg | 0.008451 to 1.541 |  |  |  |  |
-| duty | 45 to 55 % | 50.07 to 50.08 | 50.04 | 50.04 | 49.97 | 50.16 to 50.17 |
-| supply_current | <= 2 mA | 0.7382 |  |  |  |  |
+| carrier_tt | 860 to 880 MHz | 870.5 |  |  |  |  |
+| carrier_swing | >= 90 % | 105.3 | 108.6 | 106.9 | 104.4 | 103.8 |
+| range_low | <= 860 MHz | 650.2 | 476 | 452.5 | 814.7 | 768.7 |
+| range_high | >= 880 MHz | 1358 | 966.2 | 901.2 | 1863 | 1674 |
+| trim_overlap | >= 0 MHz | 85.51 to 224.1 | 26.79 to 47.31 | 21.78 to 36.68 | 247 to 531 | 185 to 402.1 |
+| startup | <= 100 ns | 25.62 | 33.74 | 27.43 | 22.09 | 19.14 |
+| antiphase | <= 6 deg | 0.04355 | 0.04311 | 0.03641 | 0.04126 | 0.0307 |
+| antiphase_mismatch (30 samples) | <= 6 deg | 0.006574 to 1.553 |  |  |  |  |
+| duty | 45 to 55 % | 50.11 | 50.06 to 50.07 | 50.06 | 50.05 | 50.21 to 50.22 |
+| supply_current | <= 2 mA | 0.7628 |  |  |  |  |
 | powerdown_current | <= 1 uA |  |  |  |  | 0.2031 |
 | model_agreement | <= 2 % | not run | not run | not run | not run | not run |
-| phase_noise (stretch) | <= -85 dBc/Hz | -92.8 | -89.82 | -89.85 | -88.21 | -90.9 |
-| tempco (stretch) | <= 8 % | 8.11 | 5.337 | 5.337 | 8.197 | 8.197 |
+| phase_noise (stretch) | <= -85 dBc/Hz | -87.87 | -91.88 | -89.52 | -91.77 | -92.29 |
+| tempco (stretch) | <= 8 % | 8.437 | 5.437 | 5.437 | 8.87 | 8.87 |
 | cal_bench | <= 0 | not run |  |  |  |  |
 | cal_reset | <= 0 | not run |  |  |  |  |
 | cal_slack | >= 0 ns | not run |  |  |  |  |
 | cal_route | <= 0 | not run |  |  |  |  |
-| sleep_after_burst | <= 1 uA |  |  |  |  | 0.2632 |
-| restart_settle | <= 100 ns | 26.86 | 35.87 | 29.37 | 22.6 | 19.36 |
-| inband_carrier | 860 to 880 MHz | 867.6 | 865.5 | 870.2 | 871.1 | 868.1 |
-| inband_startup | <= 100 ns | 27.38 | 36.5 | 27.18 | 28.3 | 20.82 |
-| inband_swing | >= 90 % | 105.1 | 108.8 | 106.8 to 106.9 | 104.2 | 103.6 to 103.7 |
-| inband_duty | 45 to 55 % | 50.07 to 50.08 | 50.47 | 50.7 | 49.53 to 49.55 | 49.96 to 49.98 |
-| inband_antiphase | <= 6 deg | 0.04271 | 0.1582 | 0.1118 | 0.01745 | 0.0174 |
-| inband_antiphase_mismatch (30 samples) | <= 6 deg | 0.00845 to 1.541 |  |  |  |  |
+| sleep_after_burst | <= 1 uA |  |  |  |  | 0.2603 |
+| restart_settle | <= 100 ns | 25.11 | 35.19 | 28.88 | 21.95 | 18.01 |
+| inband_carrier | 860 to 880 MHz | 870.5 | 868.7 | 868.6 | 870.3 | 868.6 |
+| inband_startup | <= 100 ns | 25.62 | 36.29 | 27.27 | 28.19 | 20.61 |
+| inband_swing | >= 90 % | 105.3 | 108.8 | 106.7 to 106.9 | 104.1 to 104.3 | 103.8 |
+| inband_duty | 45 to 55 % | 50.11 | 50.48 to 50.49 | 50.69 | 49.57 to 49.59 | 50 to 50.01 |
+| inband_antiphase | <= 6 deg | 0.04355 | 0.1586 | 0.1128 | 0.01657 | 0.016 |
+| inband_antiphase_mismatch (30 samples) | <= 6 deg | 0.007353 to 1.554 |  |  |  |  |
 
 <!-- end of results -->
 
@@ -77,9 +77,9 @@ in doc/: the stage operating point, the design review record and the
 failure log.
 
 One carrier run at tt (`signoff sim signoff/llapso.toml carrier --corner tt
---samples 0`, 150 ns at a 10 ps step) takes 38 s of CPU on one thread,
-post-processing included. The whole of `signoff run` takes about
-100 CPU-minutes, or 13 minutes on 8 cores.
+--samples 0`, 150 ns at a 10 ps step) takes 35 s of CPU on one thread,
+post-processing included. The whole of `.ci/run` took 92 CPU-minutes, or
+12.5 minutes on 8 cores, on a clean clone.
 
 ## Use
 
