@@ -55,7 +55,9 @@ The top-level cell is ``llapso``. Its ports are listed below.
    * - IBIAS
      - in
      - 20 uA into the pin
-     - bias from the receiver's reference; see section 3
+     - bias from the receiver's reference; the pin sits at the bias
+       diode's gate, about 0.5 to 0.7 V over the corners and Vcnt; see
+       section 3
    * - TRIM0 to TRIM2
      - in
      - CMOS

@@ -36,28 +36,30 @@ The transmission-gate drive from the replica sits within about 0.1 V of
 the rails at ss and tt, because the replica diode on top of the replica's
 trip point needs more than the supply there. It regulates only at ff,
 where it raises R over its value with the gates at the rails. R therefore
-spreads from about 7 kOhm (ff_cold, 0.9 V) to 21 kOhm (ss_hot, 0.3 V),
-and gm R runs from 14 to 20, above the plan's 6 to 15 at ss and tt (R1). A run
-with the gates tied to the rails (range bench on a copy of the top level,
-not kept, with VGN at VDD and VGP at VSS) gave Vcnt spans at tt of 1.20 at code 7 and 1.46
-at code 0, against 1.18 and 1.39 with the replica, so the replica adds no
-span here, and code 0 at ss_hot and 0.9 V ran 3 % faster (932 against
-901 MHz). At ff_cold the same run did not oscillate at code 7 and Vcnt
-0.3 V, where R at the rails gives too little gain: the replica's rise in R
-at ff is what keeps that corner running (R13).
+spreads from about 7 kOhm (ff_cold, 0.9 V) to 21 kOhm (ss_hot, 0.3 V), and
+gm R runs from 14 to 20, above the plan's 6 to 15 at ss and tt (R1).
+
+A range run with the gates tied to the rails (a copy of the top level with
+VGN at VDD and VGP at VSS, not kept) gave Vcnt spans at tt of 1.20 at
+code 7 and 1.46 at code 0, against 1.18 and 1.39 with the replica. The
+replica therefore adds no span at tt, and code 0 at ss_hot and 0.9 V ran
+3 % faster without it (932 against 901 MHz). At ff_cold the same run did
+not oscillate at code 7 and Vcnt 0.3 V, because R at the rails leaves too
+little gain there, so the replica's rise in R at ff keeps that corner
+running (R13).
 
 The start-up loop gain is 1.3 to 2.7 at code 0 and 2.2 to 4.1 at code 7,
 below the plan's target of 3 at code 0 and at ff (R13). Code 0 has the
 least C against a stage input of about 25 fF (PMOS gate, the NMOS gate
 through its coupling capacitor, the transmission gate and wiring), so the
-divider at the next input takes most of the gain. Every corner and code
-still starts, and the carrier settles within 37 ns at every corner
-(carrier, carrier_inband and overlap benches).
+divider at the next input takes most of the gain. Every code still starts
+at every corner, and the carrier settles within 37 ns (carrier,
+carrier_inband and overlap benches).
 
-The small-signal start frequency lies below the oscillation frequency,
-not above it as equation (3) of the paper would suggest for a compressed
-loop (R10). At tt and Vcnt 0.3 V, the broken loop crosses a whole turn at
-772 MHz at code 0 and 434 MHz at code 7, while the range bench oscillates
-at 980 and 650 MHz there. Large swing drives both inverter devices well
-past their bias point, so the average transconductance rises with
-amplitude. Sizes were therefore set from transient runs only.
+The oscillation runs above the small-signal start frequency, where the
+plan expected it to settle well below the frequency of equation (3) (R10).
+At tt and Vcnt 0.3 V, the broken loop passes a whole turn at 772 MHz at
+code 0 and 434 MHz at code 7, while the range bench oscillates at 980 and
+650 MHz there. The likely cause is the large swing, which drives both
+inverter devices far past their bias point and raises their average
+transconductance. Sizes were therefore set from transient runs only.
