@@ -95,7 +95,8 @@ antiphase kick each time.
 3.2 Power-down
 --------------
 
-With EN low, no block carries current. The levels of the internal nodes
+With EN low, no block carries more than leakage (0.20 uA in all at ff_hot,
+powerdown bench). The levels of the internal nodes
 are listed below, so a second burst starts from the state that the first
 one did.
 
