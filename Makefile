@@ -68,7 +68,7 @@ stage-op: netlists venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/llapso.toml stage_op \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --out build/stage_op/signoff > build/stage_op/printout.txt \
 	  || { cat build/stage_op/printout.txt; exit 1; }
-	$(PYTHON) tools/stage_op_table.py build/stage_op/printout.txt -o doc/stage_operating_point.table
+	$(PYTHON) tools/stage_op_table.py build/stage_op/signoff -o doc/stage_operating_point.table
 
 # datasheet figures from the last signoff run
 plots: venv

@@ -51,6 +51,7 @@ xlgmixc lg_lopc lg_lonc 0 mixer_load
 .control
 foreach vcnt 0.3 0.9
   alter vvcnt dc=$vcnt
+  alter vcode dc=0
   op
 
   * starving NMOS of stages A and B
@@ -68,6 +69,9 @@ foreach vcnt 0.3 0.9
   let stage_ua = @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[ids] * 1e6
   let bias_ua = @n.xdut.xbias.xmd.nsg13_lv_nmos[ids] * 1e6
   let trip_v = v(xdut.xa)
+  let nbias_v = v(xdut.nbias)
+  let vgn_v = v(xdut.vgn)
+  let vgp_v = v(xdut.vgp)
   if $vcnt = 0.3
     set bias_low = "$&bias_ua"
     echo "headroom_v03 = $&headroom_a"
@@ -77,6 +81,9 @@ foreach vcnt 0.3 0.9
     echo "r_tg_kohm_v03 = $&r_tg_kohm"
     echo "stage_ua_v03 = $&stage_ua"
     echo "trip_v03 = $&trip_v"
+    echo "nbias_v03 = $&nbias_v"
+    echo "vgn_v03 = $&vgn_v"
+    echo "vgp_v03 = $&vgp_v"
   else
     let bias_ratio = bias_ua / $bias_low
     echo "headroom_v09 = $&headroom_a"
@@ -86,6 +93,9 @@ foreach vcnt 0.3 0.9
     echo "r_tg_kohm_v09 = $&r_tg_kohm"
     echo "stage_ua_v09 = $&stage_ua"
     echo "trip_v09 = $&trip_v"
+    echo "nbias_v09 = $&nbias_v"
+    echo "vgn_v09 = $&vgn_v"
+    echo "vgp_v09 = $&vgp_v"
     echo "bias_ratio = $&bias_ratio"
   end
 
@@ -96,6 +106,16 @@ foreach vcnt 0.3 0.9
     ac dec 40 100meg 10g
     write stage_op.raw v(lg_ret) v(lg_ina)
     set appendwrite
+
+    * trim bit 0 switch of stage A, on at code 7
+    if $bit = 1
+      let r_sw0 = 1e-3 / (@n.xdut.xcore.xsta.xtrim.xs0n.nsg13_lv_nmos[gds] + @n.xdut.xcore.xsta.xtrim.xs0p.nsg13_lv_pmos[gds])
+      if $vcnt = 0.3
+        echo "r_sw0_kohm_v03 = $&r_sw0"
+      else
+        echo "r_sw0_kohm_v09 = $&r_sw0"
+      end
+    end
   end
 end
 .endc

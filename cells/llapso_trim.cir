@@ -12,7 +12,7 @@ XMI2P T2N TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; static, minimum
 
 * bit 0, one unit
 XC0 B M0 cap_cmim w=2.62u l=2.62u ; unit, about 10 fF, a fifth of C with its parasitics
-XS0N M0 TRIM0 A VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; about 1 kOhm at the trip point, 10 ps with the unit
+XS0N M0 TRIM0 A VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; about 5 kOhm on at the trip point at tt, 23 kOhm at ss_cold, little overdrive there
 XS0P M0 T0N A VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; pairs the NMOS near mid-rail
 
 * bit 1, two units

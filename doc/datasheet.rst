@@ -56,8 +56,8 @@ The top-level cell is ``llapso``. Its ports are listed below.
      - in
      - 20 uA into the pin
      - bias from the receiver's reference; the pin sits at the bias
-       diode's gate, about 0.5 to 0.7 V over the corners and Vcnt; see
-       section 3
+       diode's gate, 0.48 to 0.67 V over the corners and Vcnt (NBIAS in
+       the stage operating-point table, schematic); see section 3
    * - TRIM0 to TRIM2
      - in
      - CMOS

@@ -16,7 +16,9 @@ specification was eased. A finding whose test or run does not exist yet is
 marked "not covered yet" and its part stands on signoff/pending.
 
 The table lists each finding with its severity, the fix and the run or test
-that covers it.
+that covers it. A figure in the tables comes from the schematic, from the
+signoff run whose results the README lists (rows) or from ``make stage-op``
+(stage_op figures), unless another run is named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +192,7 @@ table.
        code 7 is 1.10 at ss, 1.18 at tt and 1.28 to 1.34 at ff, and the
        trim unit is a fifth of C, so the wider span at ff covers the lower
        end.
-     - range_low row (815 MHz at ff_cold); trim_overlap row (22 MHz least,
+     - range_low row (815 MHz at ff_cold); trim_overlap row (21.8 MHz least,
        ss_hot pair 6); stage_op prints the bias current ratio.
 
 3. Review of the stage change
@@ -231,7 +233,10 @@ checked against the runs named below.
        stage's trip point, so a unit adds only part of its capacitance and
        adds loss at code 7.
      - medium
-     - None yet; the runs include the effect.
+     - Accepted as a risk. The stage_op bench prints the bit 0 switch at
+       code 7: 4.6 to 4.9 kOhm at tt, 17 to 23 kOhm at ss and 1.6 to
+       2.1 kOhm at ff, so the units take part of their capacitance at ss.
+       The runs include the effect, and no switch was resized.
      - stage_op loop gain at code 7, ss_cold (3.3 or more); trim_overlap at
        ss_cold (27 MHz or more at every pair).
    * - C4

@@ -142,7 +142,7 @@ the cells, were these:
 
 Fix: attempt 7 is the design. At ss_hot code 0 reaches 901 MHz, which
 leaves 2.4 % of margin to range_high, ff_cold code 7 stays at 815 MHz, and
-the smallest overlap is 22 MHz (pair 6, ss_hot). The plan expects the
+the smallest overlap is 21.8 MHz (pair 6, ss_hot). The plan expects the
 frequency to fall by 5 to 10 % after extraction, which this margin does not
 cover yet.
 

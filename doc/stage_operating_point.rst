@@ -32,8 +32,8 @@ The starving NMOS keeps 0.23 V or more of VDS - VDSAT at every corner and
 both Vcnt ends (R2). The bias current ratio I(0.9 V)/I(0.3 V) is 2.1 or
 more at every corner, against the 1.12 the plan asked for (R4).
 
-The transmission-gate drive from the replica sits within about 0.1 V of
-the rails at ss and tt, because the replica diode on top of the replica's
+The transmission-gate drive from the replica (VGN and VGP in the table)
+sits within about 0.1 V of the rails at ss and tt, because the replica diode on top of the replica's
 trip point needs more than the supply there. It regulates only at ff,
 where it raises R over its value with the gates at the rails. R therefore
 spreads from about 7 kOhm (ff_cold, 0.9 V) to 21 kOhm (ss_hot, 0.3 V), and
@@ -63,3 +63,9 @@ code 0 and 434 MHz at code 7, while the range bench oscillates at 980 and
 650 MHz there. The likely cause is the large swing, which drives both
 inverter devices far past their bias point and raises their average
 transconductance. Sizes were therefore set from transient runs only.
+
+The trim switches have little overdrive at the trip point at ss, where
+the bit 0 switch reads 17 to 23 kOhm at code 7 against about 5 kOhm at tt.
+At ss a unit therefore adds less than its full capacitance, which narrows
+the trim steps there. Every overlap at ss is still 21.8 MHz or more (overlap
+bench, signoff run).

@@ -41,42 +41,47 @@ def test_unclosed_subcircuit_fails():
 
 FIGURES = ("headroom_v{v}", "gmr_v{v}", "r_tg_kohm_v{v}", "stage_ua_v{v}",
            "loop_gain_code0_v{v}", "loop_freq_mhz_code0_v{v}",
-           "loop_gain_code7_v{v}", "loop_freq_mhz_code7_v{v}")
+           "loop_gain_code7_v{v}", "loop_freq_mhz_code7_v{v}",
+           "nbias_v{v}", "vgn_v{v}", "vgp_v{v}", "r_sw0_kohm_v{v}")
 
 
-def printout(corners, skip=None):
-    lines = []
+def logs(tmp_path, corners, skip=None, garble=None):
     for number, corner in enumerate(corners):
-        items = []
+        folder = tmp_path / "spec" / "stage_op" / corner
+        folder.mkdir(parents=True)
+        run = ["Circuit: llapso stage_op", "Note: Starting dynamic gmin stepping"]
         for v in ("03", "09"):
-            items += [f"{name.format(v=v)}={number + 0.5}" for name in FIGURES
-                      if name.format(v=v) != skip]
-        items.append("bias_ratio=2.1")
-        lines.append(f"stage_op {corner}: " + ", ".join(items))
-    return "\n".join(["row x, met", *lines, "Not a sign-off."])
+            run += [f"{name.format(v=v)} = {number + 0.5}" for name in FIGURES
+                    if name.format(v=v) != skip]
+        run.append("bias_ratio = 2.1" if garble is None else f"bias_ratio = {garble}")
+        (folder / "run.log").write_text("\n".join(run) + "\n")
+        (folder / "post.log").write_text("loop_gain_min = 1.5\n")
+    return tmp_path
 
 
-def test_stage_op_table_has_both_ends_of_every_corner():
-    text = stage_op_table.table(stage_op_table.parse(printout(stage_op_table.CORNERS)), "run")
+def test_stage_op_table_has_both_ends_of_every_corner(tmp_path):
+    corners = stage_op_table.parse(logs(tmp_path, stage_op_table.CORNERS))
+    text = stage_op_table.table(corners, "run")
     assert text.count("   * - ") == 1 + 2 * len(stage_op_table.CORNERS)
     assert "   * - ss_hot" in text
     assert "     - 2.10" in text
+    assert "     - 4.500" in text
 
 
-def test_stage_op_table_missing_corner_fails():
+def test_stage_op_table_missing_corner_fails(tmp_path):
     with pytest.raises(stage_op_table.TableError, match="ff_hot"):
-        stage_op_table.parse(printout(stage_op_table.CORNERS[:-1]))
+        stage_op_table.parse(logs(tmp_path, stage_op_table.CORNERS[:-1]))
 
 
-def test_stage_op_table_missing_figure_fails():
-    corners = stage_op_table.parse(printout(stage_op_table.CORNERS, skip="gmr_v09"))
+def test_stage_op_table_missing_figure_fails(tmp_path):
+    corners = stage_op_table.parse(logs(tmp_path, stage_op_table.CORNERS, skip="gmr_v09"))
     with pytest.raises(stage_op_table.TableError, match="gmr_v09"):
         stage_op_table.table(corners, "run")
 
 
-def test_stage_op_table_garbled_value_fails():
-    with pytest.raises(stage_op_table.TableError):
-        stage_op_table.parse("stage_op tt: gmr_v03=abc")
+def test_stage_op_table_garbled_value_fails(tmp_path):
+    with pytest.raises(stage_op_table.TableError, match="bias_ratio"):
+        stage_op_table.parse(logs(tmp_path, stage_op_table.CORNERS, garble="2.1x"))
 
 
 # ============================================================================

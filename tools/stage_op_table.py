@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # stage_op_table.py: stage operating-point table for the docs
 # ----------------------------------------------------------------------------
-"""Turn the printout of `signoff sim ... stage_op` into an RST table.
+"""Turn the logs of `signoff sim ... stage_op` into an RST table.
 
-Reads the lines "stage_op CORNER: name=value, ..." and writes the table
+Reads the lines "name = value" that the deck and its post-processing wrote
+for each corner, under FOLDER/spec/stage_op/CORNER, and writes the table
 that doc/stage_operating_point.rst includes. Every corner of CORNERS must
 be there, with every figure, or nothing is written.
 """
@@ -27,34 +28,45 @@ COLUMNS = [
     ("f start, code 0 (MHz)", "loop_freq_mhz_code0_v{v}", "{:.0f}"),
     ("Loop gain, code 7",    "loop_gain_code7_v{v}", "{:.2f}"),
     ("f start, code 7 (MHz)", "loop_freq_mhz_code7_v{v}", "{:.0f}"),
+    ("NBIAS (V)",            "nbias_v{v}",          "{:.3f}"),
+    ("VGN (V)",              "vgn_v{v}",            "{:.3f}"),
+    ("VGP (V)",              "vgp_v{v}",            "{:.3f}"),
+    ("Trim bit 0 switch, code 7 (kOhm)", "r_sw0_kohm_v{v}", "{:.1f}"),
 ]
 
-LINE = re.compile(r"^stage_op (\S+): (.*)$")
+LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+LOGS = ("run.log", "post.log")
 
 
 class TableError(Exception):
     pass
 
 
-def parse(text):
-    corners = {}
+def parse_log(text, corner):
+    figures = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
         if not match:
             continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise TableError(f"{name} at {corner} is not a number: {value!r}") from None
+    return figures
+
+
+def parse(folder):
+    corners = {}
+    for corner in CORNERS:
         figures = {}
-        for item in match.group(2).split(", "):
-            name, _, value = item.partition("=")
-            if not value:
-                raise TableError(f"unreadable figure {item!r} at {match.group(1)}")
+        for log in LOGS:
+            path = folder / "spec" / "stage_op" / corner / log
             try:
-                figures[name] = float(value.split("..")[0])
-            except ValueError:
-                raise TableError(f"{name} at {match.group(1)} is not a number: {value!r}") from None
-        corners[match.group(1)] = figures
-    missing = [corner for corner in CORNERS if corner not in corners]
-    if missing:
-        raise TableError("no stage_op line for " + ", ".join(missing))
+                figures.update(parse_log(path.read_text(), corner))
+            except OSError:
+                raise TableError(f"no {log} for {corner} under {folder}") from None
+        corners[corner] = figures
     return corners
 
 
@@ -93,12 +105,12 @@ def table(corners, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("printout", type=pathlib.Path)
+    parser.add_argument("folder", type=pathlib.Path, help="the --out folder of signoff sim")
     parser.add_argument("-o", "--output", type=pathlib.Path, required=True)
     parser.add_argument("--run", default="make stage-op")
     args = parser.parse_args(argv)
     try:
-        text = table(parse(args.printout.read_text()), args.run)
+        text = table(parse(args.folder), args.run)
     except (OSError, TableError) as error:
         print(f"stage_op_table: {error}", file=sys.stderr)
         return 1
