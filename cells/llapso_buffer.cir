@@ -13,16 +13,16 @@ XCCB XB IB cap_cmim w=4u l=4u ; mirror of A
 * self-biased input, side A
 XM1NA O1A IA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, it idles at its trip point
 XM1PA O1A IA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the NMOS for a mid-rail trip
-XMFNA IA EN O1A VSS sg13_lv_nmos w=0.15u l=2u ng=1 ; long feedback TG, input pole near 100 MHz
-XMFPA IA SLEEP O1A VDD sg13_lv_pmos w=0.15u l=2u ng=1 ; long feedback TG, input pole near 100 MHz
+XMFNA IA EN O1A VSS sg13_lv_nmos w=0.15u l=2u ng=1 ; minimum W and long L, a high feedback R that self-biases the input
+XMFPA IA SLEEP O1A VDD sg13_lv_pmos w=0.15u l=2u ng=1 ; minimum W and long L, a high feedback R that self-biases the input
 XMCA IA SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds IA at VSS in sleep, as XA
 XMDA IA VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; off copy of the B clamp
 
 * self-biased input, side B
 XM1NB O1B IB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, it idles at its trip point
 XM1PB O1B IB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the NMOS for a mid-rail trip
-XMFNB IB EN O1B VSS sg13_lv_nmos w=0.15u l=2u ng=1 ; long feedback TG, input pole near 100 MHz
-XMFPB IB SLEEP O1B VDD sg13_lv_pmos w=0.15u l=2u ng=1 ; long feedback TG, input pole near 100 MHz
+XMFNB IB EN O1B VSS sg13_lv_nmos w=0.15u l=2u ng=1 ; minimum W and long L, a high feedback R that self-biases the input
+XMFPB IB SLEEP O1B VDD sg13_lv_pmos w=0.15u l=2u ng=1 ; minimum W and long L, a high feedback R that self-biases the input
 XMCB IB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; holds IB at VDD in sleep, as XB
 XMDB IB VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; off copy of the A clamp
 
@@ -49,9 +49,9 @@ XM3PB O3B O2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; quarter of the driver
 XM3QB O3B EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; static in operation
 
 * mixer drivers
-XM4NA LO_P O3A VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; about 60 fF of mixer gates and wire in 30 ps
+XM4NA LO_P O3A VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; drives about 60 fF of mixer gates and wire, 45 ps edges at tt
 XM4PA LO_P O3A VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 ; twice the NMOS for equal edges
-XM4NB LO_N O3B VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; about 60 fF of mixer gates and wire in 30 ps
+XM4NB LO_N O3B VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; drives about 60 fF of mixer gates and wire, 45 ps edges at tt
 XM4PB LO_N O3B VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 ; twice the NMOS for equal edges
 
 * CAL_CLK tap on A, gated by CAL_EN
