@@ -7,7 +7,7 @@ XMSN SLEEP EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; light load, static
 XMSP SLEEP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; light load, static
 
 * coupling capacitors
-XCCA XA IA cap_cmim w=4u l=4u ; about 24 fF, four times the input gate
+XCCA XA IA cap_cmim w=4u l=4u ; about 24 fF, several times the input gate, so little swing is lost
 XCCB XB IB cap_cmim w=4u l=4u ; mirror of A
 
 * self-biased input, side A
