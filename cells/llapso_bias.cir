@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * llapso_bias.cir: stage bias, Vcnt transconductor and TG replica
 * ----------------------------------------------------------------------------
-.subckt llapso_bias VDD VSS EN VCNT IBIAS NBIAS VGN VGP
+.subckt llapso_bias VDD VSS EN VCNT IBIAS NBIAS VGN VGP KICK KICK_N
 * enable complement
 XMSN SLEEP EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; light load, static
 XMSP SLEEP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; light load, static
@@ -36,12 +36,18 @@ XMRN VMID NBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; eighth of the stage N
 XMPGN VGN PR VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ; twice the bias current into the diode
 XMNGN VGN VGN NS VSS sg13_lv_nmos w=8u l=0.25u ng=4 ; sixteen TG NMOS in parallel, same L, keeps VGN off the rail at ff
 XMSG NS EN VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; opens the diode stack in sleep
-XMGNUP VGN EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; TG fully on in sleep
+XMGNOFF VGN KICK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; TG off until NBIAS is up
 
 * PMOS gate drive
 XMPGP VGP VGP VMID VDD sg13_lv_pmos w=16u l=0.25u ng=8 ; sixteen TG PMOS in parallel, same L, keeps VGP off the rail at ff
 XMNGP VGP NBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; twice the bias current out of the diode
-XMGPDN VGP SLEEP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; TG fully on in sleep
+XMGPOFF VGP KICK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; TG off until NBIAS is up
+
+* bias-ready detector
+XMKDN KICK NBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; quarter of the bias diode, outruns the pull-up once NBIAS is near its level
+XMKDP KICK VSS VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ; about 1 uA pull-up, holds the kick in sleep and while NBIAS rises
+XMKIN KICK_N KICK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static, minimum
+XMKIP KICK_N KICK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; static, minimum
 
 * wiring
 XWPD PD VSS cparasitic c=2f ; mirror gate line

@@ -17,6 +17,7 @@ XC OUT NEXT cap_cmim w=5.25u l=5.25u ; about 41 fF, code 4 at 870 MHz at tt, cod
 XTRIM VDD VSS TRIM0 TRIM1 TRIM2 OUT NEXT llapso_trim ; coarse code on C
 
 * wiring
-XWOUT OUT VSS cparasitic c=2f ; drain to capacitor plate
-XWIN IN VSS cparasitic c=2f ; plate to gate
+XWOUT OUT VSS cparasitic c=3f ; drain to capacitor plate
+XWIN IN VSS cparasitic c=3f ; plate to gate
+XWGN GN VSS cparasitic c=1f ; coupling plate to gate, estimate
 .ends llapso_stage

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 160 -80 160 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 200 -80 200 -80 -20 {}
 T {llapso_bias} -60 -40 0 0 0.3 0.3 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
@@ -34,3 +34,9 @@ T {VGN} -75 114 0 0 0.2 0.2 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=VGP dir=inout}
 L 4 -100 140 -80 140 {}
 T {VGP} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=KICK dir=inout}
+L 4 -100 160 -80 160 {}
+T {KICK} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=KICK_N dir=inout}
+L 4 -100 180 -80 180 {}
+T {KICK_N} -75 174 0 0 0.2 0.2 {}

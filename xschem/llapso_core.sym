@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 220 -80 220 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 260 -80 260 -80 -20 {}
 T {llapso_core} -60 -40 0 0 0.3 0.3 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
@@ -19,27 +19,33 @@ T {VSS} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=inout}
 L 4 -100 40 -80 40 {}
 T {EN} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=NBIAS dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=KICK dir=inout}
 L 4 -100 60 -80 60 {}
-T {NBIAS} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VGN dir=inout}
+T {KICK} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=KICK_N dir=inout}
 L 4 -100 80 -80 80 {}
-T {VGN} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VGP dir=inout}
+T {KICK_N} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=NBIAS dir=inout}
 L 4 -100 100 -80 100 {}
-T {VGP} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=TRIM0 dir=inout}
+T {NBIAS} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VGN dir=inout}
 L 4 -100 120 -80 120 {}
-T {TRIM0} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=TRIM1 dir=inout}
+T {VGN} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VGP dir=inout}
 L 4 -100 140 -80 140 {}
-T {TRIM1} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=TRIM2 dir=inout}
+T {VGP} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=TRIM0 dir=inout}
 L 4 -100 160 -80 160 {}
-T {TRIM2} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=XA dir=inout}
+T {TRIM0} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=TRIM1 dir=inout}
 L 4 -100 180 -80 180 {}
-T {XA} -75 174 0 0 0.2 0.2 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=XB dir=inout}
+T {TRIM1} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=TRIM2 dir=inout}
 L 4 -100 200 -80 200 {}
-T {XB} -75 194 0 0 0.2 0.2 {}
+T {TRIM2} -75 194 0 0 0.2 0.2 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=XA dir=inout}
+L 4 -100 220 -80 220 {}
+T {XA} -75 214 0 0 0.2 0.2 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=XB dir=inout}
+L 4 -100 240 -80 240 {}
+T {XB} -75 234 0 0 0.2 0.2 {}
