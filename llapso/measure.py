@@ -19,7 +19,14 @@ class MeasureError(ValueError):
 # Settings
 # ============================================================================
 
-MIN_CYCLES         = 2
+# Fewer whole cycles than MIN_CYCLES cannot show whether the amplitude holds.
+# A cycle of fewer than MIN_CYCLE_POINTS samples leaves its edges
+# unresolved, so crossings interpolated across it are guesses. A running
+# loop holds its cycle swing to well under 1 % in the carrier window, so a
+# fall below DECAY_LIMIT of the first cycles is a loop that is dying.
+MIN_CYCLES         = 5
+MIN_CYCLE_POINTS   = 20
+DECAY_LIMIT        = 0.8
 POINTS_PER_PERIOD  = 1024
 CONTROL_TOLERANCE  = 0.01
 MIN_SEGMENT        = 2e-9
@@ -69,6 +76,54 @@ def _wrap_degrees(angle: float) -> float:
     return (angle + 180.0) % 360.0 - 180.0
 
 
+def _labelled(label: str, error: MeasureError) -> MeasureError:
+    return MeasureError(f"{label}: {error}")
+
+
+# ============================================================================
+# Cycle checks
+# ============================================================================
+
+def cycle_swings(t, v, rising, level: float) -> tuple[np.ndarray, np.ndarray]:
+    """Peak-to-peak swing and sample count of each cycle between rising crossings."""
+    rising = np.asarray(rising, dtype=float)
+    first = np.searchsorted(t, rising[:-1], side="right")
+    last = np.searchsorted(t, rising[1:], side="left")
+
+    # The crossings sit at the level, so it bounds each cycle's extremes.
+    swings = np.empty(first.size)
+    for k, (i, j) in enumerate(zip(first, last)):
+        inside = v[i:j]
+        swings[k] = inside.max(initial=level) - inside.min(initial=level)
+    return swings, last - first
+
+
+def check_cycles(t, v, rising, level: float, min_swing: float) -> np.ndarray:
+    """Swings of the cycles between rising crossings, once they pass every floor."""
+    if not min_swing > 0:
+        raise MeasureError(f"the swing floor must be positive, not {min_swing}")
+    cycles = max(len(rising) - 1, 0)
+    if cycles < MIN_CYCLES:
+        raise MeasureError(f"{cycles} whole cycles, at least {MIN_CYCLES} are needed")
+    swings, points = cycle_swings(t, v, rising, level)
+
+    if points.min() < MIN_CYCLE_POINTS:
+        raise MeasureError(
+            f"a cycle holds {points.min()} points, at least {MIN_CYCLE_POINTS} are needed")
+    if swings.min() < min_swing:
+        raise MeasureError(
+            f"the smallest cycle swings {swings.min() * 1e3:.4g} mV peak to peak, "
+            f"below the floor of {min_swing * 1e3:.4g} mV")
+
+    quarter = max(1, cycles // 4)
+    first, last = swings[:quarter].mean(), swings[-quarter:].mean()
+    if last < DECAY_LIMIT * first:
+        raise MeasureError(
+            f"the swing decays from {first * 1e3:.4g} to {last * 1e3:.4g} mV "
+            f"peak to peak over the window")
+    return swings
+
+
 # ============================================================================
 # Crossings, frequency, duty cycle, swing
 # ============================================================================
@@ -92,33 +147,25 @@ def crossings(t, v, level: float, edge: str = "rising") -> np.ndarray:
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def _rising_in_window(t, v, level, t_start, t_stop):
+def _cycles_in_window(t, v, level, t_start, t_stop, min_swing):
     t, v = _trace(t, v)
     start, stop = _window(t, t_start, t_stop)
     rising = crossings(t, v, level, "rising")
     rising = rising[(rising >= start) & (rising <= stop)]
-    if rising.size < MIN_CYCLES + 1:
-        raise MeasureError(
-            f"{max(rising.size - 1, 0)} whole cycles between {start:.4g} and "
-            f"{stop:.4g} s, at least {MIN_CYCLES} are needed")
+    try:
+        check_cycles(t, v, rising, level, min_swing)
+    except MeasureError as error:
+        raise _labelled(f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns", error) from None
     return t, v, rising
 
 
-def holds_still(t, v, level: float, t_start=None, t_stop=None) -> bool:
-    """True where the trace stays on one side of the level for the whole window."""
-    t, v = _trace(t, v)
-    start, stop = _window(t, t_start, t_stop)
-    _, values = _clip(t, v, start, stop)
-    return bool(np.all(values > level) or np.all(values < level))
-
-
-def frequency(t, v, level: float, t_start=None, t_stop=None) -> float:
-    _, _, rising = _rising_in_window(t, v, level, t_start, t_stop)
+def frequency(t, v, level: float, t_start=None, t_stop=None, *, min_swing: float) -> float:
+    _, _, rising = _cycles_in_window(t, v, level, t_start, t_stop, min_swing)
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
-def duty_cycle(t, v, level: float, t_start=None, t_stop=None) -> float:
-    t, v, rising = _rising_in_window(t, v, level, t_start, t_stop)
+def duty_cycle(t, v, level: float, t_start=None, t_stop=None, *, min_swing: float) -> float:
+    t, v, rising = _cycles_in_window(t, v, level, t_start, t_stop, min_swing)
     falling = crossings(t, v, level, "falling")
 
     # Crossings alternate, so each whole period holds exactly one falling edge.
@@ -154,12 +201,24 @@ class PhaseError(NamedTuple):
     centres_deg: float
 
 
-def phase_error(t, v_p, v_n, frequency: float, t_start=None, t_stop=None) -> PhaseError:
+def phase_error(t, v_p, v_n, frequency: float, t_start=None, t_stop=None, *,
+                min_swing: float) -> PhaseError:
     t, v_p = _trace(t, v_p, "v_p")
     _, v_n = _trace(t, v_n, "v_n")
     if not frequency > 0:
         raise MeasureError(f"frequency must be positive, not {frequency}")
     start, stop = _window(t, t_start, t_stop)
+
+    # cycles of each output at its own mid level
+    levels = []
+    for label, v in (("v_p", v_p), ("v_n", v_n)):
+        _, values = _clip(t, v, start, stop)
+        level = (values.max() + values.min()) / 2.0
+        try:
+            _cycles_in_window(t, v, level, start, stop, min_swing)
+        except MeasureError as error:
+            raise _labelled(label, error) from None
+        levels.append(level)
 
     # whole periods, ending at the window stop
     periods = math.floor((stop - start) * frequency + 1e-9)
@@ -176,8 +235,7 @@ def phase_error(t, v_p, v_n, frequency: float, t_start=None, t_stop=None) -> Pha
     for label, v in (("v_p", v_p), ("v_n", v_n)):
         uniform = np.interp(grid, t, v)
         component = np.dot(uniform, rotor)
-        peak_to_peak = np.ptp(uniform)
-        if peak_to_peak == 0 or 2.0 * abs(component) / samples <= 0.01 * peak_to_peak:
+        if 2.0 * abs(component) / samples <= 0.01 * np.ptp(uniform):
             raise MeasureError(f"{label} has no fundamental at {frequency:.6g} Hz")
         angles.append(np.angle(component, deg=True))
 
@@ -186,9 +244,7 @@ def phase_error(t, v_p, v_n, frequency: float, t_start=None, t_stop=None) -> Pha
 
     # pulse centres
     phases = []
-    for label, v in (("v_p", v_p), ("v_n", v_n)):
-        _, values = _clip(t, v, start, stop)
-        level = (values.max() + values.min()) / 2.0
+    for label, v, level in (("v_p", v_p, levels[0]), ("v_n", v_n, levels[1])):
         centres = _pulse_centres(t, v, level, start, stop)
         if centres.size < MIN_CYCLES:
             raise MeasureError(
@@ -201,11 +257,8 @@ def phase_error(t, v_p, v_n, frequency: float, t_start=None, t_stop=None) -> Pha
 
 
 def _pulse_centres(t, v, level, start, stop) -> np.ndarray:
-    try:
-        rising = crossings(t, v, level, "rising")
-        falling = crossings(t, v, level, "falling")
-    except MeasureError:
-        return np.empty(0)
+    rising = crossings(t, v, level, "rising")
+    falling = crossings(t, v, level, "falling")
 
     rising = rising[rising >= start]
     after = np.searchsorted(falling, rising, side="right")
@@ -220,8 +273,9 @@ def _pulse_centres(t, v, level, start, stop) -> np.ndarray:
 # Start-up
 # ============================================================================
 
-def settle_time(t, v_p, v_n, t_enable: float, frequency_tolerance: float = 0.01,
-                amplitude_fraction: float = 0.9, final_window: float = FINAL_WINDOW) -> float:
+def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float,
+                frequency_tolerance: float = 0.01, amplitude_fraction: float = 0.9,
+                final_window: float = FINAL_WINDOW) -> float:
     t, v_p = _trace(t, v_p, "v_p")
     _, v_n = _trace(t, v_n, "v_n")
     if not t[0] <= t_enable < t[-1] - final_window:
@@ -235,23 +289,18 @@ def settle_time(t, v_p, v_n, t_enable: float, frequency_tolerance: float = 0.01,
     except MeasureError:
         raise MeasureError("the output pair does not oscillate after enable") from None
     rising = rising[rising > t_enable]
-    if rising.size < MIN_CYCLES + 1:
+    if rising.size < 2:
         raise MeasureError("the output pair does not oscillate after enable")
     starts, stops = rising[:-1], rising[1:]
     cycle_frequency = 1.0 / (stops - starts)
+    amplitude, _ = cycle_swings(t, difference, rising, 0.0)
 
-    # The crossings themselves sit at zero, so they bound each cycle's extremes.
-    first = np.searchsorted(t, starts, side="right")
-    last = np.searchsorted(t, stops, side="left")
-    amplitude = np.empty(starts.size)
-    for k, (i, j) in enumerate(zip(first, last)):
-        inside = difference[i:j]
-        amplitude[k] = max(inside.max(initial=0.0), 0.0) - min(inside.min(initial=0.0), 0.0)
-
-    # final values
+    # final values, from cycles that pass the floors
     final = starts >= t[-1] - final_window
-    if final.sum() < MIN_CYCLES:
-        raise MeasureError("the output pair does not oscillate through the final window")
+    try:
+        check_cycles(t, difference, rising[rising >= t[-1] - final_window], 0.0, min_swing)
+    except MeasureError as error:
+        raise _labelled(f"the output pair in the final {final_window * 1e9:g} ns", error) from None
     final_frequency = cycle_frequency[final].mean()
     final_amplitude = amplitude[final].mean()
 

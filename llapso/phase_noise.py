@@ -23,11 +23,12 @@ import math
 
 import numpy as np
 
-from llapso.measure import MeasureError, crossings
+from llapso.measure import MeasureError, check_cycles, crossings
 
 HARMONICS = 2
 GUARD_AFTER = 2e-9
 GUARD_BEFORE = 0.2e-9
+LEAD = 5e-9
 MAX_CONDITION = 100.0
 
 
@@ -52,21 +53,29 @@ def _mean_delay(reference: np.ndarray, disturbed: np.ndarray, start: float, stop
     return float(np.mean(paired - chosen))
 
 
-def sensitivity(time_a, signal_a, time_b, signal_b, injections, charge):
+def sensitivity(time_a, signal_a, time_b, signal_b, injections, charge, *, min_swing):
     """Phase of the carrier at each impulse, and delta_phi / delta_q there.
 
     Both signals are differential (XA - XB), crossing zero. A delay of the
-    disturbed record is a negative phase step.
+    disturbed record is a negative phase step. Every cycle from LEAD before
+    the first impulse to the end must pass the floors of check_cycles.
     """
     rising_a = crossings(time_a, signal_a, 0.0, "rising")
     rising_b = crossings(time_b, signal_b, 0.0, "rising")
     if rising_a.size < 8 or rising_b.size < 8:
         raise MeasureError("the records do not oscillate")
+    for label, time, signal, rising in (("undisturbed", time_a, signal_a, rising_a),
+                                        ("disturbed", time_b, signal_b, rising_b)):
+        try:
+            check_cycles(np.asarray(time, dtype=float), np.asarray(signal, dtype=float),
+                         rising[rising >= injections[0] - LEAD], 0.0, min_swing)
+        except MeasureError as error:
+            raise MeasureError(f"{label} record: {error}") from None
     period = float(np.median(np.diff(rising_a[-20:])))
 
     phases = []
     steps = []
-    bounds = np.concatenate(([injections[0] - 5e-9], injections, [min(rising_a[-1], rising_b[-1])]))
+    bounds = np.concatenate(([injections[0] - LEAD], injections, [min(rising_a[-1], rising_b[-1])]))
     delays = [_mean_delay(rising_a, rising_b, bounds[index] + (GUARD_AFTER if index else 0.0),
                           bounds[index + 1] - GUARD_BEFORE)
               for index in range(bounds.size - 1)]

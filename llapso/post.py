@@ -11,9 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency, holds_still,
-                            overlap, phase_error, range_extremes, segments,
-                            settle_time, swing)
+from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency, overlap,
+                            phase_error, range_extremes, segments, settle_time, swing)
 from llapso.phase_noise import impulse_times, phase_noise_dbc, rms_of_fit, sensitivity
 from llapso.rawfile import Plot, RawFileError, read_raw
 
@@ -26,17 +25,30 @@ class PostError(Exception):
 # Settings
 # ============================================================================
 
-CARRIER_WINDOW   = 40e-9
-POWERDOWN_WINDOW = 30e-9
-SETTLE_FRACTION  = 0.7
-VCNT_ENDS        = (0.3, 0.9)
-VCNT_TOLERANCE   = 0.025
-MIN_SUPPLY       = 0.5
-SLEEP_WINDOW     = (50e-9, 20e-9)
-IMPULSE_GAIN     = 100e-6
-NOISE_OFFSET     = 1e6
-STAGE_OP_ORDER   = ((0, 0.3), (7, 0.3), (0, 0.9), (7, 0.9))
-CONTROLS         = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
+CARRIER_WINDOW     = 40e-9
+POWERDOWN_WINDOW   = 30e-9
+SETTLE_FRACTION    = 0.7
+VCNT_ENDS          = (0.3, 0.9)
+VCNT_TOLERANCE     = 0.025
+MIN_SUPPLY         = 0.5
+SLEEP_WINDOW       = (50e-9, 20e-9)
+IMPULSE_GAIN       = 100e-6
+NOISE_OFFSET       = 1e6
+STAGE_OP_ORDER     = ((0, 0.3), (7, 0.3), (0, 0.9), (7, 0.9))
+CONTROLS           = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
+
+# Swing floors, peak to peak in every cycle, as shares of VDD. LO_P and LO_N
+# are rail-to-rail buffer outputs that the swing rows hold to 90 %, so half
+# of VDD refuses only a dead carrier, and their difference gets twice that.
+# XA - XB swings 1.9 V at tt (carrier run) and has no row of its own, so
+# its floor of a quarter of VDD sits far below that and far above a ripple.
+OUTPUT_FLOOR       = 0.5
+PAIR_FLOOR         = 1.0
+CORE_FLOOR         = 0.25
+
+# An average over fewer steps than this is an interpolation between the
+# ends of a record, not a measured current.
+MIN_AVERAGE_POINTS = 20
 
 
 # ============================================================================
@@ -58,8 +70,18 @@ def _transient_plots(plots: list[Plot], count: int) -> list[Plot]:
     return transient
 
 
+def _average(plot: Plot, name: str, start: float, stop: float) -> float:
+    t = plot["time"]
+    points = int(np.count_nonzero((t >= start) & (t <= stop)))
+    if points < MIN_AVERAGE_POINTS:
+        raise PostError(
+            f"{name} has too few points for an average from {start * 1e9:.4g} to "
+            f"{stop * 1e9:.4g} ns ({points}, at least {MIN_AVERAGE_POINTS})")
+    return average(t, plot[name], start, stop)
+
+
 def _supply(plot: Plot, start: float, stop: float) -> float:
-    vdd = average(plot["time"], plot["v(vdd)"], start, stop)
+    vdd = _average(plot, "v(vdd)", start, stop)
     if vdd < MIN_SUPPLY:
         raise PostError(f"v(vdd) averages {vdd:.3g} V, the supply is not up")
     return vdd
@@ -90,7 +112,8 @@ def _carrier_frequency(plot: Plot) -> tuple[float, float, float, float, float]:
     if enable >= start:
         raise PostError(f"v(en) rises inside the last {CARRIER_WINDOW * 1e9:g} ns")
     with _about("v(lo_p) frequency"):
-        f = frequency(plot["time"], plot["v(lo_p)"], vdd / 2.0, start, stop)
+        f = frequency(plot["time"], plot["v(lo_p)"], vdd / 2.0, start, stop,
+                      min_swing=OUTPUT_FLOOR * vdd)
     return f, vdd, enable, start, stop
 
 
@@ -104,36 +127,24 @@ def carrier_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     outputs = {name: plot[name] for name in ("v(lo_p)", "v(lo_n)")}
     lo_p, lo_n = outputs.values()
 
-    # A stopped loop is a measured result, so it reads 0 MHz and leaves out
-    # the figures that need cycles.
-    start, stop = _final_window(plot, CARRIER_WINDOW)
-    vdd = _supply(plot, start, stop)
-    if holds_still(t, lo_p, vdd / 2.0, start, stop):
-        _enable_time(plot, vdd)
-        print(f"carrier: v(lo_p) holds still over the last {CARRIER_WINDOW * 1e9:g} ns", file=sys.stderr)
-        figures = [("freq_mhz", 0.0)]
-        for name, output in outputs.items():
-            figures.append(("swing_pct", swing(t, output, start, stop) / vdd * 100.0))
-        figures.append(("idd_ma", -average(t, plot["i(vsup)"], start, stop) * 1e3))
-        return figures
-
     f, vdd, enable, start, stop = _carrier_frequency(plot)
     figures = [("freq_mhz", f / 1e6)]
-    for name, output in outputs.items():
-        with _about(f"{name} swing"):
-            figures.append(("swing_pct", swing(t, output, start, stop) / vdd * 100.0))
+    for output in outputs.values():
+        figures.append(("swing_pct", swing(t, output, start, stop) / vdd * 100.0))
     for name, output in outputs.items():
         with _about(f"{name} duty cycle"):
-            figures.append(("duty_pct", duty_cycle(t, output, vdd / 2.0, start, stop)))
+            figures.append(("duty_pct", duty_cycle(t, output, vdd / 2.0, start, stop,
+                                                   min_swing=OUTPUT_FLOOR * vdd)))
 
     with _about("settling time"):
-        figures.append(("settle_ns", settle_time(t, lo_p, lo_n, enable)))
+        figures.append(("settle_ns", settle_time(t, lo_p, lo_n, enable,
+                                                 min_swing=PAIR_FLOOR * vdd)))
     with _about("antiphase error"):
-        phase = phase_error(t, lo_p, lo_n, f, start, stop)
+        phase = phase_error(t, lo_p, lo_n, f, start, stop, min_swing=OUTPUT_FLOOR * vdd)
     figures.append(("phase_error_deg", abs(phase.dft_deg)))
     figures.append(("phase_centres_deg", abs(phase.centres_deg)))
 
-    supply_current = -average(t, plot["i(vsup)"], start, stop)
+    supply_current = -_average(plot, "i(vsup)", start, stop)
     figures.append(("idd_ma", supply_current * 1e3))
     return figures
 
@@ -150,7 +161,7 @@ def _segment_frequencies(plot: Plot) -> dict[tuple[int, float], float]:
         vdd = _supply(plot, segment.settled, segment.stop)
         where = f"segment at {segment.start * 1e9:.1f} ns"
 
-        if average(t, plot["v(en)"], segment.settled, segment.stop) < vdd / 2.0:
+        if _average(plot, "v(en)", segment.settled, segment.stop) < vdd / 2.0:
             raise PostError(f"{where}: EN is low")
 
         vcnt, *trims = segment.values
@@ -168,8 +179,8 @@ def _segment_frequencies(plot: Plot) -> dict[tuple[int, float], float]:
         if key in table:
             raise PostError(f"{where}: code {code} at Vcnt {nearest} V is set twice")
         with _about(f"{where}, v(lo_p) frequency"):
-            table[key] = frequency(t, plot["v(lo_p)"], vdd / 2.0,
-                                   segment.settled, segment.stop)
+            table[key] = frequency(t, plot["v(lo_p)"], vdd / 2.0, segment.settled,
+                                   segment.stop, min_swing=OUTPUT_FLOOR * vdd)
     return table
 
 
@@ -219,7 +230,7 @@ def powerdown_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     (plot,) = _transient_plots(plots, 1)
     start, stop = _final_window(plot, POWERDOWN_WINDOW)
     _supply(plot, start, stop)
-    supply_current = -average(plot["time"], plot["i(vsup)"], start, stop)
+    supply_current = -_average(plot, "i(vsup)", start, stop)
     return [("idd_ua", supply_current * 1e6)]
 
 
@@ -243,8 +254,8 @@ def tempco_figures(plots: list[Plot]) -> list[tuple[str, float]]:
 def restart_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     (plot,) = _transient_plots(plots, 1)
     t = plot["time"]
-    stop = float(t[-1])
-    vdd = _supply(plot, stop - CARRIER_WINDOW, stop)
+    start, stop = _final_window(plot, CARRIER_WINDOW)
+    vdd = _supply(plot, start, stop)
     try:
         rising = crossings(t, plot["v(en)"], vdd / 2.0, "rising")
         falling = crossings(t, plot["v(en)"], vdd / 2.0, "falling")
@@ -258,13 +269,14 @@ def restart_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     sleep_start, sleep_stop = second - SLEEP_WINDOW[0], second - SLEEP_WINDOW[1]
     if sleep_start < falling[0]:
         raise PostError("sleep between the bursts is too short to measure")
-    sleep_current = -average(t, plot["i(vsup)"], sleep_start, sleep_stop)
+    sleep_current = -_average(plot, "i(vsup)", sleep_start, sleep_stop)
 
     after = t >= second - 1e-9
     with _about("second start"):
-        settle = settle_time(t[after], plot["v(lo_p)"][after], plot["v(lo_n)"][after], second)
+        settle = settle_time(t[after], plot["v(lo_p)"][after], plot["v(lo_n)"][after], second,
+                             min_swing=PAIR_FLOOR * vdd)
     with _about("v(lo_p) frequency"):
-        f = frequency(t, plot["v(lo_p)"], vdd / 2.0, stop - CARRIER_WINDOW, stop)
+        f = frequency(t, plot["v(lo_p)"], vdd / 2.0, start, stop, min_swing=OUTPUT_FLOOR * vdd)
     return [
         ("idd_sleep_ua", sleep_current * 1e6),
         ("settle2_ns",   settle),
@@ -285,11 +297,12 @@ def noise_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     area = float(np.sum(np.diff(disturbed["time"]) * (shape[1:] + shape[:-1]) / 2.0))
     charge = IMPULSE_GAIN * area / injections.size
 
+    vdd = _supply(quiet, *_final_window(quiet, CARRIER_WINDOW))
     with _about("impulse sensitivity"):
         phases, steps, period = sensitivity(
             quiet["time"], quiet["v(xdut.xa)"] - quiet["v(xdut.xb)"],
             disturbed["time"], disturbed["v(xdut.xa)"] - disturbed["v(xdut.xb)"],
-            injections, charge)
+            injections, charge, min_swing=CORE_FLOOR * vdd)
         gamma_over_q = rms_of_fit(phases, steps)
 
     frequencies = np.real(spectrum["frequency"])

@@ -5,11 +5,12 @@
 import numpy as np
 import pytest
 
-from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency,
-                            overlap, phase_error, range_extremes, segments,
-                            settle_time, swing)
+from llapso.measure import (MIN_CYCLE_POINTS, MeasureError, average, check_cycles, crossings,
+                            cycle_swings, duty_cycle, frequency, overlap, phase_error,
+                            range_extremes, segments, settle_time, swing)
 
-F_LO = 870e6
+F_LO  = 870e6
+FLOOR = 0.6
 
 
 # ============================================================================
@@ -33,6 +34,10 @@ def square(phase, duty, edge=0.02):
 
 def square_wave(t, f=F_LO, duty=0.5, delay=0.0, high=1.2):
     return high * square((t - delay) * f, duty)
+
+
+def centred_wave(t, peak_to_peak, f=F_LO, mid=0.6):
+    return mid + peak_to_peak * (square(t * f, 0.5) - 0.5)
 
 
 # ============================================================================
@@ -61,16 +66,17 @@ def test_crossing_level():
 def test_frequency():
     t = uneven_time(100e-9)
     v = square_wave(t)
-    assert frequency(t, v, 0.6) == pytest.approx(F_LO, rel=1e-6)
-    assert frequency(t, v, 0.6, 60e-9, 100e-9) == pytest.approx(F_LO, rel=1e-6)
+    assert frequency(t, v, 0.6, min_swing=FLOOR) == pytest.approx(F_LO, rel=1e-6)
+    assert frequency(t, v, 0.6, 60e-9, 100e-9, min_swing=FLOOR) == pytest.approx(F_LO, rel=1e-6)
 
 
 @pytest.mark.parametrize("duty", [0.45, 0.5, 0.55])
 def test_duty_cycle(duty):
     t = uneven_time(60e-9)
     v = square_wave(t, duty=duty)
-    assert duty_cycle(t, v, 0.6, 20e-9, 60e-9) == pytest.approx(duty * 100, abs=0.02)
-    assert duty_cycle(t, 1.2 - v, 0.6, 20e-9, 60e-9) == pytest.approx(100 - duty * 100, abs=0.02)
+    assert duty_cycle(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR) == pytest.approx(duty * 100, abs=0.02)
+    assert duty_cycle(t, 1.2 - v, 0.6, 20e-9, 60e-9, min_swing=FLOOR) == pytest.approx(
+        100 - duty * 100, abs=0.02)
 
 
 def test_swing_and_average():
@@ -89,15 +95,103 @@ def test_measure_rejects_bad_input():
     v = square_wave(t)
 
     with pytest.raises(MeasureError, match="monotonic"):
-        frequency(t[::-1], v, 0.6)
+        frequency(t[::-1], v, 0.6, min_swing=FLOOR)
     with pytest.raises(MeasureError, match="no rising crossing"):
         crossings(t, np.zeros_like(t), 0.6)
     with pytest.raises(MeasureError, match="whole cycles"):
-        frequency(t, v, 0.6, 18e-9, 20e-9)
+        frequency(t, v, 0.6, 18e-9, 20e-9, min_swing=FLOOR)
     with pytest.raises(MeasureError, match="outside the record"):
         swing(t, v, 10e-9, 30e-9)
     with pytest.raises(MeasureError, match="edge"):
         crossings(t, v, 0.6, "up")
+
+
+# ============================================================================
+# Floors
+# ============================================================================
+
+def test_cycle_swings_of_a_sine():
+    t = np.linspace(0.0, 20e-9, 20001)
+    v = 0.3 * np.sin(2 * np.pi * 250e6 * t)
+    rising = crossings(t, v, 0.0)
+    swings, points = cycle_swings(t, v, rising, 0.0)
+    np.testing.assert_allclose(swings, 0.6, rtol=1e-6)
+    assert points.tolist() == [3999] * 4
+
+
+def test_ripple_at_mid_rail_is_refused():
+    t = uneven_time(60e-9)
+    v = 0.6 + 1e-3 * np.sin(2 * np.pi * F_LO * t)
+    message = r"20 to 60 ns: the smallest cycle swings 2(\.000)? mV .* floor of 600 mV"
+    with pytest.raises(MeasureError, match=message):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match=message):
+        duty_cycle(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.6, 1.2])
+def test_flat_output_is_refused(level):
+    t = uneven_time(60e-9)
+    with pytest.raises(MeasureError, match="^no rising crossing of 0.6$"):
+        frequency(t, np.full_like(t, level), 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+def test_floor_sits_at_its_value():
+    t = uneven_time(60e-9)
+    above = centred_wave(t, 1.1 * FLOOR)
+    assert frequency(t, above, 0.6, 20e-9, 60e-9, min_swing=FLOOR) == pytest.approx(F_LO, rel=1e-6)
+    assert duty_cycle(t, above, 0.6, 20e-9, 60e-9, min_swing=FLOOR) == pytest.approx(50, abs=0.02)
+    with pytest.raises(MeasureError, match="swings 540 mV peak to peak, below the floor of 600 mV"):
+        frequency(t, centred_wave(t, 0.9 * FLOOR), 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+@pytest.mark.parametrize("floor", [0.0, -0.6])
+def test_floor_must_be_positive(floor):
+    t = uneven_time(60e-9)
+    with pytest.raises(MeasureError, match="floor must be positive"):
+        frequency(t, square_wave(t), 0.6, 20e-9, 60e-9, min_swing=floor)
+
+
+def test_decaying_output_is_refused():
+    # every cycle stays above the floor, but the last ones swing 55 % of the first
+    t = uneven_time(60e-9)
+    envelope = np.interp(t, [20e-9, 60e-9], [1.0, 0.55])
+    v = 0.6 + envelope * (square_wave(t) - 0.6)
+    with pytest.raises(MeasureError, match=r"the swing decays from 1\d{3}(\.\d)? to 7\d\d"):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+    # a fall of 10 % is still a running loop
+    envelope = np.interp(t, [20e-9, 60e-9], [1.0, 0.9])
+    v = 0.6 + envelope * (square_wave(t) - 0.6)
+    assert frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR) == pytest.approx(F_LO, rel=1e-6)
+
+
+def test_whole_cycles_are_counted():
+    t = uneven_time(60e-9)
+    v = square_wave(t)
+    period = 1.0 / F_LO
+    start = 20 * period - 0.2 * period
+    with pytest.raises(MeasureError, match="4 whole cycles, at least 5 are needed"):
+        frequency(t, v, 0.6, start, start + 4.5 * period, min_swing=FLOOR)
+    assert frequency(t, v, 0.6, start, start + 5.5 * period, min_swing=FLOOR) == pytest.approx(
+        F_LO, rel=1e-6)
+
+
+def test_coarse_record_is_refused():
+    period = 1.0 / F_LO
+    coarse = np.arange(0.0, 40e-9, period / 12.3)
+    with pytest.raises(MeasureError, match=f"a cycle holds 1[23] points, at least {MIN_CYCLE_POINTS}"):
+        frequency(coarse, np.sin(2 * np.pi * F_LO * coarse), 0.0, min_swing=1.0)
+    fine = np.arange(0.0, 40e-9, period / 25.3)
+    assert frequency(fine, np.sin(2 * np.pi * F_LO * fine), 0.0, min_swing=1.0) == pytest.approx(
+        F_LO, rel=1e-4)
+
+
+def test_check_cycles_returns_the_swings():
+    t = uneven_time(20e-9)
+    v = centred_wave(t, 0.8)
+    rising = crossings(t, v, 0.6)
+    np.testing.assert_allclose(check_cycles(t, v, rising, 0.6, FLOOR), 0.8, rtol=1e-9)
 
 
 # ============================================================================
@@ -113,7 +207,7 @@ def test_complementary_45_percent_reads_zero():
     lag = (crossings(t, v_n, 0.6)[5] - crossings(t, v_p, 0.6)[5]) * F_LO * 360
     assert lag == pytest.approx(162.0, abs=0.05)
 
-    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9)
+    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
     assert result.dft_deg == pytest.approx(0.0, abs=0.01)
     assert result.centres_deg == pytest.approx(0.0, abs=0.01)
 
@@ -124,12 +218,12 @@ def test_delay_of_10_ps():
     v_n = square_wave(t, delay=0.5 / F_LO + 10e-12)
     expected = 10e-12 * F_LO * 360
 
-    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9)
+    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
     assert expected == pytest.approx(3.132, abs=1e-3)
     assert result.dft_deg == pytest.approx(expected, abs=0.01)
     assert result.centres_deg == pytest.approx(expected, abs=0.01)
 
-    swapped = phase_error(t, v_n, v_p, F_LO, 20e-9, 60e-9)
+    swapped = phase_error(t, v_n, v_p, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
     assert swapped.dft_deg == pytest.approx(-expected, abs=0.01)
     assert swapped.centres_deg == pytest.approx(-expected, abs=0.01)
 
@@ -139,15 +233,30 @@ def test_phase_with_unequal_duty_and_offset():
     t = uneven_time(60e-9)
     v_p = square_wave(t, duty=0.47)
     v_n = 0.05 + square_wave(t, duty=0.53, delay=0.47 / F_LO - 5e-12)
-    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9)
+    result = phase_error(t, v_p, v_n, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
     assert result.dft_deg == pytest.approx(-5e-12 * F_LO * 360, abs=0.01)
     assert result.centres_deg == pytest.approx(-5e-12 * F_LO * 360, abs=0.01)
 
 
 def test_phase_rejects_flat_output():
     t = uneven_time(40e-9)
-    with pytest.raises(MeasureError, match="fundamental"):
-        phase_error(t, square_wave(t), np.full_like(t, 0.6), F_LO)
+    with pytest.raises(MeasureError, match="^v_n: no rising crossing"):
+        phase_error(t, square_wave(t), np.full_like(t, 0.6), F_LO, min_swing=FLOOR)
+
+
+def test_phase_rejects_a_dead_output():
+    t = uneven_time(60e-9)
+    v_n = 0.6 + 1e-3 * np.sin(2 * np.pi * F_LO * t)
+    with pytest.raises(MeasureError, match="^v_n: 20 to 60 ns: the smallest cycle swings"):
+        phase_error(t, square_wave(t), v_n, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match="^v_p: 20 to 60 ns: the smallest cycle swings"):
+        phase_error(t, v_n, square_wave(t), F_LO, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+def test_phase_rejects_an_output_at_twice_the_frequency():
+    t = uneven_time(40e-9)
+    with pytest.raises(MeasureError, match="^v_n has no fundamental at 8.7e"):
+        phase_error(t, square_wave(t), square_wave(t, f=2 * F_LO), F_LO, min_swing=FLOOR)
 
 
 # ============================================================================
@@ -171,18 +280,40 @@ def test_settle_time(tau_amplitude, tau_frequency):
 
     # 90 % of the amplitude after tau ln 10, 1 % of the frequency after tau ln 20
     expected = max(tau_amplitude * np.log(10), tau_frequency * np.log(20)) * 1e9
-    assert settle_time(t, v_p, v_n, 5e-9) == pytest.approx(expected, abs=1.0 / F_LO * 1e9 * 1.5)
+    assert settle_time(t, v_p, v_n, 5e-9, min_swing=1.0) == pytest.approx(expected, abs=1.0 / F_LO * 1e9 * 1.5)
+
+
+def test_settle_time_rejects_a_dead_pair():
+    # the record that read a settling time of 0.54 ns before the floors
+    t = uneven_time(150e-9, step=4e-12)
+    ripple = 1e-3 * np.sin(2 * np.pi * F_LO * t)
+    with pytest.raises(MeasureError, match="final 20 ns: the smallest cycle swings 4(\\.000)? mV"):
+        settle_time(t, 0.6 + ripple, 0.6 - ripple, 5e-9, min_swing=1.0)
+
+
+def test_settle_time_rejects_a_decaying_pair():
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
+    fade = np.interp(t, [130e-9, 150e-9], [1.0, 0.6])
+    with pytest.raises(MeasureError, match="final 20 ns: the swing decays"):
+        settle_time(t, 0.6 + fade * (v_p - 0.6), 0.6 + fade * (v_n - 0.6), 5e-9, min_swing=1.0)
 
 
 def test_settle_time_rejects_wandering_and_silent():
     t = uneven_time(150e-9, step=4e-12)
     difference = (1.0 + 0.5 * np.sin(2 * np.pi * t / 25e-9)) * np.sin(2 * np.pi * F_LO * t)
-    with pytest.raises(MeasureError, match="settle"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9)
+    with pytest.raises(MeasureError, match="final 20 ns: the swing decays"):
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+
+    # frequency wandering by 3 % at a steady amplitude
+    difference = np.sin(2 * np.pi * F_LO * (t + 0.03 * 25e-9 / (2 * np.pi)
+                                              * np.sin(2 * np.pi * t / 25e-9)))
+    with pytest.raises(MeasureError, match="does not settle before the final window"):
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
 
     flat = np.full_like(t, 0.6)
     with pytest.raises(MeasureError, match="oscillate"):
-        settle_time(t, flat, flat, 5e-9)
+        settle_time(t, flat, flat, 5e-9, min_swing=1.0)
 
 
 # ============================================================================

@@ -61,6 +61,17 @@ def test_sensitivity_reads_a_delay_as_a_negative_step():
     # the disturbed record falls 10 ps behind at 30 ns
     delay = np.where(t > 30e-9, 10e-12, 0.0)
     disturbed = np.sin(2 * np.pi * (t - delay) / period)
-    phases, steps, measured = sensitivity(t, quiet, t, disturbed, np.array([30e-9]), 1e-15)
+    phases, steps, measured = sensitivity(t, quiet, t, disturbed, np.array([30e-9]), 1e-15,
+                                          min_swing=1.0)
     assert measured == pytest.approx(period, rel=1e-4)
     assert steps[0] == pytest.approx(-2 * np.pi * 10e-12 / period / 1e-15, rel=0.02)
+
+
+def test_sensitivity_refuses_a_dead_record():
+    period = 1.15e-9
+    t = np.linspace(0, 60e-9, 120001)
+    quiet = np.sin(2 * np.pi * t / period)
+    with pytest.raises(MeasureError, match="^disturbed record: the smallest cycle swings 2 mV"):
+        sensitivity(t, quiet, t, 1e-3 * quiet, np.array([30e-9]), 1e-15, min_swing=1.0)
+    with pytest.raises(MeasureError, match="^undisturbed record: the smallest cycle swings 2 mV"):
+        sensitivity(t, 1e-3 * quiet, t, quiet, np.array([30e-9]), 1e-15, min_swing=1.0)

@@ -2,10 +2,13 @@
 # test_post.py: end-to-end tests of the bench figure command
 # ----------------------------------------------------------------------------
 
+import io
 import os
 import subprocess
 import sys
+from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import pytest
@@ -14,6 +17,8 @@ sys.path.insert(0, str(Path(__file__).parent))
 
 from test_measure import F_LO, square, uneven_time  # noqa: E402
 from test_rawfile import raw_text, write_raw        # noqa: E402
+
+from llapso import post                             # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD  = 1.2
@@ -35,11 +40,34 @@ def enable(t, at):
     return VDD * np.clip((t - at) / 100e-12, 0.0, 1.0)
 
 
-def carrier_record(f=F_LO, skew=10e-12, tau=5e-9, drop=()):
+def column(data, name):
+    return 1 + [variable for variable, _ in data["variables"][1:]].index(name)
+
+
+def replace(data, name, shape):
+    # shape maps the time axis and the old vector to the new vector
+    t = data["table"][:, 0]
+    index = column(data, name)
+    data["table"][:, index] = shape(t, data["table"][:, index].copy())
+    return data
+
+
+def ripple(t, level=VDD / 2, amplitude=1e-3, f=F_LO):
+    return level + amplitude * np.sin(2 * np.pi * f * t)
+
+
+def resample(data, t):
+    table = data["table"]
+    columns = [np.interp(t, table[:, 0], table[:, index]) for index in range(1, table.shape[1])]
+    return dict(data, table=np.column_stack([t] + columns))
+
+
+def carrier_record(f=F_LO, skew=10e-12, tau=5e-9, drop=(), wander=0.0):
+    # wander: peak frequency deviation, as a share of f, over a 25 ns period
     t = uneven_time(150e-9, step=4e-12)
     t_enable = 5.05e-9
     envelope = 1.0 - np.exp(-np.clip(t - t_enable, 0.0, None) / tau)
-    cycles = (t - t_enable) * f
+    cycles = (t - t_enable) * f + wander * f * 25e-9 / (2 * np.pi) * np.sin(2 * np.pi * t / 25e-9)
     lo_p = VDD / 2 * (1.0 + envelope * (2 * square(cycles, 0.5) - 1))
     lo_n = VDD / 2 * (1.0 + envelope * (2 * square(cycles - 0.5 - skew * f, 0.5) - 1))
     vectors = {
@@ -80,8 +108,11 @@ def segment_record(settings):
     return record(t, vectors)
 
 
-def powerdown_record():
-    t = uneven_time(100e-9, step=20e-12)
+RANGE_SETTINGS = [(0, 0.9, 990e6), (7, 0.3, 850e6), (0, 0.3, 1010e6), (7, 0.9, 830e6)]
+
+
+def powerdown_record(t=None):
+    t = uneven_time(100e-9, step=20e-12) if t is None else t
     zero = np.zeros_like(t)
     return record(t, {
         "v(en)":   zero,
@@ -105,6 +136,20 @@ def run_post(*arguments, cwd, signoff_dir=None):
                           cwd=cwd, env=env, capture_output=True, text=True, timeout=60)
 
 
+class Run(NamedTuple):
+    returncode: int
+    stdout:     str
+    stderr:     str
+
+
+def run_in_process(bench, plots, tmp_path):
+    path = write_raw(tmp_path / f"{bench}.raw", plots)
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with redirect_stdout(stdout), redirect_stderr(stderr):
+        code = post.main([bench, str(path)])
+    return Run(code, stdout.getvalue(), stderr.getvalue())
+
+
 def parse(run):
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
@@ -117,7 +162,7 @@ def parse(run):
 
 
 def check_fails(run, *words):
-    assert run.returncode != 0
+    assert run.returncode == 1
     assert run.stdout == ""
     assert len(run.stderr.strip().splitlines()) == 1
     for word in words:
@@ -143,8 +188,10 @@ def test_carrier(tmp_path):
         if name == "duty_pct":
             assert value == pytest.approx(50.0, abs=0.05)
 
-    # envelope time constant 5 ns, so 90 % after 5 ns times ln 10
-    assert figures["settle_ns"] == pytest.approx(5 * np.log(10), abs=1.2)
+    # Envelope time constant 5 ns, so 90 % after 5 ns times ln 10. The
+    # figure is the start of a whole cycle, and this record puts that point
+    # 0.02 periods after one.
+    assert figures["settle_ns"] == pytest.approx(5 * np.log(10), rel=0.02)
     assert figures["phase_error_deg"] == pytest.approx(3.132, abs=0.01)
     assert figures["phase_centres_deg"] == pytest.approx(3.132, abs=0.01)
     assert figures["idd_ma"] == pytest.approx(1.5, rel=0.01)
@@ -157,20 +204,12 @@ def test_carrier_prints_magnitude_for_a_leading_output(tmp_path):
     assert figures["phase_centres_deg"] == pytest.approx(6.264, abs=0.01)
 
 
-def test_carrier_stopped_loop_reads_zero(tmp_path):
-    data = carrier_record()
-    t = data["table"][:, 0]
+def test_carrier_stopped_loop_fails(tmp_path):
     # LO_P stops high at 60 ns, as with an output clamped by its kick switch
-    column = 1 + [name for name, _ in data["variables"][1:]].index("v(lo_p)")
-    data["table"][t > 60e-9, column] = VDD
+    data = replace(carrier_record(), "v(lo_p)", lambda t, v: np.where(t > 60e-9, VDD, v))
     path = write_raw(tmp_path / "carrier.raw", [data])
-    run = run_post("carrier", path, cwd=tmp_path)
-    assert run.returncode == 0
-    assert "holds still" in run.stderr
-    lines = [line.partition(" = ") for line in run.stdout.splitlines()]
-    assert [name for name, _, _ in lines] == ["freq_mhz", "swing_pct", "swing_pct", "idd_ma"]
-    assert float(lines[0][2]) == 0.0
-    assert float(lines[1][2]) == pytest.approx(0.0, abs=1e-6)
+    check_fails(run_post("carrier", path, cwd=tmp_path),
+                "v(lo_p) frequency: 110 to 150 ns: 0 whole cycles, at least 5 are needed")
 
 
 def test_carrier_one_late_edge_fails(tmp_path):
@@ -180,12 +219,12 @@ def test_carrier_one_late_edge_fails(tmp_path):
     column = 1 + [name for name, _ in data["variables"][1:]].index("v(lo_p)")
     data["table"][t > 60e-9, column] = np.where(t[t > 60e-9] > 130e-9, VDD, 0.0)
     path = write_raw(tmp_path / "carrier.raw", [data])
-    check_fails(run_post("carrier", path, cwd=tmp_path), "cycles")
+    check_fails(run_post("carrier", path, cwd=tmp_path),
+                "v(lo_p) frequency: 110 to 150 ns: 0 whole cycles, at least 5 are needed")
 
 
 def test_range_with_frequency_falling_with_vcnt(tmp_path):
-    settings = [(0, 0.9, 990e6), (7, 0.3, 850e6), (0, 0.3, 1010e6), (7, 0.9, 830e6)]
-    path = write_raw(tmp_path / "range.raw", [segment_record(settings)])
+    path = write_raw(tmp_path / "range.raw", [segment_record(RANGE_SETTINGS)])
     lines = parse(run_post("range", path, cwd=tmp_path))
     figures = dict(lines)
 
@@ -227,7 +266,106 @@ def test_tempco(tmp_path):
 
 
 # ============================================================================
-# Failures
+# Dead, decaying, flat and short carriers
+# ============================================================================
+
+def test_carrier_at_55_percent_swing_reads_its_figures(tmp_path):
+    # The floor is half of VDD, so a carrier this small still has figures,
+    # and the swing row judges it.
+    data = carrier_record()
+    for name in ("v(lo_p)", "v(lo_n)"):
+        replace(data, name, lambda t, v: VDD / 2 + 0.55 * (v - VDD / 2))
+    figures = parse(run_in_process("carrier", [data], tmp_path))
+    assert figures[:5] == [("freq_mhz", pytest.approx(870.0, abs=0.01)),
+                           ("swing_pct", pytest.approx(55.0, abs=0.1)),
+                           ("swing_pct", pytest.approx(55.0, abs=0.1)),
+                           ("duty_pct", pytest.approx(50.0, abs=0.05)),
+                           ("duty_pct", pytest.approx(50.0, abs=0.05))]
+    assert dict(figures)["settle_ns"] == pytest.approx(5 * np.log(10), rel=0.02)
+
+
+def test_dead_carrier_at_mid_rail_fails(tmp_path):
+    # both outputs at mid-rail with 1 mV of ripple at 870 MHz
+    data = carrier_record()
+    for name in ("v(lo_p)", "v(lo_n)"):
+        replace(data, name, lambda t, v: ripple(t))
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "v(lo_p) frequency: 110 to 150 ns: the smallest cycle swings",
+                "mV peak to peak, below the floor of 600 mV")
+
+
+def test_flat_carrier_fails(tmp_path):
+    data = carrier_record()
+    for name in ("v(lo_p)", "v(lo_n)"):
+        replace(data, name, lambda t, v: np.full_like(t, VDD / 2))
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "v(lo_p) frequency: no rising crossing of 0.6")
+
+
+def test_decaying_carrier_fails(tmp_path):
+    # Every cycle stays above the floor, but the swing falls from 1.2 to
+    # 0.66 V, so the first and last 8 of the 34 cycles average 1.13 and 0.73 V.
+    def fade(t, v):
+        return VDD / 2 + np.interp(t, [110e-9, 150e-9], [1.0, 0.55]) * (v - VDD / 2)
+
+    data = carrier_record()
+    for name in ("v(lo_p)", "v(lo_n)"):
+        replace(data, name, fade)
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "v(lo_p) frequency: 110 to 150 ns: the swing decays from 113", " to 72")
+
+
+def test_two_point_carrier_fails(tmp_path):
+    t = np.array([0.0, 150e-9])
+    data = record(t, {"v(en)": np.array([0.0, VDD]), "v(lo_p)": np.zeros(2),
+                      "v(lo_n)": np.full(2, VDD), "v(vdd)": np.full(2, VDD),
+                      "i(vsup)": np.full(2, -0.32e-3)})
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "v(vdd) has too few points for an average from 110 to 150 ns (1, at least 20)")
+
+
+def test_carrier_with_four_cycles_fails(tmp_path):
+    check_fails(run_in_process("carrier", [carrier_record(f=120e6)], tmp_path),
+                "v(lo_p) frequency: 110 to 150 ns: 4 whole cycles, at least 5 are needed")
+
+
+def test_coarse_carrier_fails(tmp_path):
+    # 100 ps steps leave 11 or 12 points in each 1.15 ns cycle
+    data = resample(carrier_record(), np.arange(0.0, 150.01e-9, 100e-12))
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "v(lo_p) frequency: 110 to 150 ns: a cycle holds 1",
+                "points, at least 20 are needed")
+
+
+def test_dead_lo_n_fails_its_duty_cycle(tmp_path):
+    data = replace(carrier_record(), "v(lo_n)", lambda t, v: ripple(t))
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "v(lo_n) duty cycle: 110 to 150 ns: the smallest cycle swings",
+                "below the floor of 600 mV")
+
+
+def test_stuck_output_fails(tmp_path):
+    plot = carrier_record()
+    plot["table"][:, 3] = 0.0
+    path = write_raw(tmp_path / "carrier.raw", [plot])
+    check_fails(run_post("carrier", path, cwd=tmp_path), str(path),
+                "v(lo_n) duty cycle: no rising crossing of 0.6")
+
+
+def test_outputs_in_phase_fail_the_settling_time(tmp_path):
+    data = carrier_record()
+    data["table"][:, column(data, "v(lo_n)")] = data["table"][:, column(data, "v(lo_p)")]
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "settling time: the output pair does not oscillate after enable")
+
+
+def test_wandering_carrier_fails_the_settling_time(tmp_path):
+    check_fails(run_in_process("carrier", [carrier_record(wander=0.03)], tmp_path),
+                "settling time: the output pair does not settle before the final window")
+
+
+# ============================================================================
+# Common failures
 # ============================================================================
 
 def test_truncated_file_fails(tmp_path):
@@ -242,46 +380,171 @@ def test_missing_vector_fails(tmp_path):
     check_fails(run_post("carrier", path, cwd=tmp_path), "i(vsup)")
 
 
+def test_two_transients_for_one_bench_fail(tmp_path):
+    check_fails(run_in_process("carrier", [carrier_record(), carrier_record()], tmp_path),
+                "holds 2 transient plots, 1 expected")
+
+
+def test_supply_that_is_not_up_fails(tmp_path):
+    data = replace(carrier_record(), "v(vdd)", lambda t, v: np.full_like(t, 0.3))
+    check_fails(run_in_process("carrier", [data], tmp_path),
+                "v(vdd) averages 0.3 V, the supply is not up")
+
+
 def test_enable_that_never_rises_fails(tmp_path):
     plot = carrier_record()
     plot["table"][:, 1] = 0.0
     path = write_raw(tmp_path / "carrier.raw", [plot])
-    check_fails(run_post("carrier", path, cwd=tmp_path), "v(en)")
+    check_fails(run_post("carrier", path, cwd=tmp_path), "v(en) never rises")
 
 
-def test_stuck_output_fails(tmp_path):
-    plot = carrier_record()
-    plot["table"][:, 3] = 0.0
-    path = write_raw(tmp_path / "carrier.raw", [plot])
-    check_fails(run_post("carrier", path, cwd=tmp_path), str(path))
+def test_enable_that_rises_twice_fails(tmp_path):
+    data = replace(carrier_record(), "v(en)",
+                   lambda t, v: enable(t, 5e-9) - enable(t, 20e-9) + enable(t, 30e-9))
+    check_fails(run_in_process("carrier", [data], tmp_path), "v(en) rises 2 times, once expected")
 
+
+def test_enable_inside_the_window_fails(tmp_path):
+    data = replace(carrier_record(), "v(en)", lambda t, v: enable(t, 120e-9))
+    check_fails(run_in_process("carrier", [data], tmp_path), "v(en) rises inside the last 40 ns")
+
+
+def test_record_shorter_than_the_window_fails(tmp_path):
+    data = carrier_record()
+    data["table"] = data["table"][data["table"][:, 0] <= 30e-9]
+    check_fails(run_in_process("carrier", [data], tmp_path), "record is shorter than 40 ns")
+
+
+def test_unknown_bench_and_absent_file_fail(tmp_path):
+    check_fails(run_post("jitter", tmp_path / "jitter.raw", cwd=tmp_path),
+                "unknown bench 'jitter' (known: carrier, carrier_inband, stage_op,")
+    check_fails(run_post("carrier", cwd=tmp_path), "carrier.raw: cannot be read")
+
+
+def test_figure_that_is_not_finite_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(post.BENCHES, "carrier", lambda plots: [("freq_mhz", float("nan"))])
+    check_fails(run_in_process("carrier", [carrier_record()], tmp_path),
+                "freq_mhz is not a finite number")
+
+
+def test_usage():
+    stderr = io.StringIO()
+    with redirect_stderr(stderr):
+        assert post.main([]) == 2
+        assert post.main(["carrier", "a.raw", "b.raw"]) == 2
+    assert stderr.getvalue() == "usage: python -m llapso.post BENCH [RAWFILE]\n" * 2
+
+
+# ============================================================================
+# Range and overlap failures
+# ============================================================================
 
 def test_range_with_a_missing_segment_fails(tmp_path):
-    settings = [(0, 0.9, 990e6), (7, 0.3, 850e6), (0, 0.3, 1010e6)]
-    path = write_raw(tmp_path / "range.raw", [segment_record(settings)])
-    check_fails(run_post("range", path, cwd=tmp_path), "3 control segments")
+    path = write_raw(tmp_path / "range.raw", [segment_record(RANGE_SETTINGS[:3])])
+    check_fails(run_post("range", path, cwd=tmp_path), "holds 3 control segments, 4 expected")
+
+
+def test_controls_that_never_hold_fail(tmp_path):
+    data = replace(segment_record(RANGE_SETTINGS), "v(vcnt_set)",
+                   lambda t, v: 0.6 + 0.3 * np.sin(2 * np.pi * t / 10e-9))
+    check_fails(run_in_process("range", [data], tmp_path),
+                "the controls are never constant for a whole segment")
+
+
+def test_segment_with_enable_low_fails(tmp_path):
+    data = replace(segment_record(RANGE_SETTINGS), "v(en)", lambda t, v: np.zeros_like(t))
+    check_fails(run_in_process("range", [data], tmp_path), "segment at 0.0 ns: EN is low")
+
+
+def test_segment_at_mid_vcnt_fails(tmp_path):
+    settings = [(0, 0.6, 990e6)] + RANGE_SETTINGS[1:]
+    check_fails(run_in_process("range", [segment_record(settings)], tmp_path),
+                "segment at 0.0 ns: Vcnt 0.600 V is at neither end of 0.3 to 0.9 V")
+
+
+def test_segment_with_a_trim_bit_at_mid_rail_fails(tmp_path):
+    data = replace(segment_record(RANGE_SETTINGS), "v(trim1_set)",
+                   lambda t, v: np.full_like(t, VDD / 2))
+    check_fails(run_in_process("range", [data], tmp_path),
+                "segment at 0.0 ns: trim bit 1 sits at 0.600 V, no logic level")
+
+
+def test_setting_given_twice_fails(tmp_path):
+    settings = [(0, 0.9, 990e6), (7, 0.3, 850e6), (0, 0.9, 990e6), (7, 0.9, 830e6)]
+    check_fails(run_in_process("range", [segment_record(settings)], tmp_path),
+                "segment at 80.5 ns: code 0 at Vcnt 0.9 V is set twice")
+
+
+def test_dead_segment_fails(tmp_path):
+    data = replace(segment_record(RANGE_SETTINGS), "v(lo_p)",
+                   lambda t, v: np.where((t > 40e-9) & (t < 80e-9), ripple(t), v))
+    check_fails(run_in_process("range", [data], tmp_path),
+                "segment at 40.5 ns, v(lo_p) frequency: ",
+                "the smallest cycle swings", "below the floor of 600 mV")
+
+
+def test_range_without_code_0_at_0p9_fails(tmp_path):
+    settings = [(7, 0.3, 850e6), (7, 0.9, 830e6), (0, 0.3, 1010e6), (1, 0.9, 990e6)]
+    check_fails(run_in_process("range", [segment_record(settings)], tmp_path),
+                "no segment at code 0 and Vcnt 0.9 V")
+
+
+def test_overlap_of_codes_two_apart_fails(tmp_path):
+    settings = [(3, 0.3, 900e6), (3, 0.9, 960e6), (5, 0.3, 850e6), (5, 0.9, 910e6)]
+    check_fails(run_in_process("overlap", [segment_record(settings)], tmp_path),
+                "codes [3, 5] are not one adjacent pair")
+
+
+# ============================================================================
+# Power-down and temperature failures
+# ============================================================================
+
+def test_powerdown_needs_points_in_its_window(tmp_path):
+    # 1 ns steps leave 31 points in the last 30 ns, 2 ns steps leave 16
+    def steps(step):
+        return np.concatenate(([0.0], np.arange(0.5e-9, 100e-9, step), [100e-9]))
+
+    fine = powerdown_record(steps(1e-9))
+    assert dict(parse(run_in_process("powerdown", [fine], tmp_path))) == {
+        "idd_ua": pytest.approx(0.4, abs=0.02)}
+    coarse = powerdown_record(steps(2e-9))
+    check_fails(run_in_process("powerdown", [coarse], tmp_path),
+                "v(vdd) has too few points for an average from 70 to 100 ns (16, at least 20)")
+
+
+def test_two_point_powerdown_fails(tmp_path):
+    check_fails(run_in_process("powerdown", [powerdown_record(np.array([0.0, 100e-9]))], tmp_path),
+                "v(vdd) has too few points for an average from 70 to 100 ns (1, at least 20)")
+
+
+def test_short_powerdown_fails(tmp_path):
+    check_fails(run_in_process("powerdown", [powerdown_record(uneven_time(20e-9))], tmp_path),
+                "record is shorter than 30 ns")
 
 
 def test_tempco_with_one_plot_fails(tmp_path):
     path = write_raw(tmp_path / "tempco.raw", [carrier_record()])
-    check_fails(run_post("tempco", path, cwd=tmp_path), "1 transient plots")
+    check_fails(run_post("tempco", path, cwd=tmp_path), "holds 1 transient plots, 2 expected")
 
 
-def test_unknown_bench_and_absent_file_fail(tmp_path):
-    check_fails(run_post("jitter", tmp_path / "jitter.raw", cwd=tmp_path), "unknown bench")
-    check_fails(run_post("carrier", cwd=tmp_path), "carrier.raw")
+@pytest.mark.parametrize("dead, label", [(0, "0 C record"), (1, "70 C record")])
+def test_tempco_with_a_dead_record_fails(tmp_path, dead, label):
+    plots = [carrier_record(f=870e6), carrier_record(f=850e6)]
+    replace(plots[dead], "v(lo_p)", lambda t, v: ripple(t))
+    check_fails(run_in_process("tempco", plots, tmp_path),
+                f"{label}: v(lo_p) frequency: 110 to 150 ns: the smallest cycle swings")
 
 
 # ============================================================================
-# Restart and noise
+# Restart
 # ============================================================================
 
-def restart_record(sleep_current=0.3e-6, tau=5e-9):
+def restart_record(sleep_current=0.3e-6, tau=5e-9, second=185e-9):
     t = uneven_time(330e-9, step=4e-12)
-    gate = (enable(t, 5e-9) - enable(t, 85e-9) + enable(t, 185e-9))
+    gate = (enable(t, 5e-9) - enable(t, 85e-9) + enable(t, second))
     awake = gate > VDD / 2
-    second = t >= 185e-9
-    since = np.where(second, t - 185.05e-9, t - 5.05e-9)
+    later = t >= second
+    since = np.where(later, t - second - 0.05e-9, t - 5.05e-9)
     envelope = np.where(awake, 1.0 - np.exp(-np.clip(since, 0.0, None) / tau), 0.0)
     cycles = since * F_LO
     lo_p = VDD / 2 * (1.0 + envelope * (2 * square(cycles, 0.5) - 1))
@@ -296,22 +559,57 @@ def restart_record(sleep_current=0.3e-6, tau=5e-9):
     })
 
 
-def test_restart(tmp_path):
-    path = write_raw(tmp_path / "restart.raw", [restart_record()])
+@pytest.mark.parametrize("tau", [5e-9, 20e-9])
+def test_restart(tmp_path, tau):
+    # The 90 % point, tau ln 10, falls 0.02 (5 ns) and 0.07 (20 ns) periods
+    # after the start of a whole cycle, which is what the figure reads.
+    path = write_raw(tmp_path / "restart.raw", [restart_record(tau=tau)])
     figures = dict(parse(run_post("restart", path, cwd=tmp_path)))
     assert figures["idd_sleep_ua"] == pytest.approx(0.3, rel=1e-3)
     assert figures["freq2_mhz"] == pytest.approx(F_LO / 1e6, rel=1e-4)
-    assert 5 < figures["settle2_ns"] < 40
+    assert figures["settle2_ns"] == pytest.approx(tau * np.log(10) * 1e9, rel=0.02)
 
 
 def test_restart_with_one_burst_fails(tmp_path):
     path = write_raw(tmp_path / "restart.raw", [carrier_record()])
-    check_fails(run_post("restart", path, cwd=tmp_path), "rise, fall and rise")
+    check_fails(run_post("restart", path, cwd=tmp_path), "v(en) must rise, fall and rise again")
 
 
-def noise_records(gamma=0.8, charge=1e-15, q_max=50e-15, density=4e-12):
+def test_restart_without_enable_fails(tmp_path):
+    data = replace(restart_record(), "v(en)", lambda t, v: np.zeros_like(t))
+    check_fails(run_in_process("restart", [data], tmp_path), "v(en) must rise, fall and rise again")
+
+
+def test_restart_with_a_short_sleep_fails(tmp_path):
+    check_fails(run_in_process("restart", [restart_record(second=120e-9)], tmp_path),
+                "sleep between the bursts is too short to measure")
+
+
+def test_dead_second_start_fails(tmp_path):
+    data = restart_record()
+    for name, sign in (("v(lo_p)", 1), ("v(lo_n)", -1)):
+        replace(data, name, lambda t, v: np.where(t > 185e-9, ripple(t, amplitude=sign * 1e-3), v))
+    check_fails(run_in_process("restart", [data], tmp_path),
+                "second start: the output pair in the final 20 ns: the smallest cycle swings",
+                "below the floor of 1200 mV")
+
+
+def test_weak_lo_p_after_restart_fails(tmp_path):
+    # the pair still swings 1.6 V, but LO_P alone only 0.4 V
+    data = replace(restart_record(), "v(lo_p)",
+                   lambda t, v: np.where(t > 185e-9, VDD / 2 + (v - VDD / 2) / 3, v))
+    check_fails(run_in_process("restart", [data], tmp_path),
+                "v(lo_p) frequency: 290 to 330 ns: the smallest cycle swings 400 mV")
+
+
+# ============================================================================
+# Noise
+# ============================================================================
+
+def noise_records(gamma=0.8, charge=1e-15, q_max=50e-15, density=4e-12, times=None,
+                  amplitude=0.3, sweep=(700e6, 1100e6)):
     t = uneven_time(168e-9, step=2e-12)
-    times = 80e-9 + 5.37e-9 * np.arange(16)
+    times = 80e-9 + 5.37e-9 * np.arange(16) if times is None else times
     shape = np.zeros_like(t)
     for moment in times:
         shape = np.maximum(shape, 1.0 - np.abs(t - moment) / 10e-12)
@@ -321,13 +619,13 @@ def noise_records(gamma=0.8, charge=1e-15, q_max=50e-15, density=4e-12):
     for moment in times:
         theta = (2 * np.pi * F_LO * moment) % (2 * np.pi)
         jumps += np.where(t > moment, -gamma * charge / q_max * np.sin(theta), 0.0)
-    quiet = {"v(en)": enable(t, 5e-9), "v(xdut.xa)": 0.6 + 0.3 * np.sin(phase_quiet),
-             "v(xdut.xb)": 0.6 - 0.3 * np.sin(phase_quiet), "v(impulse_shape)": np.zeros_like(t),
-             "v(vdd)": np.full_like(t, VDD)}
-    disturbed = dict(quiet, **{"v(xdut.xa)": 0.6 + 0.3 * np.sin(phase_quiet + jumps),
-                               "v(xdut.xb)": 0.6 - 0.3 * np.sin(phase_quiet + jumps),
+    quiet = {"v(en)": enable(t, 5e-9), "v(xdut.xa)": 0.6 + amplitude * np.sin(phase_quiet),
+             "v(xdut.xb)": 0.6 - amplitude * np.sin(phase_quiet),
+             "v(impulse_shape)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)}
+    disturbed = dict(quiet, **{"v(xdut.xa)": 0.6 + amplitude * np.sin(phase_quiet + jumps),
+                               "v(xdut.xb)": 0.6 - amplitude * np.sin(phase_quiet + jumps),
                                "v(impulse_shape)": shape})
-    f = np.linspace(700e6, 1100e6, 41)
+    f = np.linspace(*sweep, 41)
     spectrum = {"plotname": "Noise Spectral Density Curves",
                 "variables": [("frequency", "frequency"), ("inoise_spectrum", "current"),
                               ("onoise_spectrum", "voltage")],
@@ -335,26 +633,78 @@ def noise_records(gamma=0.8, charge=1e-15, q_max=50e-15, density=4e-12):
     return [record(t, quiet), record(t, disturbed), spectrum]
 
 
+def noise_level(gamma, q_max, density):
+    return 10 * np.log10(2 * (gamma / np.sqrt(2) / q_max) ** 2 * density ** 2
+                         / (2 * (2 * np.pi * 1e6) ** 2))
+
+
 def test_noise(tmp_path):
     gamma, q_max, density = 0.8, 50e-15, 4e-12
     path = write_raw(tmp_path / "noise.raw", noise_records(gamma, 1e-15, q_max, density))
     figures = dict(parse(run_post("noise", path, cwd=tmp_path)))
-    expected = 10 * np.log10(2 * (gamma / np.sqrt(2) / q_max) ** 2 * density ** 2
-                             / (2 * (2 * np.pi * 1e6) ** 2))
-    assert figures["pn_1mhz_dbc"] == pytest.approx(expected, abs=0.3)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(noise_level(gamma, q_max, density), abs=0.3)
     assert figures["gamma_per_fc"] == pytest.approx(gamma / np.sqrt(2) / q_max * 1e-15, rel=0.05)
+    assert figures["noise_freq_mhz"] == pytest.approx(F_LO / 1e6, rel=1e-4)
+
+
+def test_noise_core_floor_sits_at_a_quarter_of_vdd(tmp_path):
+    # XA - XB swings four times the amplitude of each node; the floor is 300 mV
+    above = noise_records(amplitude=1.1 * 0.075)
+    figures = dict(parse(run_in_process("noise", above, tmp_path)))
+    assert figures["pn_1mhz_dbc"] == pytest.approx(noise_level(0.8, 50e-15, 4e-12), abs=0.3)
+    check_fails(run_in_process("noise", noise_records(amplitude=0.9 * 0.075), tmp_path),
+                "impulse sensitivity: undisturbed record: the smallest cycle swings 270 mV",
+                "below the floor of 300 mV")
 
 
 def test_noise_without_spectrum_fails(tmp_path):
     path = write_raw(tmp_path / "noise.raw", noise_records()[:2])
-    check_fails(run_post("noise", path, cwd=tmp_path), "3 expected")
+    check_fails(run_post("noise", path, cwd=tmp_path),
+                "holds 2 plots, 3 expected (two transients and .noise)")
+
+
+def test_noise_with_a_transient_third_plot_fails(tmp_path):
+    plots = noise_records()
+    check_fails(run_in_process("noise", plots[:2] + [plots[0]], tmp_path),
+                "the third plot is not a .noise spectrum")
+
+
+def test_noise_without_impulses_fails(tmp_path):
+    plots = noise_records()
+    replace(plots[1], "v(impulse_shape)", lambda t, v: np.zeros_like(t))
+    check_fails(run_in_process("noise", plots, tmp_path), "no complete impulse in the record")
+
+
+def test_noise_with_a_decaying_disturbed_record_fails(tmp_path):
+    plots = noise_records()
+    for name in ("v(xdut.xa)", "v(xdut.xb)"):
+        replace(plots[1], name,
+                lambda t, v: 0.6 + np.interp(t, [100e-9, 168e-9], [1.0, 0.5]) * (v - 0.6))
+    check_fails(run_in_process("noise", plots, tmp_path),
+                "impulse sensitivity: disturbed record: the swing decays from 1200 to")
+
+
+def test_noise_with_impulses_at_one_phase_fails(tmp_path):
+    plots = noise_records(times=80e-9 + 6 / F_LO * np.arange(16))
+    check_fails(run_in_process("noise", plots, tmp_path),
+                "impulse sensitivity: impulse phases do not cover the cycle")
+
+
+def test_noise_sweep_that_misses_the_carrier_fails(tmp_path):
+    check_fails(run_in_process("noise", noise_records(sweep=(1e9, 2e9)), tmp_path),
+                "carrier 870.0 MHz is outside the .noise sweep")
+
+
+def test_noise_without_node_noise_fails(tmp_path):
+    check_fails(run_in_process("noise", noise_records(density=0.0), tmp_path),
+                "phase noise: phase-noise inputs must be positive")
 
 
 # ============================================================================
 # Broken-loop gain of the stage operating-point bench
 # ============================================================================
 
-from llapso.post import PostError, loop_gain  # noqa: E402
+from llapso.post import STAGE_OP_ORDER, PostError, loop_gain  # noqa: E402
 
 
 def test_loop_gain_of_a_delay_line():
@@ -383,7 +733,7 @@ def test_loop_gain_reads_magnitude_not_its_square():
 
 def test_loop_without_a_whole_turn_fails():
     f = np.logspace(8, 9, 41)
-    with pytest.raises(PostError):
+    with pytest.raises(PostError, match="^loop phase never passes a whole turn in the sweep$"):
         loop_gain(f, 3.0 / (1 + 1j * f / 1e8))
 
 
@@ -391,5 +741,53 @@ def test_loop_with_garbage_fails():
     f = np.logspace(8, 10, 11)
     transfer = np.exp(-2j * np.pi * f * 1e-9)
     transfer[4] = np.nan
-    with pytest.raises(PostError):
+    with pytest.raises(PostError, match="^loop transfer holds zero or non-finite points$"):
         loop_gain(f, transfer)
+    transfer[4] = 0.0
+    with pytest.raises(PostError, match="^loop transfer holds zero or non-finite points$"):
+        loop_gain(f, transfer)
+
+
+def test_loop_of_one_point_fails():
+    with pytest.raises(PostError, match="^loop transfer needs two or more points$"):
+        loop_gain([1e9], [1.0 + 0j])
+    with pytest.raises(PostError, match="^loop transfer needs two or more points$"):
+        loop_gain([1e9, 2e9], [1.0 + 0j])
+
+
+def loop_sweep(gain, delay):
+    f = np.logspace(8, 10, 161)
+    ret = gain * np.exp(-2j * np.pi * f * delay)
+    return {"plotname": "AC Analysis",
+            "variables": [("frequency", "frequency"), ("v(lg_ret)", "voltage"),
+                          ("v(lg_ina)", "voltage")],
+            "table": np.column_stack([f + 0j, ret, np.full_like(ret, 2.0)])}
+
+
+@pytest.mark.parametrize("gains", [(1.3, 2.2, 2.7, 4.1), (4.1, 2.7, 2.2, 1.3), (2.7, 4.1, 1.3, 2.2)])
+def test_stage_op_picks_the_weakest_loop(tmp_path, gains):
+    # v(lg_ina) is 2 V, so each return is twice its loop gain
+    delays = (1.0e-9, 1.25e-9, 1.5e-9, 2.0e-9)
+    plots = [loop_sweep(2 * gain, delay) for gain, delay in zip(gains, delays)]
+    lines = parse(run_in_process("stage_op", plots, tmp_path))
+    figures = dict(lines)
+
+    assert len(lines) == 9
+    for (code, vcnt), gain, delay in zip(STAGE_OP_ORDER, gains, delays):
+        suffix = f"code{code}_v{int(round(vcnt * 10)):02d}"
+        assert figures[f"loop_gain_{suffix}"] == pytest.approx(gain, rel=1e-6)
+        assert figures[f"loop_freq_mhz_{suffix}"] == pytest.approx(1e-6 / delay, rel=1e-3)
+    assert lines[-1] == ("loop_gain_min", pytest.approx(1.3, rel=1e-6))
+
+
+def test_stage_op_with_three_sweeps_fails(tmp_path):
+    plots = [loop_sweep(4.0, 1e-9)] * 3 + [carrier_record()]
+    check_fails(run_in_process("stage_op", plots, tmp_path), "holds 3 AC plots of 4, 4 expected")
+
+
+def test_stage_op_without_a_whole_turn_fails(tmp_path):
+    plots = [loop_sweep(4.0, 1e-9) for _ in range(4)]
+    f = plots[1]["table"][:, 0].real
+    plots[1]["table"][:, 1] = 6.0 / (1 + 1j * f / 1e8)
+    check_fails(run_in_process("stage_op", plots, tmp_path),
+                "code 7, Vcnt 0.3 V: loop phase never passes a whole turn in the sweep")

@@ -240,6 +240,6 @@ def test_ngspice_rc_sine(tmp_path):
 
     # 100 MHz into a 1 kOhm, 1.5915 pF low-pass, so |H| = 1/sqrt(2)
     t, v_in, v_out = binary["time"], binary["v(in)"], binary["v(out)"]
-    assert frequency(t, v_in, 0.0, 50e-9, 100e-9) == pytest.approx(100e6, rel=1e-4)
+    assert frequency(t, v_in, 0.0, 25e-9, 100e-9, min_swing=1.0) == pytest.approx(100e6, rel=1e-4)
     gain = swing(t, v_out, 60e-9, 100e-9) / swing(t, v_in, 60e-9, 100e-9)
     assert gain == pytest.approx(2 ** -0.5, rel=5e-3)
