@@ -242,14 +242,10 @@ def phase_error(t, v_p, v_n, frequency: float, t_start=None, t_stop=None, *,
     # positive when v_n lags by more than 180 deg
     dft = _wrap_degrees(angles[0] - angles[1] - 180.0)
 
-    # pulse centres
+    # pulse centres, at least MIN_CYCLES of each after the cycle check
     phases = []
-    for label, v, level in (("v_p", v_p, levels[0]), ("v_n", v_n, levels[1])):
+    for v, level in ((v_p, levels[0]), (v_n, levels[1])):
         centres = _pulse_centres(t, v, level, start, stop)
-        if centres.size < MIN_CYCLES:
-            raise MeasureError(
-                f"{label} has {centres.size} whole high pulses in the window, "
-                f"at least {MIN_CYCLES} are needed")
         phases.append(np.angle(np.sum(np.exp(2j * np.pi * frequency * centres)), deg=True))
     centre = _wrap_degrees(phases[1] - phases[0] - 180.0)
 

@@ -31,7 +31,7 @@ SETTLE_FRACTION    = 0.7
 VCNT_ENDS          = (0.3, 0.9)
 VCNT_TOLERANCE     = 0.025
 MIN_SUPPLY         = 0.5
-SLEEP_WINDOW       = (50e-9, 20e-9)
+SLEEP_WINDOW       = (50e-9, 25e-9)
 IMPULSE_GAIN       = 100e-6
 NOISE_OFFSET       = 1e6
 STAGE_OP_ORDER     = ((0, 0.3), (7, 0.3), (0, 0.9), (7, 0.9))
@@ -265,7 +265,8 @@ def restart_figures(plots: list[Plot]) -> list[tuple[str, float]]:
         raise PostError("v(en) must rise, fall and rise again")
     second = float(rising[1])
 
-    # sleep current before the reference comes back for the second burst
+    # Sleep current is read up to 25 ns before the second EN edge, so the
+    # window closes 5 ns before the reference ramps back (20 ns before EN).
     sleep_start, sleep_stop = second - SLEEP_WINDOW[0], second - SLEEP_WINDOW[1]
     if sleep_start < falling[0]:
         raise PostError("sleep between the bursts is too short to measure")

@@ -104,6 +104,17 @@ def test_measure_rejects_bad_input():
         swing(t, v, 10e-9, 30e-9)
     with pytest.raises(MeasureError, match="edge"):
         crossings(t, v, 0.6, "up")
+    with pytest.raises(MeasureError, match="^signal: time and values must be 1-D arrays of one"):
+        swing(t, v[:-1])
+    with pytest.raises(MeasureError, match="^signal: needs at least two points$"):
+        swing(t[:1], v[:1])
+    assert average([0.0, 1e-9], [1.0, 3.0]) == pytest.approx(2.0, rel=1e-12)
+    with pytest.raises(MeasureError, match="^signal: holds NaN or infinite values$"):
+        swing(t, np.where(t > 10e-9, np.inf, v))
+    with pytest.raises(MeasureError, match="^signal: time is not monotonic$"):
+        swing(np.zeros(3), np.ones(3))
+    with pytest.raises(MeasureError, match="^window 1e-08 to 1e-08 s is empty$"):
+        swing(t, v, 10e-9, 10e-9)
 
 
 # ============================================================================
@@ -186,6 +197,14 @@ def test_coarse_record_is_refused():
     assert frequency(fine, np.sin(2 * np.pi * F_LO * fine), 0.0, min_swing=1.0) == pytest.approx(
         F_LO, rel=1e-4)
 
+    # 20 or 21 points in every cycle meets the floor exactly
+    edge = np.arange(0.0, 40e-9, period / 20.5) + 0.01 * period
+    swings, points = cycle_swings(edge, np.sin(2 * np.pi * F_LO * edge),
+                                  crossings(edge, np.sin(2 * np.pi * F_LO * edge), 0.0), 0.0)
+    assert points.min() == MIN_CYCLE_POINTS
+    assert frequency(edge, np.sin(2 * np.pi * F_LO * edge), 0.0, min_swing=1.0) == pytest.approx(
+        F_LO, rel=1e-3)
+
 
 def test_check_cycles_returns_the_swings():
     t = uneven_time(20e-9)
@@ -258,6 +277,24 @@ def test_phase_rejects_an_output_at_twice_the_frequency():
     with pytest.raises(MeasureError, match="^v_n has no fundamental at 8.7e"):
         phase_error(t, square_wave(t), square_wave(t, f=2 * F_LO), F_LO, min_swing=FLOOR)
 
+    # The fundamental must exceed 1 % of the peak-to-peak swing.
+    for share, refused in ((0.015, False), (0.007, True)):
+        v_n = square_wave(t, f=2 * F_LO) + share * 1.2 * np.sin(2 * np.pi * F_LO * t)
+        if refused:
+            with pytest.raises(MeasureError, match="^v_n has no fundamental"):
+                phase_error(t, square_wave(t), v_n, F_LO, min_swing=FLOOR)
+        else:
+            phase_error(t, square_wave(t), v_n, F_LO, min_swing=FLOOR)
+
+
+def test_phase_rejects_a_wrong_frequency():
+    t = uneven_time(60e-9)
+    v_p, v_n = square_wave(t), square_wave(t, delay=0.5 / F_LO)
+    with pytest.raises(MeasureError, match="^frequency must be positive, not 0.0$"):
+        phase_error(t, v_p, v_n, 0.0, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match="^3 whole periods in the window, at least 5 are needed$"):
+        phase_error(t, v_p, v_n, F_LO / 10, 20e-9, 60e-9, min_swing=FLOOR)
+
 
 # ============================================================================
 # Start-up
@@ -297,6 +334,42 @@ def test_settle_time_rejects_a_decaying_pair():
     fade = np.interp(t, [130e-9, 150e-9], [1.0, 0.6])
     with pytest.raises(MeasureError, match="final 20 ns: the swing decays"):
         settle_time(t, 0.6 + fade * (v_p - 0.6), 0.6 + fade * (v_n - 0.6), 5e-9, min_swing=1.0)
+
+
+def test_settle_time_rejects_a_late_enable():
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
+    with pytest.raises(MeasureError, match="^enable at 1.3e-07 s leaves no final 2e-08 s"):
+        settle_time(t, v_p, v_n, 130e-9, min_swing=1.0)
+    with pytest.raises(MeasureError, match="^enable at 1.6e-07 s leaves no final 2e-08 s"):
+        settle_time(t, v_p, v_n, 160e-9, min_swing=1.0)
+
+
+def test_settle_time_rejects_one_crossing():
+    t = uneven_time(150e-9, step=4e-12)
+    difference = np.clip((t - 50e-9) / 1e-9, -1.0, 1.0)
+    with pytest.raises(MeasureError, match="^the output pair does not oscillate after enable$"):
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+
+
+def test_settle_time_rejects_a_burst_of_two_cycles():
+    # two rising crossings after enable, then nothing in the final window
+    t = uneven_time(150e-9, step=4e-12)
+    difference = np.where((t > 10e-9) & (t < 10e-9 + 1.5 / F_LO),
+                          np.sin(2 * np.pi * F_LO * (t - 10e-9) + 0.1), -0.5)
+    with pytest.raises(MeasureError, match="^the output pair in the final 20 ns: 0 whole cycles"):
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+
+
+def test_settle_time_rejects_a_step_inside_the_final_window():
+    # 2 % faster until 135 ns, so the last cycles outside 1 % of the final
+    # frequency lie inside the final 20 ns
+    t = uneven_time(150e-9, step=4e-12)
+    rate = np.where(t < 135e-9, 1.02 * F_LO, F_LO)
+    cycles = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(t))))
+    difference = np.sin(2 * np.pi * cycles)
+    with pytest.raises(MeasureError, match="^the output pair does not settle before the final"):
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
 
 
 def test_settle_time_rejects_wandering_and_silent():
@@ -343,6 +416,28 @@ def test_segments():
     assert values == [(0.9, 1.2), (0.3, 1.2), (0.3, 0.0), (0.9, 0.0)]
 
 
+def test_segment_tolerance_and_length():
+    # a 15 mV step splits a segment; a 3 ns plateau is one, a 1.5 ns one is not
+    t = uneven_time(60e-9, step=20e-12)
+    vcnt = pwl(t, [(0, 0.6), (20e-9, 0.6), (20.01e-9, 0.615), (40e-9, 0.615), (40.1e-9, 0.9),
+                   (43e-9, 0.9), (43.1e-9, 0.3), (44.6e-9, 0.3), (44.7e-9, 0.6), (60e-9, 0.6)])
+    found = segments(t, [vcnt], 0.5)
+    np.testing.assert_allclose([segment.values[0] for segment in found],
+                               [0.6, 0.615, 0.9, 0.6], atol=1e-3)
+
+
+def test_segments_reject_bad_settings():
+    t = uneven_time(60e-9, step=20e-12)
+    with pytest.raises(MeasureError, match=r"^settle fraction must lie in \[0, 1\), not 1.0$"):
+        segments(t, [np.zeros_like(t)], 1.0)
+    with pytest.raises(MeasureError, match=r"^settle fraction must lie in \[0, 1\), not -0.1$"):
+        segments(t, [np.zeros_like(t)], -0.1)
+    with pytest.raises(MeasureError, match="^no control vectors given$"):
+        segments(t, [], 0.5)
+    with pytest.raises(MeasureError, match="^the controls are never constant for a whole segment$"):
+        segments(t, [np.sin(2 * np.pi * t / 10e-9)], 0.5)
+
+
 # ============================================================================
 # Range and overlap picks
 # ============================================================================
@@ -386,3 +481,5 @@ def test_picks_reject_incomplete_tables():
         range_extremes({(7, 0.3): 1e9, (7, 0.9): 1e9, (0, 0.3): 1e9})
     with pytest.raises(MeasureError, match="twice"):
         overlap([(3, 0.3, 1e9), (3, 0.3, 1e9)], 3)
+    with pytest.raises(MeasureError, match=r"^code 7 at Vcnt 0.3 V has no valid frequency \(0.0\)$"):
+        range_extremes({(7, 0.3): 0.0, (7, 0.9): 1e9, (0, 0.3): 1e9, (0, 0.9): 1e9})

@@ -52,6 +52,14 @@ def replace(data, name, shape):
     return data
 
 
+def scaled(data, factor):
+    # every voltage scaled, as for a record at another supply
+    for index, (_, kind) in enumerate(data["variables"][1:], start=1):
+        if kind == "voltage":
+            data["table"][:, index] *= factor
+    return data
+
+
 def ripple(t, level=VDD / 2, amplitude=1e-3, f=F_LO):
     return level + amplitude * np.sin(2 * np.pi * f * t)
 
@@ -390,6 +398,13 @@ def test_supply_that_is_not_up_fails(tmp_path):
     check_fails(run_in_process("carrier", [data], tmp_path),
                 "v(vdd) averages 0.3 V, the supply is not up")
 
+    # the whole record at 0.55 V still reads, at 0.45 V it does not
+    figures = dict(parse(run_in_process("carrier", [scaled(carrier_record(), 0.55 / VDD)],
+                                        tmp_path)))
+    assert figures["freq_mhz"] == pytest.approx(870.0, abs=0.01)
+    check_fails(run_in_process("carrier", [scaled(carrier_record(), 0.45 / VDD)], tmp_path),
+                "v(vdd) averages 0.45 V, the supply is not up")
+
 
 def test_enable_that_never_rises_fails(tmp_path):
     plot = carrier_record()
@@ -451,22 +466,31 @@ def test_controls_that_never_hold_fail(tmp_path):
                 "the controls are never constant for a whole segment")
 
 
-def test_segment_with_enable_low_fails(tmp_path):
-    data = replace(segment_record(RANGE_SETTINGS), "v(en)", lambda t, v: np.zeros_like(t))
+@pytest.mark.parametrize("level", [0.0, 0.45])
+def test_segment_with_enable_low_fails(tmp_path, level):
+    data = replace(segment_record(RANGE_SETTINGS), "v(en)", lambda t, v: np.full_like(t, level))
     check_fails(run_in_process("range", [data], tmp_path), "segment at 0.0 ns: EN is low")
 
 
-def test_segment_at_mid_vcnt_fails(tmp_path):
-    settings = [(0, 0.6, 990e6)] + RANGE_SETTINGS[1:]
+@pytest.mark.parametrize("vcnt", [0.6, 0.87])
+def test_segment_at_mid_vcnt_fails(tmp_path, vcnt):
+    settings = [(0, vcnt, 990e6)] + RANGE_SETTINGS[1:]
     check_fails(run_in_process("range", [segment_record(settings)], tmp_path),
-                "segment at 0.0 ns: Vcnt 0.600 V is at neither end of 0.3 to 0.9 V")
+                f"segment at 0.0 ns: Vcnt {vcnt:.3f} V is at neither end of 0.3 to 0.9 V")
 
 
-def test_segment_with_a_trim_bit_at_mid_rail_fails(tmp_path):
+def test_segment_within_25_mv_of_an_end_reads(tmp_path):
+    settings = [(0, 0.88, 990e6)] + RANGE_SETTINGS[1:]
+    figures = dict(parse(run_in_process("range", [segment_record(settings)], tmp_path)))
+    assert figures["f_code0_vcnt0p9_mhz"] == pytest.approx(990.0, abs=0.02)
+
+
+@pytest.mark.parametrize("level", [0.35, 0.6, 0.85])
+def test_segment_with_a_trim_bit_off_its_levels_fails(tmp_path, level):
     data = replace(segment_record(RANGE_SETTINGS), "v(trim1_set)",
-                   lambda t, v: np.full_like(t, VDD / 2))
+                   lambda t, v: np.full_like(t, level))
     check_fails(run_in_process("range", [data], tmp_path),
-                "segment at 0.0 ns: trim bit 1 sits at 0.600 V, no logic level")
+                f"segment at 0.0 ns: trim bit 1 sits at {level:.3f} V, no logic level")
 
 
 def test_setting_given_twice_fails(tmp_path):
@@ -512,6 +536,16 @@ def test_powerdown_needs_points_in_its_window(tmp_path):
                 "v(vdd) has too few points for an average from 70 to 100 ns (16, at least 20)")
 
 
+@pytest.mark.parametrize("points", [19, 20])
+def test_powerdown_needs_20_points(tmp_path, points):
+    t = np.concatenate(([0.0, 50e-9], np.linspace(71e-9, 100e-9, points)))
+    run = run_in_process("powerdown", [powerdown_record(t)], tmp_path)
+    if points < 20:
+        check_fails(run, "v(vdd) has too few points for an average from 70 to 100 ns (19, at least 20)")
+    else:
+        assert dict(parse(run)) == {"idd_ua": pytest.approx(0.4, abs=0.05)}
+
+
 def test_two_point_powerdown_fails(tmp_path):
     check_fails(run_in_process("powerdown", [powerdown_record(np.array([0.0, 100e-9]))], tmp_path),
                 "v(vdd) has too few points for an average from 70 to 100 ns (1, at least 20)")
@@ -540,6 +574,8 @@ def test_tempco_with_a_dead_record_fails(tmp_path, dead, label):
 # ============================================================================
 
 def restart_record(sleep_current=0.3e-6, tau=5e-9, second=185e-9):
+    # In sleep, 5 uA of discharge dies away in 5 ns after EN falls, and the
+    # 20 uA reference is back 20 ns before the second burst.
     t = uneven_time(330e-9, step=4e-12)
     gate = (enable(t, 5e-9) - enable(t, 85e-9) + enable(t, second))
     awake = gate > VDD / 2
@@ -549,7 +585,9 @@ def restart_record(sleep_current=0.3e-6, tau=5e-9, second=185e-9):
     cycles = since * F_LO
     lo_p = VDD / 2 * (1.0 + envelope * (2 * square(cycles, 0.5) - 1))
     lo_n = VDD / 2 * (1.0 + envelope * (2 * square(cycles - 0.5, 0.5) - 1))
-    current = np.where(awake, -1.5e-3, -sleep_current)
+    asleep = (sleep_current + 5e-6 * np.exp(-np.clip(t - 85.05e-9, 0.0, None) / 5e-9)
+              + np.where(t > second - 20e-9, 20e-6, 0.0))
+    current = np.where(awake, -1.5e-3, -asleep)
     return record(t, {
         "v(en)":   gate,
         "v(lo_p)": np.where(awake, lo_p, 0.0),
@@ -573,6 +611,16 @@ def test_restart(tmp_path, tau):
 def test_restart_with_one_burst_fails(tmp_path):
     path = write_raw(tmp_path / "restart.raw", [carrier_record()])
     check_fails(run_post("restart", path, cwd=tmp_path), "v(en) must rise, fall and rise again")
+
+
+@pytest.mark.parametrize("gate", [
+    lambda t: enable(t, 5e-9) - enable(t, 85e-9),
+    lambda t: enable(t, 5e-9) - enable(t, 85e-9) + enable(t, 185e-9) - enable(t, 200e-9)
+    + enable(t, 210e-9),
+])
+def test_restart_with_a_wrong_enable_sequence_fails(tmp_path, gate):
+    data = replace(restart_record(), "v(en)", lambda t, v: gate(t))
+    check_fails(run_in_process("restart", [data], tmp_path), "v(en) must rise, fall and rise again")
 
 
 def test_restart_without_enable_fails(tmp_path):
@@ -704,7 +752,7 @@ def test_noise_without_node_noise_fails(tmp_path):
 # Broken-loop gain of the stage operating-point bench
 # ============================================================================
 
-from llapso.post import STAGE_OP_ORDER, PostError, loop_gain  # noqa: E402
+from llapso.post import PostError, loop_gain  # noqa: E402
 
 
 def test_loop_gain_of_a_delay_line():
@@ -748,6 +796,14 @@ def test_loop_with_garbage_fails():
         loop_gain(f, transfer)
 
 
+def test_loop_gain_of_two_points():
+    # the phase passes 0 deg halfway, at 1 GHz on a log scale
+    f = np.array([1e8, 1e10])
+    gain, crossing = loop_gain(f, 2.0 * np.exp(2j * np.pi * np.array([0.1, -0.1])))
+    assert gain == pytest.approx(2.0, rel=1e-9)
+    assert crossing == pytest.approx(1e9, rel=1e-9)
+
+
 def test_loop_of_one_point_fails():
     with pytest.raises(PostError, match="^loop transfer needs two or more points$"):
         loop_gain([1e9], [1.0 + 0j])
@@ -770,14 +826,16 @@ def test_stage_op_picks_the_weakest_loop(tmp_path, gains):
     delays = (1.0e-9, 1.25e-9, 1.5e-9, 2.0e-9)
     plots = [loop_sweep(2 * gain, delay) for gain, delay in zip(gains, delays)]
     lines = parse(run_in_process("stage_op", plots, tmp_path))
+    names = [name for name, _ in lines]
     figures = dict(lines)
 
-    assert len(lines) == 9
-    for (code, vcnt), gain, delay in zip(STAGE_OP_ORDER, gains, delays):
-        suffix = f"code{code}_v{int(round(vcnt * 10)):02d}"
+    suffixes = ("code0_v03", "code7_v03", "code0_v09", "code7_v09")
+    assert names == [f"loop_{kind}_{suffix}" for suffix in suffixes
+                     for kind in ("gain", "freq_mhz")] + ["loop_gain_min"]
+    for suffix, gain, delay in zip(suffixes, gains, delays):
         assert figures[f"loop_gain_{suffix}"] == pytest.approx(gain, rel=1e-6)
         assert figures[f"loop_freq_mhz_{suffix}"] == pytest.approx(1e-6 / delay, rel=1e-3)
-    assert lines[-1] == ("loop_gain_min", pytest.approx(1.3, rel=1e-6))
+    assert figures["loop_gain_min"] == pytest.approx(1.3, rel=1e-6)
 
 
 def test_stage_op_with_three_sweeps_fails(tmp_path):
