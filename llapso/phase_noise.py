@@ -62,8 +62,6 @@ def sensitivity(time_a, signal_a, time_b, signal_b, injections, charge, *, min_s
     """
     rising_a = crossings(time_a, signal_a, 0.0, "rising")
     rising_b = crossings(time_b, signal_b, 0.0, "rising")
-    if rising_a.size < 8 or rising_b.size < 8:
-        raise MeasureError("the records do not oscillate")
     for label, time, signal, rising in (("undisturbed", time_a, signal_a, rising_a),
                                         ("disturbed", time_b, signal_b, rising_b)):
         try:
@@ -79,10 +77,10 @@ def sensitivity(time_a, signal_a, time_b, signal_b, injections, charge, *, min_s
     delays = [_mean_delay(rising_a, rising_b, bounds[index] + (GUARD_AFTER if index else 0.0),
                           bounds[index + 1] - GUARD_BEFORE)
               for index in range(bounds.size - 1)]
+
+    # Every impulse has a crossing before it, because the first interval holds two.
     for index, moment in enumerate(injections):
         before = rising_a[rising_a <= moment]
-        if before.size == 0:
-            raise MeasureError("impulse before the first cycle")
         phases.append(2 * math.pi * ((moment - before[-1]) / period % 1.0))
         steps.append(-2 * math.pi * (delays[index + 1] - delays[index]) / period / charge)
     return np.array(phases), np.array(steps), period

@@ -30,8 +30,17 @@ def test_bunched_phases_fail():
 
 
 def test_too_few_impulses_fail():
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="^4 impulses cannot fit 2 harmonics$"):
         rms_of_fit(np.array([0.0, 1.0, 2.0, 3.0]), np.ones(4))
+
+    # two harmonics take five coefficients, and the fit wants two spare points
+    for count in (6, 7):
+        phases = np.linspace(0, 2 * np.pi, count, endpoint=False)
+        if count < 7:
+            with pytest.raises(MeasureError, match="^6 impulses cannot fit 2 harmonics$"):
+                rms_of_fit(phases, np.ones(count))
+        else:
+            assert rms_of_fit(phases, np.ones(count)) == pytest.approx(1.0, rel=1e-9)
 
 
 def test_phase_noise_of_known_inputs():
@@ -41,9 +50,10 @@ def test_phase_noise_of_known_inputs():
     assert phase_noise_dbc(1e13, 10e-12, 2e6) == pytest.approx(expected - 20 * math.log10(2), abs=1e-9)
 
 
-def test_phase_noise_rejects_zero():
-    with pytest.raises(MeasureError):
-        phase_noise_dbc(0.0, 10e-12, 1e6)
+@pytest.mark.parametrize("inputs", [(0.0, 10e-12, 1e6), (1e13, 0.0, 1e6), (1e13, 10e-12, 0.0)])
+def test_phase_noise_rejects_zero(inputs):
+    with pytest.raises(MeasureError, match="^phase-noise inputs must be positive$"):
+        phase_noise_dbc(*inputs)
 
 
 def test_impulse_peaks():
@@ -75,3 +85,20 @@ def test_sensitivity_refuses_a_dead_record():
         sensitivity(t, quiet, t, 1e-3 * quiet, np.array([30e-9]), 1e-15, min_swing=1.0)
     with pytest.raises(MeasureError, match="^undisturbed record: the smallest cycle swings 2 mV"):
         sensitivity(t, 1e-3 * quiet, t, quiet, np.array([30e-9]), 1e-15, min_swing=1.0)
+
+
+def test_sensitivity_refuses_impulses_too_close_together():
+    # 1 ns apart leaves no crossings between the guards after and before them
+    period = 1.15e-9
+    t = np.linspace(0, 60e-9, 120001)
+    quiet = np.sin(2 * np.pi * t / period)
+    with pytest.raises(MeasureError, match="^fewer than two crossings between 32.00 and 30.80 ns$"):
+        sensitivity(t, quiet, t, quiet, np.array([30e-9, 31e-9]), 1e-15, min_swing=1.0)
+
+
+def test_sensitivity_refuses_a_short_record():
+    period = 1.15e-9
+    t = np.linspace(0, 60e-9, 120001)
+    quiet = np.where(t < 29e-9, np.sin(2 * np.pi * t / period), -1.0)
+    with pytest.raises(MeasureError, match="^undisturbed record: 3 whole cycles, at least 5"):
+        sensitivity(t, quiet, t, quiet, np.array([30e-9]), 1e-15, min_swing=1.0)
