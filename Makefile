@@ -27,7 +27,7 @@ schematics: $(SCHEMATICS)
 $(SCHEMATICS) &: $(SOURCES) tools/cir2sch.py
 	$(PYTHON) tools/cir2sch.py $(SOURCES) --out xschem
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/spice/llapso_stage_est.spice
 
 # xschem writes a cell with every cell below it; the top level keeps only
 # its own subcircuit, because signoff supplies the listed cells
@@ -35,6 +35,10 @@ build/spice/%.spice: xschem/%.sch $(SCHEMATICS)
 	@mkdir -p build/spice build/xschem "$$HOME/.xschem"
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	$(PYTHON) tools/netlist_cell.py build/xschem/$*.spice $* $(if $(filter llapso,$*),--top-only) -o $@
+
+# stage copies with the wiring estimate, for the broken-loop bench
+build/spice/llapso_stage_est.spice: build/spice/llapso_stage.spice tools/stage_estimate.py
+	$(PYTHON) tools/stage_estimate.py $< -o $@
 
 # ============================================================================
 # Python and tests

@@ -19,15 +19,15 @@ llapso overlap: codes pair and pair + 1, each at Vcnt 0.3 and 0.9 V
 * four segments: low at 0.3 V, low at 0.9 V, high at 0.9 V, high at 0.3 V
 ven     en_edge 0 pwl(0 0 5n 0 5.1n {vdd})
 vref    ref_on 0 1
-vvcnt   vcnt_set 0 pwl(0 0.3 80n 0.3 80.1n 0.9 170n 0.9 170.1n 0.3)
-vtrim0  trim0_set 0 pwl(0 {low0 * vdd} 125n {low0 * vdd} 125.1n {high0 * vdd})
-vtrim1  trim1_set 0 pwl(0 {low1 * vdd} 125n {low1 * vdd} 125.1n {high1 * vdd})
-vtrim2  trim2_set 0 pwl(0 {low2 * vdd} 125n {low2 * vdd} 125.1n {high2 * vdd})
+vvcnt   vcnt_set 0 pwl(0 0.3 80n 0.3 80.1n 0.9 200n 0.9 200.1n 0.3)
+vtrim0  trim0_set 0 pwl(0 {low0 * vdd} 140n {low0 * vdd} 140.1n {high0 * vdd})
+vtrim1  trim1_set 0 pwl(0 {low1 * vdd} 140n {low1 * vdd} 140.1n {high1 * vdd})
+vtrim2  trim2_set 0 pwl(0 {low2 * vdd} 140n {low2 * vdd} 140.1n {high2 * vdd})
 
 .options method=gear reltol=1e-4
 .control
 save v(en) v(lo_p) v(lo_n) v(vdd) i(vsup) v(vcnt_set) v(trim0_set) v(trim1_set) v(trim2_set)
-tran 10p 215n 0 10p
+tran 10p 260n 0 10p
 write overlap.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup) v(vcnt_set) v(trim0_set) v(trim1_set) v(trim2_set)
 .endc
 .end

@@ -5,6 +5,7 @@ llapso stage_op: stage operating point and broken-loop gain, Vcnt 0.3 and 0.9 V
 .include build/spice/llapso.spice
 .include benches/mixer_load.spice
 .include benches/fixture.spice
+.include build/spice/llapso_stage_est.spice
 
 * settings, EN held high
 ven     en_edge 0 {vdd}
@@ -22,18 +23,29 @@ btrim2  trim2_set 0 v = v(vlogic) * v(code_bit)
 * A copy of the core, cut at stage A's input. Stage A is driven from an AC
 * source through 1 F, which leaves its DC level to its own TG; stage B's C
 * ends on a copy of stage A and B, so the cut node carries its real load.
+* The copies are schematic stages with the wiring estimate, because the
+* drawn core cannot be cut; every figure below is read from them.
 xmlgout lg_ibias_m ref_d vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmlgsw  lg_ibias en_n lg_ibias_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlgbias vdd 0 en vcnt lg_ibias lg_nbias lg_vgn lg_vgp lg_kick lg_kickn llapso_bias
 xmlghd  lg_vddc en_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-xlga    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ina lg_xa lg_inb llapso_stage
-xlgb    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inb lg_xb lg_ret llapso_stage
-xlgac   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ret lg_xac lg_inbc llapso_stage
-xlgbc   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inbc lg_xbc lg_ina llapso_stage
+xlga    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ina lg_xa lg_inb llapso_stage_est
+xlgb    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inb lg_xb lg_ret llapso_stage_est
+xlgac   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ret lg_xac lg_inbc llapso_stage_est
+xlgbc   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inbc lg_xbc lg_ina llapso_stage_est
 vlgac   lg_src 0 dc 0 ac 1
 clgac   lg_src lg_ina 1
 
-* kick switches, dummies and buffer on every stage output
+* clamps and dummies on every stage input, kick switches, dummies and
+* buffer on every stage output
+xmlgkia lg_ina  vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmlgdia lg_ina  0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmlgkib lg_inb  0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmlgdib lg_inb  vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmlgkir lg_ret  vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmlgdir lg_ret  0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmlgkic lg_inbc 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmlgdic lg_inbc vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmlgka  lg_xa en_n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xmlgda  lg_xa vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmlgkb  lg_xb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -55,23 +67,23 @@ foreach vcnt 0.3 0.9
   op
 
   * starving NMOS of stages A and B
-  let headroom_a = v(xdut.xa) - @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[vdss]
-  let headroom_b = v(xdut.xb) - @n.xdut.xcore.xstb.xmn.nsg13_lv_nmos[vdss]
+  let headroom_a = v(lg_xa) - @n.xlga.xmn.nsg13_lv_nmos[vdss]
+  let headroom_b = v(lg_xb) - @n.xlgb.xmn.nsg13_lv_nmos[vdss]
 
   * gain stages
-  let r_a = 1 / (@n.xdut.xcore.xsta.xrn.nsg13_lv_nmos[gds] + @n.xdut.xcore.xsta.xrp.nsg13_lv_pmos[gds])
-  let r_b = 1 / (@n.xdut.xcore.xstb.xrn.nsg13_lv_nmos[gds] + @n.xdut.xcore.xstb.xrp.nsg13_lv_pmos[gds])
-  let gm_a = @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[gm] + @n.xdut.xcore.xsta.xmp.nsg13_lv_pmos[gm]
-  let gm_b = @n.xdut.xcore.xstb.xmn.nsg13_lv_nmos[gm] + @n.xdut.xcore.xstb.xmp.nsg13_lv_pmos[gm]
+  let r_a = 1 / (@n.xlga.xrn.nsg13_lv_nmos[gds] + @n.xlga.xrp.nsg13_lv_pmos[gds])
+  let r_b = 1 / (@n.xlgb.xrn.nsg13_lv_nmos[gds] + @n.xlgb.xrp.nsg13_lv_pmos[gds])
+  let gm_a = @n.xlga.xmn.nsg13_lv_nmos[gm] + @n.xlga.xmp.nsg13_lv_pmos[gm]
+  let gm_b = @n.xlgb.xmn.nsg13_lv_nmos[gm] + @n.xlgb.xmp.nsg13_lv_pmos[gm]
   let gmr_a = gm_a * r_a
   let gmr_b = gm_b * r_b
   let r_tg_kohm = r_a / 1000
-  let stage_ua = @n.xdut.xcore.xsta.xmn.nsg13_lv_nmos[ids] * 1e6
-  let bias_ua = @n.xdut.xbias.xmd.nsg13_lv_nmos[ids] * 1e6
-  let trip_v = v(xdut.xa)
-  let nbias_v = v(xdut.nbias)
-  let vgn_v = v(xdut.vgn)
-  let vgp_v = v(xdut.vgp)
+  let stage_ua = @n.xlga.xmn.nsg13_lv_nmos[ids] * 1e6
+  let bias_ua = @n.xlgbias.xmd.nsg13_lv_nmos[ids] * 1e6
+  let trip_v = v(lg_xa)
+  let nbias_v = v(lg_nbias)
+  let vgn_v = v(lg_vgn)
+  let vgp_v = v(lg_vgp)
   if $vcnt = 0.3
     set bias_low = "$&bias_ua"
     echo "headroom_v03 = $&headroom_a"
@@ -109,7 +121,7 @@ foreach vcnt 0.3 0.9
 
     * trim bit 0 switch of stage A, on at code 7
     if $bit = 1
-      let r_sw0 = 1e-3 / (@n.xdut.xcore.xsta.xtrim.xs0n.nsg13_lv_nmos[gds] + @n.xdut.xcore.xsta.xtrim.xs0p.nsg13_lv_pmos[gds])
+      let r_sw0 = 1e-3 / (@n.xlga.xtrim.xs0n.nsg13_lv_nmos[gds] + @n.xlga.xtrim.xs0p.nsg13_lv_pmos[gds])
       if $vcnt = 0.3
         echo "r_sw0_kohm_v03 = $&r_sw0"
       else

@@ -192,6 +192,21 @@ def average(t, v, t_start=None, t_stop=None) -> float:
     return float(area / (stop - start))
 
 
+def rail_excursion(t, nodes: Sequence, supply, t_start=None, t_stop=None) -> float:
+    """Farthest that any node goes above the supply or below ground, 0 when none does."""
+    t, supply = _trace(t, supply, "supply")
+    start, stop = _window(t, t_start, t_stop)
+    if len(nodes) == 0:
+        raise MeasureError("no nodes given")
+    worst = 0.0
+    for index, node in enumerate(nodes):
+        _, v = _trace(t, node, f"node {index}")
+        _, values = _clip(t, v, start, stop)
+        _, rail = _clip(t, supply, start, stop)
+        worst = max(worst, float(np.max(values - rail)), float(np.max(-values)))
+    return worst
+
+
 # ============================================================================
 # Antiphase error
 # ============================================================================

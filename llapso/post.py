@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from llapso.measure import (MeasureError, average, crossings, duty_cycle, frequency, overlap,
+from llapso.measure import (MeasureError, rail_excursion, average, crossings, duty_cycle, frequency, overlap,
                             phase_error, range_extremes, segments, settle_time, swing)
 from llapso.phase_noise import impulse_times, phase_noise_dbc, rms_of_fit, sensitivity
 from llapso.rawfile import Plot, RawFileError, read_raw
@@ -27,7 +27,7 @@ class PostError(Exception):
 
 CARRIER_WINDOW     = 40e-9
 POWERDOWN_WINDOW   = 30e-9
-SETTLE_FRACTION    = 0.7
+SETTLE_FRACTION    = 0.6
 VCNT_ENDS          = (0.3, 0.9)
 VCNT_TOLERANCE     = 0.025
 MIN_SUPPLY         = 0.5
@@ -35,6 +35,7 @@ SLEEP_WINDOW       = (50e-9, 25e-9)
 IMPULSE_GAIN       = 100e-6
 NOISE_OFFSET       = 1e6
 STAGE_OP_ORDER     = ((0, 0.3), (7, 0.3), (0, 0.9), (7, 0.9))
+STAGE_NODES        = ("v(xdut.xcore.ina)", "v(xdut.xcore.inb)", "v(xdut.xa)", "v(xdut.xb)")
 CONTROLS           = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
 
 # Swing floors, peak to peak in every cycle, as shares of VDD. LO_P and LO_N
@@ -146,6 +147,17 @@ def carrier_figures(plots: list[Plot]) -> list[tuple[str, float]]:
 
     supply_current = -_average(plot, "i(vsup)", start, stop)
     figures.append(("idd_ma", supply_current * 1e3))
+
+    # the carrier bench saves the stage nodes, the others need not
+    saved = [name for name in STAGE_NODES if name in plot.names]
+    if saved and len(saved) != len(STAGE_NODES):
+        missing = ", ".join(name for name in STAGE_NODES if name not in saved)
+        raise PostError(f"stage nodes are saved in part, {missing} missing")
+    if saved:
+        with _about("stage nodes"):
+            excursion = rail_excursion(t, [plot[name] for name in saved], plot["v(vdd)"],
+                                       enable, stop)
+        figures.append(("stage_excursion_v", excursion))
     return figures
 
 
@@ -370,6 +382,8 @@ def stage_op_figures(plots: list[Plot]) -> list[tuple[str, float]]:
 BENCHES = {
     "carrier":   carrier_figures,
     "carrier_inband": carrier_figures,
+    "band_edge": carrier_figures,
+    "startup_code0": carrier_figures,
     "stage_op":  stage_op_figures,
     "restart":   restart_figures,
     "noise":     noise_figures,
