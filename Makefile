@@ -81,7 +81,7 @@ layout-png: layout/llapso_core.py
 # Benches and sign-off
 # ============================================================================
 
-carrier: netlists venv
+carrier: netlists venv layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/llapso.toml carrier --corner tt
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
@@ -89,7 +89,7 @@ space   := $(subst ,, )
 comma   := ,
 
 # R1, R2, R4 and R13 figures at every corner, into the design notes
-stage-op: netlists venv
+stage-op: netlists venv layout
 	@mkdir -p build/stage_op
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/llapso.toml stage_op \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --out build/stage_op/signoff > build/stage_op/printout.txt \
@@ -104,7 +104,7 @@ plots: venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every open item, own rows too, is printed with the verdict
-signoff: netlists venv
+signoff: netlists venv layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 

@@ -24,7 +24,4 @@ XMDA XA VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; copies the XB kick
 XMDB XB VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; copies the XA kick
 XMDIA INA VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; copies the INB clamp
 XMDIB INB VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; copies the INA clamp
-
-* wiring
-XWVDDC VDDC VSS cparasitic c=5f ; header to both stages
 .ends llapso_core

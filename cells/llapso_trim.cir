@@ -24,9 +24,4 @@ XS1P M1 T1N A VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; scaled with the capacitor
 XC2 B M2 cap_cmim w=7.4u l=7.4u ; four units
 XS2N M2 TRIM2 A VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ; scaled with the capacitor
 XS2P M2 T2N A VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ; scaled with the capacitor
-
-* wiring
-XWM0 M0 VSS cparasitic c=0.5f ; switch to plate, estimate
-XWM1 M1 VSS cparasitic c=0.5f ; switch to plate, estimate
-XWM2 M2 VSS cparasitic c=0.5f ; switch to plate, estimate
 .ends llapso_trim
