@@ -14,7 +14,7 @@ SCHEMATICS   := $(CELLS:%=xschem/%.sch)
 NETLISTS     := $(CELLS:%=build/spice/%.spice)
 XSCHEM       := xschem --rcfile $(CURDIR)/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists venv test carrier signoff check stage-op plots layout layout-png clean
+.PHONY: all schematics netlists venv test carrier signoff check stage-op plots layout layout-png kit-rules clean
 
 all: netlists
 
@@ -108,7 +108,20 @@ signoff: netlists venv layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+# LU.b and the wide-metal spacing rules on the drawn core; every figure must
+# be printed, and every one must be 0
+KIT_FIGURES := lub_violations m1_wide_space_violations mx_wide_space_violations \
+               mx_wide10_space_violations tm2_wide_space_violations
+
+kit-rules: layout venv
+	@mkdir -p build/kit_rules
+	$(VENV)/bin/python layout/kit_rules.py build/gds/llapso_core.gds > build/kit_rules/figures.txt
+	@cat build/kit_rules/figures.txt
+	@for figure in $(KIT_FIGURES); do \
+	  grep -qx "$$figure = 0" build/kit_rules/figures.txt || { echo "kit-rules: $$figure is not 0" >&2; exit 1; }; \
+	done
+
+check: test kit-rules signoff
 
 clean:
 	rm -rf build

@@ -158,3 +158,177 @@ pushed the reference mirror of the bench out of saturation.
 
 Fix: a PMOS driven by SLEEP in parallel with the NMOS, so the switch is a
 transmission gate.
+
+7. A dead loop read as a carrier in band
+========================================
+
+A record with both outputs at mid-rail and a 1 mV ripple at 870 MHz read
+870 MHz and settled in 0.54 ns, a flat output read 0 MHz, which meets every
+row with a maximum alone, and a two-point record gave a supply current.
+
+Cause: the crossing-based figures counted crossings of any amplitude, and
+the carrier figures returned 0 MHz for a loop that held still.
+
+Fix: every crossing-based figure now refuses a record whose cycles swing
+less than half of VDD (a quarter on the core nodes of the noise bench),
+decay by more than a fifth over the window, or hold fewer than five whole
+cycles or 20 points a cycle, and every average needs 20 points in its
+window. Such a record gives no figure and the post-processing exits with
+a plain message. The pytest cases hold each record.
+
+8. Stage input driven 0.77 V over VDD at every enable
+=====================================================
+
+The first circuit slept with each stage input tied to its own output, so
+each series C held VDD. On EN stage A's PMOS lifted XA at once while stage
+B's NMOS waited for NBIAS, and INB peaked at 2.085 V at ff_cold (carrier,
+schematic).
+
+Cause: both series capacitors were charged in sleep, and the loop was
+released before its NMOS bias existed.
+
+Fix: in sleep each stage input is held at the rail opposite its own output
+(INA at VDD, INB at VSS) with the transmission gates off, so both series
+capacitors start from 0 V. A ratioed inverter on NBIAS in the bias block
+holds the kick and the transmission gates off until NBIAS reaches about
+97 % of its level (2.8 to 4.5 ns after EN on the schematic). The stage
+nodes now stay within 0.02 V of the rails after EN (stage_excursion row).
+
+9. Coverage of the band short of the target with wiring included
+================================================================
+
+With the wiring estimate on the loop nodes (3 fF on each stage input and
+output, 1 fF on GN, 0.5 fF on each trim switch node), code 0 at 0.9 V at
+ss_hot reached 863 MHz and code 7 at 0.3 V at ff_cold 765 MHz, a coverage
+ratio of 1.13 against the target of 1.25 (range, schematic). The start-up
+loop gain at code 0 and 0.3 V at ff_cold was 1.23 against 2.
+
+Cause: the trim unit was a fifth of C, which left overlap to spare (21.8
+MHz or more at every pair and corner in the first circuit's run) but too
+little coarse range, and at ff the replica lowered R below what the loop
+gain needed.
+The trim switches' junctions loaded OUT at every code.
+
+The attempts below were each a copy of the cells, run at the corners named
+(schematic with the wiring estimate). Loop gain is the least of codes 0
+and 7 at Vcnt 0.3 and 0.9 V at that corner, and f is the carrier at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Coverage
+     - Loop gain, ff_cold
+     - Loop gain, ss_cold
+     - f at tt (MHz)
+   * - A
+     - PMOS 4 um
+     - not run
+     - 1.06
+     - not run
+     - not run
+   * - B
+     - trim unit 15.6 fF on C 41 fF
+     - 1.255
+     - 1.21
+     - not run
+     - not run
+   * - C
+     - B, replica diodes twice as wide
+     - not run
+     - 1.43
+     - not run
+     - not run
+   * - D
+     - B, PMOS 12 um
+     - not run
+     - 1.17
+     - not run
+     - not run
+   * - E
+     - B, replica diodes four times as wide
+     - 1.279
+     - 1.68
+     - not run
+     - not run
+   * - G
+     - C 56 fF, unit 20.5 fF, E's replica, 3:1 mirror
+     - 1.242
+     - 2.48
+     - 2.03
+     - 648
+   * - P
+     - G with a half-size bias diode (6:1)
+     - 1.48
+     - 2.44
+     - 0.98
+     - 702
+   * - S
+     - first circuit, trim switches at half width
+     - not run
+     - 1.56
+     - 2.26
+     - 893
+   * - U
+     - E with S's switches and a 3:1 mirror
+     - 1.265
+     - 2.32
+     - 1.80
+     - 802
+   * - V
+     - G with S's switches
+     - 1.255
+     - 2.81
+     - 2.22
+     - 678
+   * - W1
+     - V with the TG 1.5 times as wide
+     - not run
+     - 2.15
+     - 1.22
+     - 875
+   * - W3
+     - V with quarter-width switches
+     - not run
+     - 3.01
+     - 2.19
+     - 693
+   * - Z1
+     - W3 with the TG 1.25 times as wide and a 4:1 mirror
+     - 1.36
+     - 2.37
+     - 1.35
+     - 852
+   * - Z3
+     - U with quarter-width switches
+     - 1.29
+     - 2.48
+     - 1.88
+     - 817
+
+Fix: the trim unit is 0.37 of a 56 fF C, the trim switches are a quarter of
+their first width, and the replica diodes are wider. Coverage reached 1.35
+on the schematic with the estimate. The loop gain at ss and the frequency
+at tt trade against each other through the TG width and the stage current
+(item 11).
+
+10. First drawn core 17 % slow
+==============================
+
+The first drawing of the core ran the carrier at 693 MHz at tt where the
+schematic with the wiring estimate gave 835 MHz (carrier, extracted).
+
+Cause: a channel of 13 Metal2 tracks between the NMOS and PMOS rows made
+every link between them about 11 um of Metal3, the trim nodes ran beside
+OUT at minimum pitch, and INA and INB ran 10 um side by side where they
+cross the axis. Extraction gave 17 fF on each input, 25 fF on each output,
+2.5 fF from each input to its own output and 2.5 fF between the inputs.
+Runs on the schematic put 5 % of frequency on the input-to-output coupling
+and 3.6 % on the coupling between the inputs.
+
+Fix: the rows are 0.7 um apart with only OUT between them, the static nets
+run outside the rows, each trim plate sits over its switch, and the input
+crossings are apart. Extraction now gives 11.0 fF on each input, 8.2 fF on
+each output, 0.42 fF from input to own output and 0.40 fF between the
+inputs, and the carrier fell 4 % from the schematic instead of 17 %.

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from llapso.measure import (MIN_CYCLE_POINTS, MeasureError, average, check_cycles, crossings,
+                            rail_excursion,
                             cycle_swings, duty_cycle, frequency, overlap, phase_error,
                             range_extremes, segments, settle_time, swing)
 
@@ -483,3 +484,41 @@ def test_picks_reject_incomplete_tables():
         overlap([(3, 0.3, 1e9), (3, 0.3, 1e9)], 3)
     with pytest.raises(MeasureError, match=r"^code 7 at Vcnt 0.3 V has no valid frequency \(0.0\)$"):
         range_extremes({(7, 0.3): 0.0, (7, 0.9): 1e9, (0, 0.3): 1e9, (0, 0.9): 1e9})
+
+
+# ============================================================================
+# Rail excursion
+# ============================================================================
+
+def test_rail_excursion_reads_the_farthest_node():
+    t = np.linspace(0.0, 20e-9, 2001)
+    supply = np.full_like(t, 1.2)
+    inside = 0.6 + 0.5 * np.sin(2 * np.pi * 1e9 * t)
+    above = inside + 0.7 * (t > 10e-9) * (t < 11e-9)        # peaks at 1.8 V
+    below = inside - 0.8 * (t > 4e-9) * (t < 5e-9)          # dips to -0.7 V
+    assert rail_excursion(t, [inside], supply) == 0.0
+    assert rail_excursion(t, [inside, above], supply) == pytest.approx(0.6, abs=1e-3)
+    assert rail_excursion(t, [above, inside], supply) == pytest.approx(0.6, abs=1e-3)
+    assert rail_excursion(t, [above, below], supply) == pytest.approx(0.7, abs=1e-3)
+    assert rail_excursion(t, [below, above], supply) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_rail_excursion_follows_the_supply_and_window():
+    t = np.linspace(0.0, 20e-9, 2001)
+    node = np.full_like(t, 1.25)
+    assert rail_excursion(t, [node], np.full_like(t, 1.2)) == pytest.approx(0.05)
+    assert rail_excursion(t, [node], np.full_like(t, 1.3)) == 0.0
+    spike = node + 1.0 * (t < 2e-9)
+    assert rail_excursion(t, [spike], np.full_like(t, 1.3), 5e-9, 20e-9) == 0.0
+    assert rail_excursion(t, [spike], np.full_like(t, 1.3), 0.0, 20e-9) == pytest.approx(0.95)
+
+
+def test_rail_excursion_rejects_bad_input():
+    t = np.linspace(0.0, 20e-9, 201)
+    supply = np.full_like(t, 1.2)
+    with pytest.raises(MeasureError, match="no nodes"):
+        rail_excursion(t, [], supply)
+    with pytest.raises(MeasureError, match="node 1"):
+        rail_excursion(t, [supply, supply[:-1]], supply)
+    with pytest.raises(MeasureError, match="outside the record"):
+        rail_excursion(t, [supply], supply, 0.0, 30e-9)

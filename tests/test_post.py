@@ -432,7 +432,7 @@ def test_record_shorter_than_the_window_fails(tmp_path):
 
 def test_unknown_bench_and_absent_file_fail(tmp_path):
     check_fails(run_post("jitter", tmp_path / "jitter.raw", cwd=tmp_path),
-                "unknown bench 'jitter' (known: carrier, carrier_inband, stage_op,")
+                "unknown bench 'jitter' (known: carrier, carrier_inband, band_edge, startup_code0, stage_op,")
     check_fails(run_post("carrier", cwd=tmp_path), "carrier.raw: cannot be read")
 
 
@@ -849,3 +849,41 @@ def test_stage_op_without_a_whole_turn_fails(tmp_path):
     plots[1]["table"][:, 1] = 6.0 / (1 + 1j * f / 1e8)
     check_fails(run_in_process("stage_op", plots, tmp_path),
                 "code 7, Vcnt 0.3 V: loop phase never passes a whole turn in the sweep")
+
+
+# ============================================================================
+# Stage nodes
+# ============================================================================
+
+def stage_record(peak=0.0, dip=0.0, drop=()):
+    data = carrier_record()
+    t = data["table"][:, 0]
+    swing_a = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * F_LO * t)
+    nodes = {
+        "v(xdut.xcore.ina)": swing_a,
+        "v(xdut.xcore.inb)": VDD - swing_a,
+        "v(xdut.xa)":        swing_a + peak * (t > 20e-9) * (t < 21e-9),
+        "v(xdut.xb)":        VDD - swing_a - dip * (t > 40e-9) * (t < 41e-9),
+    }
+    table = np.column_stack([data["table"]] + [nodes[name] for name in nodes if name not in drop])
+    variables = data["variables"] + [(name, "voltage") for name in nodes if name not in drop]
+    return dict(data, table=table, variables=variables)
+
+
+@pytest.mark.parametrize("peak, dip, expected", [
+    (0.0, 0.0, 0.0), (0.25, 0.1, 0.25), (0.1, 0.4, 0.4), (0.4, 0.1, 0.4)])
+def test_carrier_prints_the_stage_excursion(tmp_path, peak, dip, expected):
+    figures = dict(parse(run_in_process("carrier", [stage_record(peak, dip)], tmp_path)))
+    assert figures["stage_excursion_v"] == pytest.approx(expected, abs=0.005)
+
+
+def test_carrier_with_some_stage_nodes_fails(tmp_path):
+    run = run_in_process("carrier", [stage_record(drop=("v(xdut.xb)",))], tmp_path)
+    check_fails(run, "stage nodes are saved in part", "v(xdut.xb)")
+
+
+def test_band_edge_and_code0_start_read_like_the_carrier(tmp_path):
+    for bench in ("band_edge", "startup_code0"):
+        figures = dict(parse(run_in_process(bench, [carrier_record()], tmp_path)))
+        assert figures["freq_mhz"] == pytest.approx(870.0, abs=0.01)
+        assert "stage_excursion_v" not in figures

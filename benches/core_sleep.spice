@@ -18,9 +18,13 @@ vtrim2  trim2 0 {vdd}
 
 xcore vdd vss en kick kick_n nbias vgn vgp trim0 trim1 trim2 xa xb llapso_core
 
+* A transient, not an operating point, so no node is left at a solution
+* that the circuit never reaches from power-up.
+.options method=gear reltol=1e-4
 .control
-op
-let idd_na = -i(vsup) * 1e9
+tran 50p 60n 0 1n
+meas tran idd_avg avg i(vsup) from=30n to=60n
+let idd_na = -idd_avg * 1e9
 echo "idd_sleep_na = $&idd_na"
 .endc
 .end
