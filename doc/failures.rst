@@ -332,3 +332,73 @@ run outside the rows, each trim plate sits over its switch, and the input
 crossings are apart. Extraction now gives 11.0 fF on each input, 8.2 fF on
 each output, 0.42 fF from input to own output and 0.40 fF between the
 inputs, and the carrier fell 4 % from the schematic instead of 17 %.
+
+11. Start-up loop gain short of 2 at the slow corners
+=====================================================
+
+With the core drawn and extracted, the least start-up loop gain at ss_cold
+(code 7, Vcnt 0.9 V) is about 1.2 against the target of 2, while ff_cold
+reaches 2.0 (stage_op on the stage copies, wiring estimate). The carrier
+still starts and settles at every corner (startup and startup_code0 rows).
+
+Cause: at ss the transmission gates sit at the rails, so R is set by the
+device width alone, and the frequency at tt, which code 4 must hold near
+870 MHz on the extracted core, fixes the same width. A lower R raises the
+frequency and lowers the gain at ss; a higher stage current raises both the
+frequency and the gain, so the tt centre holds the two together.
+
+The attempts below were each a copy of the cells, drawn and extracted and
+run at tt, ss_cold and ff_cold, on the compact layout. R1 keeps the replica
+gate-drive diodes of item 9 (NMOS 32 um, PMOS 64 um) and R2 halves them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - f at tt (MHz)
+     - Loop gain, ss_cold
+     - Loop gain, ff_cold
+   * - E1
+     - R2, TG 1.4 times as wide
+     - 852
+     - 1.22
+     - 1.90
+   * - E2
+     - R1
+     - 819
+     - 1.48
+     - 1.80
+   * - E3
+     - R2, 4:1 stage mirror
+     - 845.5
+     - 1.33
+     - 2.11
+   * - F1
+     - R2, 4:1 mirror, TG 0.66/1.32 um
+     - 881.6
+     - 1.20
+     - 2.01
+   * - F2
+     - R2, 4:1 mirror, TG 0.7/1.4 um
+     - 916.9
+     - 1.09
+     - 1.89
+
+Fix: none found within the frequency plan. The core keeps F1 with the TG at
+0.65/1.3 um, which centres code 4 at tt, and the loop_gain row stays on
+signoff/pending with its best figure.
+
+12. Range segments too short for the cycle floor
+================================================
+
+Once every crossing-based figure needed five whole cycles (item 7), the
+range and overlap benches gave no figure where the frequency is lowest,
+because each Vcnt and trim segment was 45 ns long and its last 30 % held
+too few cycles.
+
+Cause: the segment length was chosen before the floor, for the settling of
+a carrier near 870 MHz.
+
+Fix: each segment is 60 ns and the last 40 % of it is measured, which
+holds five cycles down to about 210 MHz.

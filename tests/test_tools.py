@@ -109,6 +109,14 @@ name = "mismatch"
 figure = "carrier.phase_error_deg"
 max = 6
 samples = 30
+
+[[spec]]
+name = "edge"
+figure = "band_edge.freq_mhz"
+min = 880
+unit = "MHz"
+samples = 30
+corners = ["ss_hot"]
 '''
 
 VALUES = """row,where,value,unit,netlist
@@ -137,13 +145,39 @@ def test_results_table_takes_the_range_in_both_orders(tmp_path):
                                "--run", "a run"]) == 0
     text = readme.read_text()
     assert "stale table" not in text and text.endswith("tail\n")
-    assert "| duty | 45 to 55 % | 49.1 to 50.2 | 51.5 | not run | not run | not run |" in text
-    assert "| supply | <= 2 mA | 0.74 |  |  |  |  |" in text
-    assert "| mismatch (30 samples) | <= 6 | 0.2 to 1.5 |  |  |  |  |" in text
+    assert "| duty | 45 to 55 % | schematic | 49.1 to 50.2 | 51.5 | not run | not run | not run |" in text
+    assert "| supply | <= 2 mA | schematic | 0.74 |  |  |  |  |" in text
+    assert "| mismatch (30 samples) | <= 6 | schematic | 0.2 to 1.5 |  |  |  |  |" in text
+    assert "| edge (30 samples) | >= 880 MHz | not run |  |  | not run |  |  |" in text
 
 
-def test_results_table_rejects_extracted_values(tmp_path):
-    limits, csv, readme = write(tmp_path, VALUES.replace("0.74,mA,schematic", "0.74,mA,extracted"))
+def test_results_table_names_each_netlist(tmp_path):
+    extracted = VALUES.replace("0.74,mA,schematic", "0.74,mA,extracted")
+    extracted = extracted.replace("49.1,%,schematic", "49.1,%,extracted")
+    extracted += "edge,ss_hot sample 1,890.5,MHz,extracted\nedge,ss_hot sample 2,884.25,MHz,extracted\n"
+    limits, csv, readme = write(tmp_path, extracted)
+    assert results_table.main([str(csv), "--limits", str(limits), "--readme", str(readme),
+                               "--run", "a run"]) == 0
+    text = readme.read_text()
+    assert "| supply | <= 2 mA | extracted | 0.74 |" in text
+    assert "| duty | 45 to 55 % | schematic, extracted | 49.1 to 50.2 |" in text
+    assert "| edge (30 samples) | >= 880 MHz | extracted |  |  | 884.2 to 890.5 |  |  |" in text
+
+
+def test_results_table_names_the_netlist_of_a_bench(tmp_path):
+    limits, csv, readme = write(tmp_path)
+    assert results_table.main([str(csv), "--limits", str(limits), "--readme", str(readme),
+                               "--run", "a run", "--netlist", "core extracted",
+                               "--netlist-of", "carrier=stage copies"]) == 0
+    text = readme.read_text()
+    assert "| duty | 45 to 55 % | stage copies | 49.1 to 50.2 |" in text
+    assert "| edge (30 samples) | >= 880 MHz | not run |" in text
+    assert results_table.main([str(csv), "--limits", str(limits), "--readme", str(readme),
+                               "--run", "a run", "--netlist-of", "carrier"]) == 1
+
+
+def test_results_table_rejects_an_unknown_netlist(tmp_path):
+    limits, csv, readme = write(tmp_path, VALUES.replace("0.74,mA,schematic", "0.74,mA,layout"))
     assert results_table.main([str(csv), "--limits", str(limits), "--readme", str(readme),
                                "--run", "a run"]) == 1
     assert "stale table" in readme.read_text()
