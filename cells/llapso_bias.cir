@@ -44,10 +44,12 @@ XMNGP VGP NBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; twice the bias current 
 XMGPOFF VGP KICK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; TG off until NBIAS is up
 
 * bias-ready detector
-XMKDN KICK NBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; quarter of the bias diode, outruns the pull-up once NBIAS is near its level
-XMKDP KICK VSS VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ; about 1 uA pull-up, holds the kick in sleep and while NBIAS rises
-XMKIN KICK_N KICK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static, minimum
-XMKIP KICK_N KICK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; static, minimum
+XMKDN DETECT NBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; full copy of the bias diode, so the bias current outruns the pull-up 8 times over
+XMKDP DETECT VSS VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ; 0.8 to 2.3 uA pull-up, holds the kick in sleep and while NBIAS rises
+XMKIN KICK_N DETECT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; restores the detector's level to the rails
+XMKIP KICK_N DETECT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; restores the detector's level to the rails
+XMKON KICK KICK_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static, minimum
+XMKOP KICK KICK_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; static, minimum
 
 * wiring
 XWPD PD VSS cparasitic c=2f ; mirror gate line
