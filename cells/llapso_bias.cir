@@ -30,7 +30,7 @@ XMPROFF PR EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; turns the fold off in sle
 * replica inverter at its trip point
 XMRH VR SLEEP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; header copy
 XMRP VMID VMID VR VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; eighth of the stage PMOS
-XMRN VMID NBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; eighth of the stage NMOS
+XMRN VMID NBIAS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; eighth of the stage NMOS
 
 * NMOS gate drive
 XMPGN VGN PR VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ; twice the bias current into the diode
