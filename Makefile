@@ -14,7 +14,7 @@ SCHEMATICS   := $(CELLS:%=xschem/%.sch)
 NETLISTS     := $(CELLS:%=build/spice/%.spice)
 XSCHEM       := xschem --rcfile $(CURDIR)/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists venv test carrier signoff check stage-op plots layout layout-png kit-rules clean
+.PHONY: all schematics netlists venv test carrier signoff check stage-op plots results layout layout-png kit-rules clean
 
 all: netlists
 
@@ -67,8 +67,8 @@ build/gds/llapso_core.gds: layout/llapso_core.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -rd gds=$@ -r layout/llapso_core.py
 
-# The cparasitic wire loads stand in for extraction, so the netlist that the
-# layout is compared with leaves them out. It holds the stage and trim too.
+# The netlist that the layout is compared with leaves out any cparasitic wire
+# load; it holds the stage and trim too.
 build/spice/llapso_core.lvs.spice: build/spice/llapso_core.spice
 	sed '/^[xX][^ ]* [^ ]* [^ ]* cparasitic /d' $< > $@
 
@@ -91,15 +91,24 @@ comma   := ,
 # R1, R2, R4 and R13 figures at every corner, into the design notes
 stage-op: netlists venv layout
 	@mkdir -p build/stage_op
+	@# a missed row still leaves every figure; the table needs them all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/llapso.toml stage_op \
-	  --corner $(subst $(space),$(comma),$(CORNERS)) --out build/stage_op/signoff > build/stage_op/printout.txt \
-	  || { cat build/stage_op/printout.txt; exit 1; }
-	$(PYTHON) tools/stage_op_table.py build/stage_op/signoff -o doc/stage_operating_point.table
+	  --corner $(subst $(space),$(comma),$(CORNERS)) --out build/stage_op/signoff > build/stage_op/printout.txt; \
+	  status=$$?; grep '^row' build/stage_op/printout.txt; \
+	  $(PYTHON) tools/stage_op_table.py build/stage_op/signoff -o doc/stage_operating_point.table \
+	  || { cat build/stage_op/printout.txt; echo "stage-op: signoff sim exited with $$status" >&2; exit 1; }
 
 # datasheet figures from the last signoff run
 plots: venv
 	$(VENV)/bin/pip install --quiet -e '.[plots]'
-	$(VENV)/bin/python tools/plots.py --run "signoff run $$(date -r build/signoff/llapso/report.json +%F)"
+	$(VENV)/bin/python tools/plots.py --netlist "extracted core" --run "signoff run $$(date -r build/signoff/llapso/report.json +%F)"
+
+# README results table and doc/results.table from the last signoff run
+results: venv
+	$(VENV)/bin/python tools/results_table.py build/signoff/llapso/spec/values.csv \
+	  --rst doc/results.table --netlist "extracted core" \
+	  --netlist-of "stage_op=stage copies, wiring estimate" \
+	  --run "\`signoff run signoff/llapso.toml\` ($$(date -r build/signoff/llapso/report.json +%F))"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -88,33 +88,40 @@ the start-up time of section 4 counts from EN with the bias current
 already correct. Every bench feeds IBIAS in that way, and the restart
 bench turns the reference itself on 20 ns before EN.
 
-On EN rising, the header, the bias switches, the kick switches and the
-buffer's input clamps release together, so the loop starts from the same
-antiphase kick each time.
+On EN rising, the header, the bias switches and the buffer's input clamps
+release together, and NBIAS rises. A detector in the bias block, a copy of
+the bias diode against a pull-up of about 1 uA followed by an inverter
+pair, then releases the kick switches and the stage input clamps and turns
+the transmission gates on, all from the same two lines (KICK and KICK_N).
+The loop therefore starts from the same antiphase kick each time, with its
+NMOS bias already in place.
 
 3.2 Power-down
 --------------
 
-With EN low, no block carries more than leakage (0.20 uA in all at ff_hot,
-powerdown bench). The levels of the internal nodes
-are listed below, so a second burst starts from the state that the first
-one did.
+With EN low, no block carries more than leakage (powerdown_current row in
+section 4). The levels of the internal nodes are listed below, so a second
+burst starts from the state that the first one did. Each stage input is
+held at the rail opposite its own output, so both series capacitors start
+from 0 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Level in power-down
-   * - Stage supply (behind the header)
-     - floating, no path to VDD
    * - XA, XB
      - VSS and VDD, held by the kick switches
-   * - Stage inputs
-     - their own outputs (VSS for stage A, VDD for stage B), through the
-       fully-on transmission gates
+   * - Stage inputs INA, INB
+     - VDD and VSS, held by the input clamps
+   * - Transmission-gate drives VGN, VGP
+     - VSS and VDD, so every transmission gate is off
+   * - Stage supply (behind the header)
+     - VDD, through stage B's PMOS, whose gate INB is at VSS and whose
+       drain XB is held at VDD; it carries only leakage
    * - NBIAS, NMOS gate bias of both stages
      - VSS; IBIAS is blocked at the pin
-   * - Transmission-gate drives VGN, VGP
+   * - KICK, KICK_N
      - VDD and VSS
    * - Buffer inputs
      - VSS (side A) and VDD (side B), as XA and XB
@@ -133,9 +140,12 @@ the trim code, because a fixed VCNT can miss the 2.3 % band.
 4. Performance
 ==============
 
-The table gives the specification's rows at each corner, from the
-schematic with MOS junction areas and estimated wire loads. The carrier
-bench runs code 4 at 0.6 V.
+The table gives the specification's rows at each corner, from one signoff
+run. Every row runs the whole oscillator with the core from its extracted
+layout (wiring capacitance, no wire resistance) and the bias block and
+buffer from their schematics with junction areas and estimated wire loads.
+The loop_gain row alone runs on copies of the stage with the wiring
+estimate. The carrier bench runs code 4 at 0.6 V.
 
 .. include:: results.table
 
@@ -145,33 +155,53 @@ from the overlap runs of the same signoff run.
 
 .. figure:: tuning.png
 
-   Span of each trim code over Vcnt 0.3 to 0.9 V, schematic.
+   Span of each trim code over Vcnt 0.3 to 0.9 V, extracted core.
 
 The start-up at tt is shown below, from the carrier run. LO_N is high as
 soon as EN releases the buffer, because XB is held at VDD in power-down,
-and the loop settles within 26 ns of EN.
+and the loop settles within 23 ns of EN.
 
 .. figure:: startup.png
 
-   LO_P and LO_N after EN at tt, code 4, Vcnt 0.6 V, schematic.
+   LO_P and LO_N after EN at tt, code 4, Vcnt 0.6 V, extracted core.
 
 A swing above 100 % is edge overshoot of about 30 mV beyond each rail
 (carrier run at tt), which the peak-to-peak figure counts.
 
-Rows that are not met, and every part of the specification that is not
-built yet, are listed in signoff/pending. No figure in this release comes
-from an extracted layout.
+Over the 30-sample mismatch set the frequency at the band edges has a
+sigma of 2.3 % (ss_hot, code 0 at 0.9 V) and 2.9 % (ff_cold, code 7 at
+0.3 V). The margins of the band-edge rows are 122 MHz at the top and
+6.1 MHz at the bottom.
+
+The start-up loop gain, 1.29 at ss_cold and Vcnt 0.9 V, misses the design
+target of 2, and the row is listed as out of reach. The carrier still
+starts and settles within 34 ns at every corner and code run. The stretch
+rows for phase noise (-83.2 dBc/Hz at ff_hot) and tempco (11.8 % at tt)
+are not met. Rows that are not met, and every part of the specification
+that is not built yet, are listed in signoff/pending.
+
+4.1 Layout
+----------
+
+The core (two stages with their trim banks, the header, the kick switches
+and their dummies) is drawn by layout/llapso_core.py with the kit's PCells
+in 63.8 by 14.9 um. Stage A and stage B mirror about the vertical axis.
+signoff/core.toml checks it with the kit's DRC and LVS, extracts it and
+holds its sleep current and area, and ends SIGNOFF PASS.
+
+.. figure:: llapso_core_layout.png
+
+   llapso_core, drawn by layout/llapso_core.py (``make layout-png``).
 
 5. Crossings of the ranges
 ==========================
 
-The carrier and range benches were also run once, outside CI, at the
-crossings that the specification's ranges allow. The first group used
-``signoff sim signoff/llapso.toml range carrier --samples 0 --at
-vdd=1.08,1.32`` at ss_cold, ss_hot, ff_cold and ff_hot. The second group
-swapped the passive corners against the transistors in a copy of the
-signoff decks, run by hand in ngspice with the same post-processing. The
-table lists the worst figures of each crossing.
+The carrier, range and kick benches were also run once, outside CI, on
+the extracted core at the crossings that the specification's ranges allow,
+with ``signoff sim benches/crossings.toml carrier range kick --samples 0``.
+The first four crossings swap the supply against the process and
+temperature, and the last two swap the passive corners against the
+transistors. The table lists the figures of each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -179,34 +209,42 @@ table lists the worst figures of each crossing.
    * - Crossing
      - Code 7, 0.3 V (MHz)
      - Code 0, 0.9 V (MHz)
+     - Code 4, 0.6 V (MHz)
      - Start-up at code 4 (ns)
-   * - ff, 70 C, 1.08 V, passives bcs
-     - 666
-     - 1352
-     - 15.6
-   * - ff, 0 C, 1.08 V, passives bcs
-     - 700
-     - 1487
-     - 19.3
    * - ss, 0 C, 1.32 V, passives wcs
-     - 639
-     - 1314
-     - 37.0
+     - 602
+     - 1555
+     - 828
+     - 31.5
    * - ss, 70 C, 1.32 V, passives wcs
-     - 580
-     - 1187
-     - 30.5
-   * - ss, 0 C, 1.08 V, passives bcs
-     - 542
-     - 1112
-     - 20.3
-   * - ff, 70 C, 1.32 V, passives wcs
-     - 698
-     - 1485
-     - 31.1
+     - 537
+     - 1376
+     - 732
+     - 25.0
+   * - ff, 0 C, 1.08 V, passives bcs
+     - 679
+     - 1817
+     - 1003
+     - 18.3
+   * - ff, 70 C, 1.08 V, passives bcs
+     - 633
+     - 1599
+     - 893
+     - 14.4
+   * - ss, 70 C, 1.08 V, passives bcs
+     - 504
+     - 1268
+     - 723
+     - 17.3
+   * - ff, 0 C, 1.32 V, passives wcs
+     - 717
+     - 1924
+     - 1018
+     - 32.5
 
-Every crossing reaches both 860 and 880 MHz and starts within 40 ns, with
-duty cycles of 50.0 to 50.4 % and antiphase errors below 0.06 deg at
-code 4. The corners of the specification remain the worst cases for the
-range rows (ss_hot at 1.08 V for code 0, ff_cold at 1.32 V for code 7).
-
+Every crossing reaches both 860 and 880 MHz and starts within 33 ns, with
+duty cycles of 49.96 to 50.32 %, antiphase errors below 0.02 deg and stage
+nodes within 0.03 V of the rails at code 4. KICK settles within 0.1 mV of
+VSS at every crossing. The corners of the specification remain the worst
+cases for the range rows (ss_hot for code 0 at 0.9 V, ff_cold for code 7
+at 0.3 V), so no crossing was added as a row.

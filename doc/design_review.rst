@@ -37,7 +37,8 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
      - Gates driven by the bias block's open-loop replica, gm R held
        between 6 and 15. The devices are L 0.25 um, not 0.5 um, to keep
        their channel capacitance off the loop (failure log, item 1). The
-       replica regulates only at ff, and gm R is 14 to 20 (open, listed).
+       replica regulates only at ff, and gm R is 10.8 to 23.3 (open,
+       listed).
      - benches/stage_op.spice at five corners (stage operating-point
        notes); range rows at ss_hot and ff_cold.
    * - R2
@@ -49,7 +50,7 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
        device, biased as a mirror through a coupling capacitor; the header
        is a low-drop switch.
      - benches/stage_op.spice prints the NMOS's VDS - VDSAT at both Vcnt
-       ends, 0.23 V or more at every corner.
+       ends: 0.25 V or more at 0.3 V, and 0.10 V at 0.9 V at ss.
    * - R3
      - Overlap taken between the outer ends of two codes' ranges cannot fail.
      - high
@@ -81,10 +82,12 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
      - Both kicks to one rail excite only the common mode, so a fault of
        that kind is not caught.
      - high
-     - The planted fault drives stage B's kick switch with the wrong
-       polarity, clamping XB while running.
-     - fault kick_b_polarity (tests/faults/kick_b_polarity.patch) against
-       carrier_tt.
+     - The planted fault drives the switch that holds the TG PMOS drive at
+       VDD with the wrong polarity of the kick, so it stays on while the
+       loop runs. The kick switches themselves are in the drawn core,
+       where the layout fault and LVS guard them.
+     - fault tg_off_polarity against carrier_tt (803 MHz with the
+       fault).
    * - R8
      - About 200 long transients exceed the CI time.
      - high
@@ -108,8 +111,10 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
      - A minimum transmission gate gives sigma(ln R) of about 5 %, over
        3.5 deg of phase error worst of 30.
      - medium
-     - Transmission-gate area for sigma(ln R) of 1.5 % or less.
-     - antiphase_mismatch row (30 samples at tt).
+     - Transmission-gate area for sigma(ln R) of 1.5 % or less. The TG
+       later shrank to 0.665/1.33 um for the frequency plan, and the
+       mismatch row bounds the result.
+     - antiphase_mismatch row: 2.44 deg worst of 30 at tt.
    * - R12
      - Calibration at 0.6 V picks a code that cannot reach 860 MHz, and an
        11-bit counter wraps.
@@ -124,8 +129,8 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
      - Loop gain at start of 3 or more with every parasitic; the replica's
        drive follows the tail current.
      - benches/stage_op.spice prints the broken-loop gain at codes 0 and 7
-       (1.3 to 4.1, below 3 at code 0: open, listed); the stage
-       operating-point notes record a run with the gate drive fixed.
+       (1.29 to 3.40; the target became 2 in T1 and is out of reach,
+       listed).
    * - R14
      - With f falling with Vcnt, a bench that reads each code at one Vcnt end
        reports the wrong extremes.
@@ -192,7 +197,7 @@ table.
        code 7 is 1.10 at ss, 1.18 at tt and 1.28 to 1.34 at ff, and the
        trim unit is a fifth of C, so the wider span at ff covers the lower
        end.
-     - range_low row (815 MHz at ff_cold); trim_overlap row (21.8 MHz least,
+     - range_low row (794 MHz at ff_cold); trim_overlap row (37.6 MHz least,
        ss_hot pair 6); stage_op prints the bias current ratio.
 
 3. Review of the stage change
@@ -227,22 +232,207 @@ checked against the runs named below.
        code 7 at 0.3 V cannot reach 860 MHz at ff_cold.
      - high
      - None needed: the Vcnt span at ff_cold is 1.33 at code 7, not 1.09.
-     - range_low row: 815 MHz at ff_cold and 769 MHz at ff_hot.
+     - range_low row: 794 MHz at ff_cold and 741 MHz at ff_hot.
    * - C3
      - At ss_cold the trim switches have almost no overdrive at the
        stage's trip point, so a unit adds only part of its capacitance and
        adds loss at code 7.
      - medium
      - Accepted as a risk. The stage_op bench prints the bit 0 switch at
-       code 7: 4.6 to 4.9 kOhm at tt, 17 to 23 kOhm at ss and 1.6 to
-       2.1 kOhm at ff, so the units take part of their capacitance at ss.
-       The runs include the effect, and no switch was resized.
-     - stage_op loop gain at code 7, ss_cold (3.3 or more); trim_overlap at
-       ss_cold (27 MHz or more at every pair).
+       code 7: 8.8 to 18.8 kOhm at tt, 10 to 32 kOhm at ss and 5.9 to
+       6.7 kOhm at ff, so the units take part of their capacitance at ss.
+       The runs include the effect. The switches were later cut to a
+       quarter of their first width for the range (failure log, item 9).
+     - stage_op loop gain at code 7, ss_cold (1.29 to 1.47); trim_overlap
+       at ss_cold (53 MHz or more at every pair).
    * - C4
      - The stage current now comes from an L 0.13 um mirror, whose
        mismatch between the stages turns into phase error.
      - low
      - Widen the mirror if the mismatch set shows more than 2 deg.
-     - antiphase_mismatch row: 1.55 deg worst of 30 at tt.
+     - antiphase_mismatch row: 2.44 deg worst of 30 at tt, on the 4:1
+       mirror.
 
+
+4. Review of the first circuit
+==============================
+
+The first circuit, with every transistor row met on the schematic, was
+reviewed by reading its netlists, by short runs at single corners with
+wiring capacitance added on the loop nodes (3 fF on each stage input and
+output, 1 fF on GN, 0.5 fF on each trim switch node) and by mutating the
+measurement code. Findings L5, L8 and L9 concern the noise estimate, the
+calibration tap and the schematics, and stand on signoff/pending until the
+model and the drawn schematics are built. The figures in the last column
+come from the signoff run that the README's results name, on the
+extracted core, unless the column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Code 0 at 0.9 V reached only 900 MHz at ss_hot, one mismatch sample
+       of ten could not reach 880 MHz with any code, and the coverage ratio
+       f(ss_hot, code 0, 0.9 V) / f(ff_cold, code 7, 0.3 V) was 1.105
+       against 1.13 for the band and 3 sigma of mismatch each side.
+     - high
+     - Trim unit of 0.37 C on a 56 fF C, trim switches at a quarter of
+       their first width, a 4:1 stage mirror and the core drawn compactly
+       (failure log, items 9 and 10). Coverage is 1.35 on the schematic
+       with the wiring estimate and 1.38 on the extracted core.
+     - band_top row (ss_hot, code 0 at 0.9 V, 30 samples, mean less
+       3 sigma 1010 MHz) and band_bottom row (ff_cold, code 7 at 0.3 V,
+       mean plus 3 sigma 845 MHz); range_low and range_high rows.
+   * - L2
+     - Start-up at code 0 and Vcnt 0.3 V at ff_cold had a loop gain of 1.3
+       and took 34 to 61 ns as wiring was added, and the kick had decayed
+       to residue before the loop started.
+     - high
+     - Stage input load cut (quarter-width trim switches, TG at L 0.25 um)
+       and the kick of L3. The loop gain at code 0 and 0.3 V at ff_cold is
+       2.1. The least loop gain of every corner, 1.2 at ss_cold and Vcnt
+       0.9 V, misses the target of 2 (failure log, item 11).
+     - startup_code0 row (ff_cold and ff_hot); loop_gain row at every
+       corner (stage_op, stage copies with the wiring estimate), unmet and
+       listed.
+   * - L3
+     - Each series C held VDD in sleep, so on release INB rose to 2.085 V
+       at ff_cold, 0.77 V over VDD.
+     - medium
+     - Each stage input held at the rail opposite its own output with the
+       TGs off in sleep, released by a bias-ready detector once NBIAS is
+       up (failure log, item 8; section 6).
+     - stage_excursion row at every corner (0.04 V or less).
+   * - L4
+     - The replica held the TG gates at the rails at tt and ss, R spread
+       7.1 to 20.8 kOhm and f at one setting spread 2.07 times over the
+       corners.
+     - medium
+     - The TG is sized for the frequency at tt with its gates at the rails
+       at ss, and the replica's diodes are wider, so R rises at ff where
+       the loop gain is short. No servo was added, because a servo against
+       rhigh brings rhigh's spread and tempco into f (T2). The spread of f
+       at code 4 and 0.6 V is 1.93.
+     - stage_op prints R and gm R at every corner and both Vcnt ends
+       (stage operating-point notes); carrier rows at every corner.
+   * - L6
+     - A 1 mV ripple at mid-rail read 870 MHz, a flat output read 0 MHz,
+       and a two-point record gave a supply current.
+     - high
+     - Amplitude, decay, cycle and point floors on every crossing-based
+       figure, with no figure and a non-zero exit below them (failure log,
+       item 7).
+     - pytest cases of the measurement and the post-processing: a ripple
+       at mid-rail, flat, decaying, short and two-point records, a dead
+       segment and a dead second start.
+   * - L7
+     - 15 of 46 mutants of the measurement code survived, stage_op's worst
+       picks were untested, and the restart test passed a factor of 2.
+     - medium
+     - A test for each error branch of the post-processing, worst picks
+       with unequal values in both orders, restart bounds within 5 %.
+     - pytest (228 cases).
+
+5. Review of the second step's targets
+======================================
+
+The targets for the second step were reviewed by reading, arithmetic and
+three tempco runs on a copy with the TG replaced by rhigh. The plan was
+changed before the work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - An upper bound of 15 on gm R excluded every stage with a start-up
+       loop gain of 3.
+     - high
+     - Bound on gm R dropped; a loop gain of 2 or more at codes 0 and 7
+       is the start-up target.
+     - loop_gain row (unmet, listed with five attempts in the failure
+       log, item 11); gm R is 10.5 to 22.7 (stage_op).
+   * - T2
+     - A servo of R against rhigh brings rhigh's 25 % corner spread and
+       -2300 ppm/K into f.
+     - high
+     - No servo; the spread is printed and the band-edge rows are taken
+       at the slower and the faster corner of each pair.
+     - range run: ss_hot is the slowest corner at code 0 and 0.9 V
+       (1096 MHz against 1199 MHz at ss_cold) and ff_cold the fastest at
+       code 7 and 0.3 V (793 against 740 MHz at ff_hot); spread 1.93.
+   * - T3
+     - The measurement floor was to come after the design work that
+       relies on it, and the crossings before the extracted re-centre.
+     - high
+     - The floor landed first; the crossings ran last, on the extracted
+       core.
+     - failure log, item 7; datasheet, section 5.
+   * - T4
+     - Two 30-sample rows of 150 ns runs would take CI to about 179
+       CPU-minutes.
+     - medium
+     - One 100 ns band-edge bench for both rows;
+       inband_antiphase_mismatch dropped, because it repeated
+       antiphase_mismatch at tt.
+     - CPU time of one extracted carrier run and of the whole CI run, in
+       the README.
+
+6. Review of the start-up and power-down change
+===============================================
+
+The bias-ready detector, the input clamps and the TG-off switches (failure
+log, item 8) change the bias block and the core, so they were reviewed by
+one reviewer who had no part in them, given only the specification and a
+description of the change. The review used 20 ngspice runs of its own,
+among them a 395-sample mismatch run of the detector at ss, 0 C, 1.32 V.
+Both faults below were accepted and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The detector compared a quarter copy of the bias diode with a
+       0.8 to 2.3 uA pull-up and tripped at 4.4 to 10 uA of the diode's
+       20 uA. At ss, 0 C, 1.32 V an offset of 44 mV (2.6 sigma) held KICK
+       at half supply, so the clamps stayed on and the loop never started.
+     - high
+     - The detector's NMOS is a full copy of the bias diode, so the bias
+       current outruns the pull-up 8 times over. The reviewer's mismatch
+       run of that size gave KICK of 0.013 V or less in 388 samples.
+     - kick_release row: settled KICK and KICK_N within 0.05 V of their
+       rails over 30 samples at ss, 0 C, 1.32 V.
+   * - K2
+     - KICK drove the clamps with no gain stage, so a smaller offset left
+       it between the rails. A 35 mV offset left KICK at 0.51 V, which
+       lowered f by 9.7 % and stretched settling to 82 ns; 24 of 395
+       samples left KICK above 0.4 V.
+     - high
+     - KICK and KICK_N come from an inverter pair, so both reach the
+       rails.
+     - kick_release row; startup, startup_code0 and restart rows at every
+       corner.
+
+The review found no fault in the release timing (KICK falls 4.9 to 7.4 ns
+after EN), the restart after 100 ns of sleep, charge injection from the
+clamps, floating nodes in power-down or the antiphase effect of the
+unequal kick devices. It found the excursion of INA over VDD closest to
+the limit at ff, 0 C, 1.32 V (0.287 V in its own core model), which the
+stage_excursion row covers at ff_cold.

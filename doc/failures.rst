@@ -27,8 +27,8 @@ switches moved to the driven side of the capacitors, a smaller trim unit
 and twice the replica current into the NMOS gate diode. The loop gain of
 that core at tt rose to 2.7 to 3.0 over codes 0 and 7 (stage_op, tt).
 L 0.25 um departs from the plan's L of 0.5 um or more, which was set for
-matching. The antiphase_mismatch row holds the result (1.55 deg worst of 30
-at tt, signoff run of the present design).
+matching. The antiphase_mismatch row holds the result (2.44 deg worst of 30
+at tt on the extracted core, signoff run of the present design).
 
 2. Carrier 11 % high once the real buffer loaded the core
 =========================================================
@@ -385,9 +385,47 @@ gate-drive diodes of item 9 (NMOS 32 um, PMOS 64 um) and R2 halves them.
      - 1.09
      - 1.89
 
-Fix: none found within the frequency plan. The core keeps F1 with the TG at
-0.65/1.3 um, which centres code 4 at tt, and the loop_gain row stays on
-signoff/pending with its best figure.
+The least gain at ss_cold falls at Vcnt 0.9 V, where the starving NMOS
+keeps only 0.1 V of VDS - VDSAT (stage_op), so the stage current that the
+frequency plan needs there also takes the gain. Three more attempts, each
+recorded in signoff/attempts, went after that headroom and R on the
+schematic (carrier at tt on the schematic core, 10.5 % above the extracted
+one). The base gave 1.23, 1.51 and 2.05 at ss_cold, ss_hot and ff_cold and
+964 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - f at tt, schematic (MHz)
+     - Loop gain, ss_cold
+     - Loop gain, ss_hot
+     - Loop gain, ff_cold
+   * - G1
+     - stage PMOS 12 um
+     - 902
+     - 1.60
+     - 1.97
+     - 2.31
+   * - G2
+     - TG 0.5/1.0 um
+     - 787
+     - 1.81
+     - 2.10
+     - 2.66
+   * - G3
+     - G1 with a 5:1 stage mirror
+     - 939
+     - 1.38
+     - 1.59
+     - 1.92
+
+Fix: none found within the frequency plan. Each change that lifts the gain
+at ss lowers f, and the stage current that would restore f takes the
+headroom back. The core keeps a TG of 0.665/1.33 um, which centres code 4
+at tt with the replica of item 13, and the loop_gain row stays on
+signoff/pending as out of reach, with its best figure.
 
 12. Range segments too short for the cycle floor
 ================================================
@@ -402,3 +440,37 @@ a carrier near 870 MHz.
 
 Fix: each segment is 60 ns and the last 40 % of it is measured, which
 holds five cycles down to about 210 MHz.
+
+13. Replica inverter no longer a copy of the stage
+==================================================
+
+When the stage mirror went from 2:1 to 4:1 (item 9) the stage NMOS doubled
+to 8 um, but the replica inverter's NMOS stayed at 0.5 um, a sixteenth of
+it against an eighth for the replica PMOS. The replica's trip point VMID
+then sat above the stage's, and its gate drives did not match the stage.
+
+Cause: the replica's sizes were not changed with the stage.
+
+Fix: the replica NMOS is 1 um, an eighth of the stage NMOS again. The
+least loop gain at ss_cold rose from 1.23 to 1.29, and the TG went from
+0.65/1.3 to 0.665/1.33 um to centre code 4 at tt again (872.7 MHz,
+extracted core).
+
+14. Bias-ready detector stuck under mismatch
+============================================
+
+The review of the start-up change (design review record, section 6) found
+that at ss, 0 C, 1.32 V a 44 mV offset between the detector NMOS and the
+bias diode held KICK at half supply, so the clamps never released, and
+that smaller offsets left KICK between the rails, where the TG-off switch
+lowered f by 10 % or more and stretched settling to 82 ns. 24 of 395
+mismatch samples left KICK above 0.4 V.
+
+Cause: the detector NMOS was a quarter copy of the bias diode, which
+outran the 0.8 to 2.3 uA pull-up only by a factor of about 2 at that
+corner, and KICK drove the clamps with no gain stage after it.
+
+Fix: the detector NMOS is a full copy of the bias diode, and an inverter
+pair drives KICK_N and KICK to the rails. The kick_release row holds the
+settled KICK and KICK_N within 0.05 V of their rails over 30 samples at
+ss, 0 C, 1.32 V.

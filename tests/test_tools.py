@@ -116,7 +116,24 @@ figure = "band_edge.freq_mhz"
 min = 880
 unit = "MHz"
 samples = 30
+statistic = "3sigma"
 corners = ["ss_hot"]
+
+[[spec]]
+name = "kick"
+figure = "kick.release_v"
+max = 0.05
+unit = "V"
+samples = 30
+corners = ["ss_cold"]
+at = {vdd = 1.32}
+
+[[spec]]
+name = "pairs"
+figure = "overlap.overlap_mhz"
+min = 0
+corners = ["tt"]
+at = {pair = [0, 1, 2, 3]}
 '''
 
 VALUES = """row,where,value,unit,netlist
@@ -148,20 +165,24 @@ def test_results_table_takes_the_range_in_both_orders(tmp_path):
     assert "| duty | 45 to 55 % | schematic | 49.1 to 50.2 | 51.5 | not run | not run | not run |" in text
     assert "| supply | <= 2 mA | schematic | 0.74 |  |  |  |  |" in text
     assert "| mismatch (30 samples) | <= 6 | schematic | 0.2 to 1.5 |  |  |  |  |" in text
-    assert "| edge (30 samples) | >= 880 MHz | not run |  |  | not run |  |  |" in text
+    assert "| edge (30 samples, 3sigma) | >= 880 MHz | not run |  |  | not run |  |  |" in text
 
 
 def test_results_table_names_each_netlist(tmp_path):
     extracted = VALUES.replace("0.74,mA,schematic", "0.74,mA,extracted")
     extracted = extracted.replace("49.1,%,schematic", "49.1,%,extracted")
-    extracted += "edge,ss_hot sample 1,890.5,MHz,extracted\nedge,ss_hot sample 2,884.25,MHz,extracted\n"
+    extracted += 'edge,"ss_hot, 3sigma of 30 samples",884.25,MHz,extracted\n'
+    extracted += 'edge,"ss_hot, 3sigma of 30 samples",890.5,MHz,extracted\n'
+    extracted += "kick,ss_cold vdd=1.32 sample 1,0.002,V,extracted\n"
     limits, csv, readme = write(tmp_path, extracted)
     assert results_table.main([str(csv), "--limits", str(limits), "--readme", str(readme),
                                "--run", "a run"]) == 0
     text = readme.read_text()
     assert "| supply | <= 2 mA | extracted | 0.74 |" in text
     assert "| duty | 45 to 55 % | schematic, extracted | 49.1 to 50.2 |" in text
-    assert "| edge (30 samples) | >= 880 MHz | extracted |  |  | 884.2 to 890.5 |  |  |" in text
+    assert "| edge (30 samples, 3sigma) | >= 880 MHz | extracted |  |  | 884.2 to 890.5 |  |  |" in text
+    assert "| kick (30 samples) at vdd 1.32 | <= 0.05 V | extracted |  | 0.002 |  |  |  |" in text
+    assert "| pairs at pair 0 to 3 | >= 0 | not run | not run |  |  |  |  |" in text
 
 
 def test_results_table_names_the_netlist_of_a_bench(tmp_path):
@@ -171,7 +192,7 @@ def test_results_table_names_the_netlist_of_a_bench(tmp_path):
                                "--netlist-of", "carrier=stage copies"]) == 0
     text = readme.read_text()
     assert "| duty | 45 to 55 % | stage copies | 49.1 to 50.2 |" in text
-    assert "| edge (30 samples) | >= 880 MHz | not run |" in text
+    assert "| edge (30 samples, 3sigma) | >= 880 MHz | not run |" in text
     assert results_table.main([str(csv), "--limits", str(limits), "--readme", str(readme),
                                "--run", "a run", "--netlist-of", "carrier"]) == 1
 

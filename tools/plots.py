@@ -39,7 +39,7 @@ def spans(spec, corner):
     return {code: (found[(code, "3")], found[(code, "9")]) for code in range(8)}
 
 
-def tuning(spec, output, run):
+def tuning(spec, output, run, netlist):
     figure, axes = plt.subplots(figsize=(7.0, 3.6), dpi=100)
     for index, corner in enumerate(CORNERS):
         for code, (low, high) in spans(spec, corner).items():
@@ -49,12 +49,12 @@ def tuning(spec, output, run):
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("frequency (MHz)")
     axes.set_title("Span of codes 0 (left) to 7 (right) over Vcnt 0.3 to 0.9 V, band shaded", fontsize=10)
-    figure.text(0.01, 0.01, f"schematic, {run}, overlap bench", fontsize=7)
+    figure.text(0.01, 0.01, f"{netlist}, {run}, overlap bench", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 
 
-def startup(spec, output, run):
+def startup(spec, output, run, netlist):
     (plot,) = read_raw(spec / "carrier" / "tt" / "carrier.raw")
     time = plot["time"] * 1e9
     keep = time <= 45
@@ -65,7 +65,7 @@ def startup(spec, output, run):
     axes.set_ylabel("V")
     axes.legend(loc="upper left", fontsize=8, ncol=3)
     axes.set_title("Start-up at tt, code 4, Vcnt 0.6 V", fontsize=10)
-    figure.text(0.01, 0.01, f"schematic, {run}, carrier bench", fontsize=7)
+    figure.text(0.01, 0.01, f"{netlist}, {run}, carrier bench", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -75,9 +75,10 @@ def main(argv=None):
     parser.add_argument("--spec", type=pathlib.Path, default=pathlib.Path("build/signoff/llapso/spec"))
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
     parser.add_argument("--run", required=True, help="words naming the run, printed on each plot")
+    parser.add_argument("--netlist", required=True, help="netlist of the run in words, printed on each plot")
     args = parser.parse_args(argv)
-    tuning(args.spec, args.out / "tuning.png", args.run)
-    startup(args.spec, args.out / "startup.png", args.run)
+    tuning(args.spec, args.out / "tuning.png", args.run, args.netlist)
+    startup(args.spec, args.out / "startup.png", args.run, args.netlist)
     return 0
 
 

@@ -46,8 +46,8 @@ def values(path):
             except (KeyError, ValueError):
                 raise TableError(f"{path}: unreadable record {record}") from None
             where = record["where"]
-            # "tt", "tt pair=3" or "tt sample 12"
-            corner = where.split()[0] if where.split() else ""
+            # "tt", "tt pair=3", "tt sample 12" or "ss_hot, 3sigma of 30 samples"
+            corner = where.split()[0].rstrip(",") if where.split() else ""
             if corner not in CORNERS:
                 corner = None
             if corner is None:
@@ -63,6 +63,14 @@ def values(path):
 def span(numbers):
     low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
     return low if low == high else f"{low} to {high}"
+
+
+def setting(value):
+    if not isinstance(value, list):
+        return f"{value}"
+    if len(value) > 2:
+        return f"{value[0]} to {value[-1]}"
+    return " and ".join(f"{item}" for item in value)
 
 
 def bound(row):
@@ -105,7 +113,10 @@ def markdown(rows, found, run, netlists=(None, {})):
         name = row["name"]
         label = name + (" (stretch)" if row.get("stretch") else "")
         if row.get("samples"):
-            label += f" ({row['samples']} samples)"
+            statistic = f", {row['statistic']}" if row.get("statistic") else ""
+            label += f" ({row['samples']} samples{statistic})"
+        if row.get("at"):
+            label += " at " + ", ".join(f"{key} {setting(value)}" for key, value in row["at"].items())
         named = row.get("corners", ["tt"] if row.get("samples") else CORNERS)
         bench = row["figure"].split(".")[0]
         netlist = ", ".join(sorted(sources.get(name, ()), reverse=True)) or "not run"
