@@ -103,7 +103,9 @@ With EN low, no block carries more than leakage (powerdown_current row in
 section 4). The levels of the internal nodes are listed below, so a second
 burst starts from the state that the first one did. Each stage input is
 held at the rail opposite its own output, so both series capacitors start
-from 0 V.
+from 0 V. Every level in the table is within 0.02 mV of its rail at ff_hot
+after 95 ns of power-down (powerdown bench on the extracted core, with the
+levels printed from a copy of its deck).
 
 .. list-table::
    :header-rows: 1

@@ -104,7 +104,8 @@ point, the design review record and the failure log.
 One carrier run at tt on the extracted core (`signoff sim
 signoff/llapso.toml carrier --corner tt --samples 0 -j 1`, 150 ns at a
 10 ps step) takes 41 s of CPU on one thread, extraction and
-post-processing included.
+post-processing included. The whole of `.ci/run` took 122 CPU-minutes, or
+16.4 minutes on 8 cores, on a clean clone with an empty HOME.
 
 ## Use
 
