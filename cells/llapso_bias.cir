@@ -34,12 +34,12 @@ XMRN VMID NBIAS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; eighth of the stage NMO
 
 * NMOS gate drive
 XMPGN VGN PR VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ; twice the bias current into the diode
-XMNGN VGN VGN NS VSS sg13_lv_nmos w=16u l=0.25u ng=8 ; 25 TG NMOS in parallel at twice the bias current, so R rises at ff, where loop gain is short
+XMNGN VGN VGN NS VSS sg13_lv_nmos w=16u l=0.25u ng=8 ; 24 TG NMOS in parallel at twice the bias current, so R rises at ff, where loop gain is short
 XMSG NS EN VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; opens the diode stack in sleep
 XMGNOFF VGN KICK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; TG off until NBIAS is up
 
 * PMOS gate drive
-XMPGP VGP VGP VMID VDD sg13_lv_pmos w=32u l=0.25u ng=16 ; 25 TG PMOS in parallel, as the NMOS
+XMPGP VGP VGP VMID VDD sg13_lv_pmos w=32u l=0.25u ng=16 ; 24 TG PMOS in parallel, as the NMOS
 XMNGP VGP NBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; twice the bias current out of the diode
 XMGPOFF VGP KICK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; TG off until NBIAS is up
 
