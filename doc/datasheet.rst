@@ -90,7 +90,7 @@ bench turns the reference itself on 20 ns before EN.
 
 On EN rising, the header, the bias switches and the buffer's input clamps
 release together, and NBIAS rises. A detector in the bias block, a copy of
-the bias diode against a pull-up of about 1 uA followed by an inverter
+the bias diode against a weak pull-up followed by an inverter
 pair, then releases the kick switches and the stage input clamps and turns
 the transmission gates on, all from the same two lines (KICK and KICK_N).
 The loop therefore starts from the same antiphase kick each time, with its
@@ -170,16 +170,16 @@ and the loop settles within 23 ns of EN.
 A swing above 100 % is edge overshoot of about 30 mV beyond each rail
 (carrier run at tt), which the peak-to-peak figure counts.
 
-Over the 30-sample mismatch set the frequency at the band edges has a
-sigma of 2.3 % (ss_hot, code 0 at 0.9 V) and 2.9 % (ff_cold, code 7 at
+In the same signoff run, over the 30-sample mismatch set, the frequency
+at the band edges has a sigma of 2.3 % (ss_hot, code 0 at 0.9 V) and 2.9 % (ff_cold, code 7 at
 0.3 V). The margins of the band-edge rows are 122 MHz at the top and
 6.1 MHz at the bottom.
 
-The start-up loop gain, 1.29 at ss_cold and Vcnt 0.9 V, misses the design
-target of 2, and the row is listed as out of reach. The carrier still
+The start-up loop gain, 1.29 at ss_cold and Vcnt 0.9 V on the stage
+copies with the wiring estimate, misses the design target of 2, and the row is listed as out of reach. The carrier still
 starts and settles within 34 ns at every corner and code run. The stretch
 rows for phase noise (-83.2 dBc/Hz at ff_hot) and tempco (11.8 % at tt)
-are not met. Rows that are not met, and every part of the specification
+are not met in the same run, on the extracted core. Rows that are not met, and every part of the specification
 that is not built yet, are listed in signoff/pending.
 
 4.1 Layout
@@ -187,7 +187,7 @@ that is not built yet, are listed in signoff/pending.
 
 The core (two stages with their trim banks, the header, the kick switches
 and their dummies) is drawn by layout/llapso_core.py with the kit's PCells
-in 63.8 by 14.9 um. Stage A and stage B mirror about the vertical axis.
+in 63.8 by 14.9 um (951 um2, signoff run of signoff/core.toml). Stage A and stage B mirror about the vertical axis.
 signoff/core.toml checks it with the kit's DRC and LVS, extracts it and
 holds its sleep current and area, and ends SIGNOFF PASS.
 

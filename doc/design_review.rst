@@ -225,8 +225,9 @@ checked against the runs named below.
      - high
      - Accepted. A replica-inverter copy for each diode branch is planned;
        the gates then rail where the headroom is gone.
-     - still open, listed on signoff/pending. The stage_op bench prints
-       gm R (14 to 20) and the TG resistance at every corner.
+     - still open, listed on signoff/pending. The TG is sized for its
+       gates at the rails at tt and ss instead (L4). The stage_op bench
+       prints gm R (10.8 to 23.3) and the TG resistance at every corner.
    * - C2
      - With a Vcnt span of 1.09 and f falling as C to the power -0.5,
        code 7 at 0.3 V cannot reach 860 MHz at ff_cold.

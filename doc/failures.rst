@@ -453,7 +453,7 @@ Cause: the replica's sizes were not changed with the stage.
 
 Fix: the replica NMOS is 1 um, an eighth of the stage NMOS again. The
 least loop gain at ss_cold rose from 1.23 to 1.29, and the TG went from
-0.65/1.3 to 0.665/1.33 um to centre code 4 at tt again (872.7 MHz,
+0.65/1.3 to 0.665/1.33 um to centre code 4 at tt again (872.7 MHz, signoff run,
 extracted core).
 
 14. Bias-ready detector stuck under mismatch

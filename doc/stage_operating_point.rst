@@ -57,7 +57,7 @@ The oscillation runs above the small-signal start frequency, where the
 plan expected it to settle well below the frequency of equation (3) (R10).
 At tt and Vcnt 0.3 V, the broken loop passes a whole turn at 1049 MHz at
 code 0 and 565 MHz at code 7, while the range bench oscillates at 1211 and
-616 MHz there on the extracted core. The likely cause is the large swing,
+616 MHz there on the extracted core (signoff run). The likely cause is the large swing,
 which drives both inverter devices far past their bias point and raises
 their average transconductance. Sizes were therefore set from transient
 runs only.

@@ -82,7 +82,8 @@ Mismatch samples run at the corners that their row names, tt if none.
 
 <!-- end of results -->
 
-At the band edges the margins over the mismatch set are 122 MHz at the top
+In the same run, on the extracted core, the margins of the band edges over
+the mismatch set are 122 MHz at the top
 (ss_hot, code 0 at 0.9 V: mean 1076.0 MHz, sigma 24.6 MHz or 2.3 %, mean
 less 3 sigma 1002.3 MHz against 880) and 6.1 MHz at the bottom (ff_cold,
 code 7 at 0.3 V: mean 784.6 MHz, sigma 23.1 MHz or 2.9 %, mean plus
