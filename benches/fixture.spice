@@ -29,7 +29,9 @@ rvcnt   vcnt_set vcnt 10k
 rtrim0  trim0_set trim0 1k
 rtrim1  trim1_set trim1 1k
 rtrim2  trim2_set trim2 1k
-vcalen  calen_set 0 0
+* CAL_EN stays low unless a bench raises cal_on with alterparam
+.param cal_on = 0
+vcalen  calen_set 0 {cal_on * vdd}
 rcalen  calen_set cal_en 1k
 
 * device under test

@@ -62,11 +62,11 @@ XM5QA C5 CAL_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; light counter load
 XM6N CAL_CLK C5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; drives one counter input
 XM6P CAL_CLK C5 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; drives one counter input
 
-* tap dummy on B, held off
+* tap dummy on B, switched with the tap
 XM5NB D5 O2B N5B VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; copies the tap load on O2B
-XM5EB N5B VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; copies the tap load on O2B
+XM5EB N5B CAL_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; follows CAL_EN, so O2B sees the load that O2A sees
 XM5PB D5 O2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; copies the tap load on O2B
-XM5QB D5 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; copies the tap load on O2B
+XM5QB D5 CAL_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; follows CAL_EN; D5 stays unloaded
 
 * wiring
 XWO3A O3A VSS cparasitic c=3f ; pre-driver to driver

@@ -382,6 +382,7 @@ def stage_op_figures(plots: list[Plot]) -> list[tuple[str, float]]:
 BENCHES = {
     "carrier":   carrier_figures,
     "carrier_inband": carrier_figures,
+    "carrier_calen": carrier_figures,
     "band_edge": carrier_figures,
     "startup_code0": carrier_figures,
     "stage_op":  stage_op_figures,

@@ -432,7 +432,7 @@ def test_record_shorter_than_the_window_fails(tmp_path):
 
 def test_unknown_bench_and_absent_file_fail(tmp_path):
     check_fails(run_post("jitter", tmp_path / "jitter.raw", cwd=tmp_path),
-                "unknown bench 'jitter' (known: carrier, carrier_inband, band_edge, startup_code0, stage_op,")
+                "unknown bench 'jitter' (known: carrier, carrier_inband, carrier_calen, band_edge, startup_code0, stage_op,")
     check_fails(run_post("carrier", cwd=tmp_path), "carrier.raw: cannot be read")
 
 
