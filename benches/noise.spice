@@ -1,4 +1,4 @@
-llapso noise: impulse sensitivity from two transients, node noise from .noise
+llapso noise: impulse sensitivity, line sensitivities and .noise spectra
 * ----------------------------------------------------------------------------
 * noise.spice: inputs of the phase-noise estimate, in-band setting
 * ----------------------------------------------------------------------------
@@ -6,16 +6,16 @@ llapso noise: impulse sensitivity from two transients, node noise from .noise
 .include benches/mixer_load.spice
 .include benches/fixture.spice
 
-* settings; EN is high at the operating point of .noise (alter below).
-* The in-band code and Vcnt of each corner, as in carrier_inband.spice.
+* in-band setting, as in carrier_inband.spice; EN is high at the
+* operating point of .noise (alter below)
 .param slow = {vdd < 1.15}
 .param fast = {vdd > 1.25}
 ven     en_ctrl 0 dc 0 pwl(0 0 5n 0 5.1n 1)
 ben     en_edge 0 v = {vdd} * v(en_ctrl)
 vref    ref_on 0 1
-bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.66 : 0.51) + {fast} * (temper > 35 ? 0.49 : 0.38) + (1 - {slow} - {fast}) * 0.6
-btrim0  trim0_set 0 v = {fast} * {vdd}
-btrim1  trim1_set 0 v = {fast} * {vdd}
+bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.531 : 0.589) + {fast} * (temper > 35 ? 0.502 : 0.432) + (1 - {slow} - {fast}) * 0.6
+btrim0  trim0_set 0 v = ({slow} * (temper > 35 ? 1 : 0) + {fast} * (temper > 35 ? 0 : 1)) * {vdd}
+btrim1  trim1_set 0 v = ({slow} * (temper > 35 ? 0 : 1) + {fast}) * {vdd}
 btrim2  trim2_set 0 v = (1 - {slow}) * {vdd}
 
 * charge impulses into XA: 8 triangles of 1 fC, 5.3 to 5.9 ns apart. The
@@ -28,24 +28,56 @@ vshape  impulse_shape 0 pwl(0 0
 vimpon  impulse_on 0 0
 bimp    0 xdut.xa i = 100u * v(impulse_on) * v(impulse_shape)
 
-* small-signal input for .noise, open in the transients
+* line sensitivities: after 92 ns, 5 uA into NBIAS, VGN and VGP in turn,
+* 23 ns each; the impulse transient stops before them
+vline   line_step 0 pwl(0 0 95n 0 95.2n 1 118n 1 118.2n 2 141n 2 141.2n 3 164n 3 164.2n 0)
+bknb    0 xdut.nbias i = 5u * (v(line_step) > 0.5 && v(line_step) < 1.5)
+bkgn    0 xdut.vgn i = 5u * (v(line_step) > 1.5 && v(line_step) < 2.5)
+bkgp    0 xdut.vgp i = 5u * (v(line_step) > 2.5)
+
+* small-signal inputs for .noise, open in the transients
 iinj    0 xdut.xa dc 0 ac 1
+iinjb   0 xdut.xb dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .control
 set appendwrite
-save v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd)
-tran 10p 92n 0 10p
-write noise.raw v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd)
+save v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd) v(line_step) v(xdut.nbias) v(xdut.vgn) v(xdut.vgp)
+tran 10p 164n 0 10p
+write noise.raw v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd) v(line_step) v(xdut.nbias) v(xdut.vgn) v(xdut.vgp)
 alter vimpon dc=1
 tran 10p 92n 0 10p
 write noise.raw v(en) v(xdut.xa) v(xdut.xb) v(impulse_shape) v(vdd)
 alter vimpon dc=0
 alter ven dc=1
+alter iinjb ac=0
 option sparse
 save all
-noise v(xdut.xa) iinj dec 20 200meg 3g
+noise v(xdut.xa) iinj dec 20 200meg 3g 1
 setplot previous
-write noise.raw inoise_spectrum onoise_spectrum
+write noise.raw all
+alter iinj ac=0
+alter iinjb ac=1
+noise v(xdut.xb) iinjb dec 20 200meg 3g 1
+setplot previous
+write noise.raw all
+noise v(xdut.nbias) iinjb dec 10 300k 3meg
+setplot previous
+write noise.raw onoise_spectrum
+noise v(xdut.vgn) iinjb dec 10 300k 3meg
+setplot previous
+write noise.raw onoise_spectrum
+noise v(xdut.vgp) iinjb dec 10 300k 3meg
+setplot previous
+write noise.raw onoise_spectrum
+noise v(xdut.nbias,xdut.vgn) iinjb dec 10 300k 3meg
+setplot previous
+write noise.raw onoise_spectrum
+noise v(xdut.nbias,xdut.vgp) iinjb dec 10 300k 3meg
+setplot previous
+write noise.raw onoise_spectrum
+noise v(xdut.vgn,xdut.vgp) iinjb dec 10 300k 3meg
+setplot previous
+write noise.raw onoise_spectrum
 .endc
 .end

@@ -102,9 +102,111 @@ def rms_of_fit(phases: np.ndarray, values: np.ndarray, harmonics: int = HARMONIC
     return float(math.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2))
 
 
-def phase_noise_dbc(gamma_over_q: float, noise_density: float, offset: float, nodes: int = 2) -> float:
-    """Single-sideband phase noise in dBc/Hz from equal, uncorrelated nodes."""
-    if gamma_over_q <= 0 or noise_density <= 0 or offset <= 0:
+# ============================================================================
+# Noise of each stage node
+# ============================================================================
+
+def device_totals(plot) -> dict[str, np.ndarray]:
+    """Each device's output noise density, without its parts.
+
+    ngspice lists a device's total as onoise_<device> and each part of it
+    as onoise_<device>_<part>, so a total is a name that extends no other.
+    """
+    names = [name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    listed = set(names)
+    totals = {}
+    for name in names:
+        stem = name
+        while "_" in stem[len("onoise_"):]:
+            stem = stem.rsplit("_", 1)[0]
+            if stem in listed:
+                break
+        else:
+            totals[name[len("onoise_"):]] = np.real(plot[name])
+    if not totals:
+        raise MeasureError(f"{plot.source}: the noise plot lists no device contributions")
+    return totals
+
+
+def own_node_currents(at_a: dict, at_b: dict, impedance_a: float, impedance_b: float) -> tuple[float, float, int, int]:
+    """Noise current densities squared at nodes A and B, each from its own devices.
+
+    at_a and at_b map each device to its output noise density (V/rtHz) at
+    the carrier, seen at A and at B. Divided by the node's own impedance it
+    is an equivalent current there, and a device belongs to the node where
+    that current is the larger.
+    """
+    if set(at_a) != set(at_b):
+        raise MeasureError("the two noise runs list different devices")
+    if not impedance_a > 0 or not impedance_b > 0:
+        raise MeasureError("node impedances must be positive")
+    square_a = square_b = 0.0
+    count_a = count_b = 0
+    for device in at_a:
+        current_a = at_a[device] / impedance_a
+        current_b = at_b[device] / impedance_b
+        if current_a >= current_b:
+            square_a += current_a ** 2
+            count_a += 1
+        else:
+            square_b += current_b ** 2
+            count_b += 1
+    return square_a, square_b, count_a, count_b
+
+
+def white_phase_noise_dbc(gamma_over_q: float, current_squares, offset: float) -> float:
+    """Single-sideband phase noise from uncorrelated node currents of one ISF."""
+    total = float(sum(current_squares))
+    if gamma_over_q <= 0 or total <= 0 or offset <= 0:
         raise MeasureError("phase-noise inputs must be positive")
-    single = gamma_over_q ** 2 * noise_density ** 2 / (2 * (2 * math.pi * offset) ** 2)
-    return 10 * math.log10(nodes * single)
+    return 10 * math.log10(gamma_over_q ** 2 * total / (2 * (2 * math.pi * offset) ** 2))
+
+
+# ============================================================================
+# Frequency modulation by the bias lines
+# ============================================================================
+
+def line_sensitivities(steps: np.ndarray, shifts: np.ndarray) -> np.ndarray:
+    """df/dV of each line from line steps and the frequency shifts they gave.
+
+    steps[k, j] is the change of line j while line k was pushed, and
+    shifts[k] the change of frequency then.
+    """
+    steps = np.asarray(steps, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if steps.ndim != 2 or steps.shape[0] != steps.shape[1] or shifts.shape != (steps.shape[0],):
+        raise MeasureError("line steps must be square, with one frequency shift for each push")
+    if np.linalg.cond(steps) > MAX_CONDITION:
+        raise MeasureError("the line pushes do not separate the lines")
+    return np.linalg.solve(steps, shifts)
+
+
+def line_covariance(own: np.ndarray, differences: dict[tuple[int, int], float]) -> np.ndarray:
+    """Cross-spectral matrix (real part) of the lines from the noise of each
+    line and of each difference of two: S(a - b) = S(a) + S(b) - 2 Re S(a, b)."""
+    own = np.asarray(own, dtype=float)
+    if np.any(own < 0):
+        raise MeasureError("noise densities squared must not be negative")
+    matrix = np.diag(own)
+    for (first, second), square in differences.items():
+        cross = (own[first] + own[second] - square) / 2
+        if abs(cross) > math.sqrt(own[first] * own[second]) * (1 + 1e-6):
+            raise MeasureError(f"lines {first} and {second} are more than fully correlated")
+        matrix[first, second] = matrix[second, first] = cross
+    missing = [(a, b) for a in range(own.size) for b in range(a + 1, own.size) if (a, b) not in differences]
+    if missing:
+        raise MeasureError(f"no difference spectrum for lines {missing[0]}")
+    return matrix
+
+
+def fm_phase_noise_dbc(sensitivities: np.ndarray, covariance: np.ndarray, offset: float) -> float:
+    """Single-sideband phase noise of narrow-band FM, S_f / (2 f_m^2)."""
+    sensitivities = np.asarray(sensitivities, dtype=float)
+    frequency_noise = float(sensitivities @ covariance @ sensitivities)
+    if frequency_noise <= 0 or offset <= 0:
+        raise MeasureError("frequency noise and offset must be positive")
+    return 10 * math.log10(frequency_noise / (2 * offset ** 2))
+
+
+def sum_dbc(*levels: float) -> float:
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import sys
 from contextlib import contextmanager
@@ -13,7 +14,9 @@ import numpy as np
 
 from llapso.measure import (MeasureError, rail_excursion, average, crossings, duty_cycle, frequency, overlap,
                             phase_error, range_extremes, segments, settle_time, swing)
-from llapso.phase_noise import impulse_times, phase_noise_dbc, rms_of_fit, sensitivity
+from llapso.phase_noise import (device_totals, fm_phase_noise_dbc, impulse_times, line_covariance,
+                                line_sensitivities, own_node_currents, rms_of_fit, sensitivity, sum_dbc,
+                                white_phase_noise_dbc)
 from llapso.rawfile import Plot, RawFileError, read_raw
 
 
@@ -34,6 +37,10 @@ MIN_SUPPLY         = 0.5
 SLEEP_WINDOW       = (50e-9, 25e-9)
 IMPULSE_GAIN       = 100e-6
 NOISE_OFFSET       = 1e6
+LINE_NODES         = ("v(xdut.nbias)", "v(xdut.vgn)", "v(xdut.vgp)")
+LINE_NAMES         = ("nbias", "vgn", "vgp")
+LINE_WINDOW        = 18e-9
+LINE_WINDOW_ENDS   = (92e-9, 118e-9, 141e-9, 164e-9)
 STAGE_OP_ORDER     = ((0, 0.3), (7, 0.3), (0, 0.9), (7, 0.9))
 STAGE_NODES        = ("v(xdut.xcore.ina)", "v(xdut.xcore.inb)", "v(xdut.xa)", "v(xdut.xb)")
 CONTROLS           = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
@@ -297,41 +304,90 @@ def restart_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     ]
 
 
-def noise_figures(plots: list[Plot]) -> list[tuple[str, float]]:
-    if len(plots) != 3:
-        raise PostError(f"holds {len(plots)} plots, 3 expected (two transients and .noise)")
-    quiet, disturbed = _transient_plots(plots[:2], 2)
-    spectrum = plots[2]
-    if spectrum.names[0] != "frequency":
-        raise PostError("the third plot is not a .noise spectrum")
+def _noise_density(plot: Plot, name: str, frequency: float) -> float:
+    frequencies = np.real(plot["frequency"])
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise PostError(f"{frequency / 1e6:.3g} MHz is outside the .noise sweep of {plot.source}")
+    return float(np.interp(frequency, frequencies, np.real(plot[name])))
 
+
+def _line_push(plot: Plot, period: float) -> tuple[np.ndarray, np.ndarray]:
+    """Line steps and frequency shifts of the three pushes after the impulse run."""
+    time = plot["time"]
+    pair = plot["v(xdut.xa)"] - plot["v(xdut.xb)"]
+    swing = CORE_FLOOR * _supply(plot, *_final_window(plot, CARRIER_WINDOW))
+    windows = [(stop - LINE_WINDOW, stop) for stop in LINE_WINDOW_ENDS]
+    if time[-1] < windows[-1][1] - period:
+        raise PostError(f"record ends at {time[-1] * 1e9:.1f} ns, before the last line push")
+    base, *pushed = windows
+    levels = []
+    shifts = []
+    for start, stop in windows:
+        levels.append([average(time, plot[line], start, stop) for line in LINE_NODES])
+        shifts.append(frequency(time, pair, 0.0, start, stop, min_swing=swing))
+    levels = np.array(levels)
+    return levels[1:] - levels[0], np.array(shifts[1:]) - shifts[0]
+
+
+def noise_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    if len(plots) != 10:
+        raise PostError(f"holds {len(plots)} plots, 10 expected (two transients and eight .noise runs)")
+    quiet, disturbed = _transient_plots(plots[:2], 2)
+    at_a, at_b, *lines = plots[2:]
+    for spectrum in plots[2:]:
+        if spectrum.names[0] != "frequency":
+            raise PostError(f"{spectrum.plotname!r} is not a .noise spectrum")
+
+    # impulse sensitivity at XA, from the part of the quiet run before the pushes
     shape = disturbed["v(impulse_shape)"]
     injections = impulse_times(disturbed["time"], shape)
     area = float(np.sum(np.diff(disturbed["time"]) * (shape[1:] + shape[:-1]) / 2.0))
     charge = IMPULSE_GAIN * area / injections.size
-
-    vdd = _supply(quiet, *_final_window(quiet, CARRIER_WINDOW))
+    early = quiet["time"] <= disturbed["time"][-1]
+    vdd = _supply(quiet, *_final_window(disturbed, CARRIER_WINDOW))
     with _about("impulse sensitivity"):
         phases, steps, period = sensitivity(
-            quiet["time"], quiet["v(xdut.xa)"] - quiet["v(xdut.xb)"],
+            quiet["time"][early], (quiet["v(xdut.xa)"] - quiet["v(xdut.xb)"])[early],
             disturbed["time"], disturbed["v(xdut.xa)"] - disturbed["v(xdut.xb)"],
             injections, charge, min_swing=CORE_FLOOR * vdd)
         gamma_over_q = rms_of_fit(phases, steps)
-
-    frequencies = np.real(spectrum["frequency"])
-    density = np.real(spectrum["inoise_spectrum"])
     carrier = 1.0 / period
-    if not frequencies[0] <= carrier <= frequencies[-1]:
-        raise PostError(f"carrier {carrier / 1e6:.1f} MHz is outside the .noise sweep")
-    node_noise = float(np.interp(carrier, frequencies, density))
-    with _about("phase noise"):
-        level = phase_noise_dbc(gamma_over_q, node_noise, NOISE_OFFSET)
-    return [
-        ("pn_1mhz_dbc",        level),
+
+    # white noise of each stage node from its own devices
+    with _about("node noise"):
+        impedance_a = _noise_density(at_a, "onoise_spectrum", carrier) / _noise_density(at_a, "inoise_spectrum", carrier)
+        impedance_b = _noise_density(at_b, "onoise_spectrum", carrier) / _noise_density(at_b, "inoise_spectrum", carrier)
+        devices_a = {name: float(np.interp(carrier, np.real(at_a["frequency"]), density))
+                     for name, density in device_totals(at_a).items()}
+        devices_b = {name: float(np.interp(carrier, np.real(at_b["frequency"]), density))
+                     for name, density in device_totals(at_b).items()}
+        square_a, square_b, count_a, count_b = own_node_currents(devices_a, devices_b, impedance_a, impedance_b)
+        white = white_phase_noise_dbc(gamma_over_q, (square_a, square_b), NOISE_OFFSET)
+
+    # bias and Vcnt lines through the frequency sensitivity of each line
+    with _about("line noise"):
+        pushes, shifts = _line_push(quiet, period)
+        gains = line_sensitivities(pushes, shifts)
+        own = [_noise_density(plot, "onoise_spectrum", NOISE_OFFSET) ** 2 for plot in lines[:3]]
+        differences = {pair: _noise_density(plot, "onoise_spectrum", NOISE_OFFSET) ** 2
+                       for pair, plot in zip(((0, 1), (0, 2), (1, 2)), lines[3:])}
+        covariance = line_covariance(own, differences)
+        modulation = fm_phase_noise_dbc(gains, covariance, NOISE_OFFSET)
+
+    results = [
+        ("pn_1mhz_dbc",        sum_dbc(white, modulation)),
+        ("pn_white_dbc",       white),
+        ("pn_lines_dbc",       modulation),
         ("gamma_per_fc",       gamma_over_q * 1e-15),
-        ("node_noise_pa_rthz", node_noise * 1e12),
+        ("node_a_noise_pa_rthz", math.sqrt(square_a) * 1e12),
+        ("node_b_noise_pa_rthz", math.sqrt(square_b) * 1e12),
+        ("node_a_devices",     count_a),
+        ("node_b_devices",     count_b),
         ("noise_freq_mhz",     carrier / 1e6),
     ]
+    for name, gain, density in zip(LINE_NAMES, gains, own):
+        results += [(f"k_{name}_mhz_per_v", gain / 1e6), (f"{name}_noise_nv_rthz", math.sqrt(density) * 1e9)]
+    return results
 
 
 def loop_gain(frequencies, transfer) -> tuple[float, float]:
@@ -379,6 +435,9 @@ def stage_op_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     return results + [("loop_gain_min", min(gains))]
 
 
+# benches whose .noise runs list device parts, some of them twice
+REPEATED_NAMES = {"noise"}
+
 BENCHES = {
     "carrier":   carrier_figures,
     "carrier_inband": carrier_figures,
@@ -402,7 +461,7 @@ BENCHES = {
 def figures(bench: str, path: str | Path) -> list[tuple[str, float]]:
     if bench not in BENCHES:
         raise PostError(f"unknown bench {bench!r} (known: {', '.join(BENCHES)})")
-    results = BENCHES[bench](read_raw(path))
+    results = BENCHES[bench](read_raw(path, drop_repeated=bench in REPEATED_NAMES))
     for name, value in results:
         if not np.isfinite(value):
             raise PostError(f"{name} is not a finite number")

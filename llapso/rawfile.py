@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import re
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,7 +85,13 @@ def normalise_name(name: str, kind: str = "") -> str:
 # Reader
 # ============================================================================
 
-def read_raw(path: str | Path) -> list[Plot]:
+def read_raw(path: str | Path, *, drop_repeated: bool = False) -> list[Plot]:
+    """Every plot of an ngspice raw file.
+
+    ngspice lists some noise components of the kit's devices twice under one
+    name. With drop_repeated such names are left out, both copies, and the
+    rest of the plot is kept; otherwise a repeated name is an error.
+    """
     source = str(path)
     try:
         blob = Path(path).read_bytes()
@@ -100,7 +107,7 @@ def read_raw(path: str | Path) -> list[Plot]:
                     f"{source}: data of plot {len(plots)} does not end where its "
                     f"point count says ({plots[-1].points} points), or the file is garbled")
             raise RawFileError(f"{source}: does not start with a Title line")
-        plot, position = _read_plot(blob, position, source, len(plots) + 1)
+        plot, position = _read_plot(blob, position, source, len(plots) + 1, drop_repeated)
         plots.append(plot)
         position = _skip_space(blob, position)
 
@@ -115,7 +122,8 @@ def _skip_space(blob: bytes, position: int) -> int:
     return position
 
 
-def _read_plot(blob: bytes, position: int, source: str, number: int) -> tuple[Plot, int]:
+def _read_plot(blob: bytes, position: int, source: str, number: int,
+               drop_repeated: bool = False) -> tuple[Plot, int]:
     where = f"{source}: plot {number}"
 
     # header fields
@@ -170,12 +178,17 @@ def _read_plot(blob: bytes, position: int, source: str, number: int) -> tuple[Pl
     for index in range(count):
         line, position = _read_line(blob, position, where)
         tokens = line.split()
+        columns = [column for column in line.split("\t") if column]
+        # some kit noise parts have spaces in their names; the columns are
+        # then told apart by tabs alone
+        if len(columns) >= 3 and " " in columns[1].strip() and columns[0].strip() == str(index):
+            tokens = [columns[0].strip(), columns[1].strip()] + columns[2].split()
         if (len(tokens) < 3 or tokens[0] != str(index)
                 or any("=" not in token for token in tokens[3:])):
             raise RawFileError(f"{where}: cannot parse variable line {line!r}")
         kind = tokens[2].lower()
         name = normalise_name(tokens[1], kind)
-        if name in names:
+        if name in names and not drop_repeated:
             raise RawFileError(f"{where}: variable {name} is listed twice")
         names.append(name)
         kinds.append(kind)
@@ -202,11 +215,17 @@ def _read_plot(blob: bytes, position: int, source: str, number: int) -> tuple[Pl
         if backwards.size:
             raise RawFileError(f"{where}: time runs backwards at point {backwards[0] + 1}")
 
+    repeated = {name for name, times in Counter(names).items() if times > 1}
+    if names[0] in repeated:
+        raise RawFileError(f"{where}: the scale {names[0]} is listed twice")
+    keep = [column for column, name in enumerate(names) if name not in repeated]
     vectors = {}
-    for column, name in enumerate(names):
+    for column in keep:
         vector = np.ascontiguousarray(table[:, column])
         vector.setflags(write=False)
-        vectors[name] = vector
+        vectors[names[column]] = vector
+    kinds = [kinds[column] for column in keep]
+    names = [names[column] for column in keep]
 
     plot = Plot(
         source   = source,

@@ -654,67 +654,134 @@ def test_weak_lo_p_after_restart_fails(tmp_path):
 # Noise
 # ============================================================================
 
-def noise_records(gamma=0.8, charge=1e-15, q_max=50e-15, density=4e-12, times=None,
-                  amplitude=0.3, sweep=(700e6, 1100e6)):
-    t = uneven_time(168e-9, step=2e-12)
-    times = 80e-9 + 5.37e-9 * np.arange(16) if times is None else times
-    shape = np.zeros_like(t)
-    for moment in times:
-        shape = np.maximum(shape, 1.0 - np.abs(t - moment) / 10e-12)
-    # the disturbed record jumps in phase by gamma * dq / q_max * (-sin theta)
-    phase_quiet = 2 * np.pi * F_LO * t
-    jumps = np.zeros_like(t)
-    for moment in times:
-        theta = (2 * np.pi * F_LO * moment) % (2 * np.pi)
-        jumps += np.where(t > moment, -gamma * charge / q_max * np.sin(theta), 0.0)
+LINE_STEPS  = np.array([[10e-3, 2e-3, -1e-3], [1e-3, 8e-3, 0.5e-3], [0.5e-3, 1e-3, 9e-3]])
+LINE_GAINS  = np.array([1400e6, 1100e6, -660e6])
+LINE_NOISE  = np.array([25e-9, 50e-9, 60e-9])
+LINE_CORREL = {(0, 1): 0.5, (0, 2): -0.3, (1, 2): 0.2}
+NODE_Z      = 1000.0
+# device: output noise at XA and at XB, V/rtHz
+DEVICES     = {"m.xa1": (4e-9, 1e-9), "m.xb1": (1e-9, 4e-9), "m.xa2": (3e-9, 2e-9)}
+
+
+def line_covariance_matrix():
+    matrix = np.diag(LINE_NOISE ** 2)
+    for (a, b), rho in LINE_CORREL.items():
+        matrix[a, b] = matrix[b, a] = rho * LINE_NOISE[a] * LINE_NOISE[b]
+    return matrix
+
+
+def noise_spectrum(f, vectors):
+    names = list(vectors)
+    return {"plotname": "Noise Spectral Density Curves",
+            "variables": [("frequency", "frequency")] + [(name, "voltage-density") for name in names],
+            "table": np.column_stack([f] + [np.full_like(f, vectors[name]) for name in names])}
+
+
+def noise_records(gamma=0.8, charge=1e-15, q_max=50e-15, times=None, amplitude=0.3,
+                  sweep=(700e6, 1100e6), devices=DEVICES, steps=LINE_STEPS):
+    # quiet: 164 ns with the three line pushes after 95 ns; disturbed: 92 ns
+    t = uneven_time(164e-9, step=2e-12)
+    times = 45e-9 + 5.37e-9 * np.arange(8) if times is None else times
+    shifts = steps @ LINE_GAINS
+    bounds = [95e-9, 118e-9, 141e-9, 164e-9]
+    push = np.clip(np.searchsorted(bounds, t, side="right"), 0, 3)
+    f = F_LO + np.concatenate(([0.0], shifts))[push]
+    phase_quiet = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[1:] * np.diff(t))))
+    lines = 0.5 + np.vstack([np.zeros(3), steps])[push]
     quiet = {"v(en)": enable(t, 5e-9), "v(xdut.xa)": 0.6 + amplitude * np.sin(phase_quiet),
              "v(xdut.xb)": 0.6 - amplitude * np.sin(phase_quiet),
-             "v(impulse_shape)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)}
-    disturbed = dict(quiet, **{"v(xdut.xa)": 0.6 + amplitude * np.sin(phase_quiet + jumps),
-                               "v(xdut.xb)": 0.6 - amplitude * np.sin(phase_quiet + jumps),
-                               "v(impulse_shape)": shape})
-    f = np.linspace(*sweep, 41)
-    spectrum = {"plotname": "Noise Spectral Density Curves",
-                "variables": [("frequency", "frequency"), ("inoise_spectrum", "current"),
-                              ("onoise_spectrum", "voltage")],
-                "table": np.column_stack([f, np.full_like(f, density), np.full_like(f, 1e-8)])}
-    return [record(t, quiet), record(t, disturbed), spectrum]
+             "v(impulse_shape)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD),
+             "v(xdut.nbias)": lines[:, 0], "v(xdut.vgn)": lines[:, 1], "v(xdut.vgp)": lines[:, 2]}
+
+    # the disturbed record jumps in phase by gamma * dq / q_max * (-sin theta)
+    early = t <= 92e-9
+    td = t[early]
+    shape = np.zeros_like(td)
+    jumps = np.zeros_like(td)
+    for moment in times:
+        shape = np.maximum(shape, 1.0 - np.abs(td - moment) / 10e-12)
+        theta = (2 * np.pi * F_LO * moment) % (2 * np.pi)
+        jumps += np.where(td > moment, -gamma * charge / q_max * np.sin(theta), 0.0)
+    disturbed = {"v(en)": enable(td, 5e-9), "v(xdut.xa)": 0.6 + amplitude * np.sin(phase_quiet[early] + jumps),
+                 "v(xdut.xb)": 0.6 - amplitude * np.sin(phase_quiet[early] + jumps),
+                 "v(impulse_shape)": shape, "v(vdd)": np.full_like(td, VDD)}
+
+    # node runs: a unit current at the node gives NODE_Z; one part listed per device
+    high = np.linspace(*sweep, 41)
+    node_runs = []
+    for side in (0, 1):
+        vectors = {"inoise_spectrum": 1e-12, "onoise_spectrum": 1e-12 * NODE_Z}
+        for device, levels in devices.items():
+            vectors[f"onoise_{device}"] = levels[side]
+            vectors[f"onoise_{device}_flicker"] = levels[side] / 3
+        node_runs.append(noise_spectrum(high, vectors))
+
+    # line runs: each line, then each difference of two
+    low = np.logspace(np.log10(3e5), np.log10(3e6), 11)
+    covariance = line_covariance_matrix()
+    line_runs = [noise_spectrum(low, {"onoise_spectrum": LINE_NOISE[k]}) for k in range(3)]
+    for a, b in ((0, 1), (0, 2), (1, 2)):
+        square = covariance[a, a] + covariance[b, b] - 2 * covariance[a, b]
+        line_runs.append(noise_spectrum(low, {"onoise_spectrum": np.sqrt(square)}))
+    return [record(t, quiet), record(td, disturbed)] + node_runs + line_runs
 
 
-def noise_level(gamma, q_max, density):
-    return 10 * np.log10(2 * (gamma / np.sqrt(2) / q_max) ** 2 * density ** 2
-                         / (2 * (2 * np.pi * 1e6) ** 2))
+def white_level(gamma, q_max, devices=DEVICES):
+    squares = sum((max(levels) / NODE_Z) ** 2 for levels in devices.values())
+    return 10 * np.log10((gamma / np.sqrt(2) / q_max) ** 2 * squares / (2 * (2 * np.pi * 1e6) ** 2))
+
+
+def line_level():
+    return 10 * np.log10(LINE_GAINS @ line_covariance_matrix() @ LINE_GAINS / (2 * 1e6 ** 2))
 
 
 def test_noise(tmp_path):
-    gamma, q_max, density = 0.8, 50e-15, 4e-12
-    path = write_raw(tmp_path / "noise.raw", noise_records(gamma, 1e-15, q_max, density))
+    gamma, q_max = 0.8, 50e-15
+    path = write_raw(tmp_path / "noise.raw", noise_records(gamma, 1e-15, q_max))
     figures = dict(parse(run_post("noise", path, cwd=tmp_path)))
-    assert figures["pn_1mhz_dbc"] == pytest.approx(noise_level(gamma, q_max, density), abs=0.3)
+    white, lines = white_level(gamma, q_max), line_level()
+    assert figures["pn_white_dbc"] == pytest.approx(white, abs=0.3)
+    assert figures["pn_lines_dbc"] == pytest.approx(lines, abs=0.05)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(10 * np.log10(10 ** (white / 10) + 10 ** (lines / 10)), abs=0.3)
     assert figures["gamma_per_fc"] == pytest.approx(gamma / np.sqrt(2) / q_max * 1e-15, rel=0.05)
     assert figures["noise_freq_mhz"] == pytest.approx(F_LO / 1e6, rel=1e-4)
+    assert figures["node_a_noise_pa_rthz"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["node_b_noise_pa_rthz"] == pytest.approx(4.0, rel=1e-6)
+    assert (figures["node_a_devices"], figures["node_b_devices"]) == (2, 1)
+    for name, gain, level in zip(("nbias", "vgn", "vgp"), LINE_GAINS, LINE_NOISE):
+        assert figures[f"k_{name}_mhz_per_v"] == pytest.approx(gain / 1e6, rel=0.01)
+        assert figures[f"{name}_noise_nv_rthz"] == pytest.approx(level * 1e9, rel=1e-6)
+
+
+def test_noise_node_of_each_device_follows_its_larger_current(tmp_path):
+    # the same devices with XA and XB exchanged give the same figures, swapped
+    swapped = {device: levels[::-1] for device, levels in DEVICES.items()}
+    figures = dict(parse(run_in_process("noise", noise_records(devices=swapped), tmp_path)))
+    assert figures["node_a_noise_pa_rthz"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["node_b_noise_pa_rthz"] == pytest.approx(5.0, rel=1e-6)
+    assert (figures["node_a_devices"], figures["node_b_devices"]) == (1, 2)
 
 
 def test_noise_core_floor_sits_at_a_quarter_of_vdd(tmp_path):
     # XA - XB swings four times the amplitude of each node; the floor is 300 mV
     above = noise_records(amplitude=1.1 * 0.075)
     figures = dict(parse(run_in_process("noise", above, tmp_path)))
-    assert figures["pn_1mhz_dbc"] == pytest.approx(noise_level(0.8, 50e-15, 4e-12), abs=0.3)
+    assert figures["pn_white_dbc"] == pytest.approx(white_level(0.8, 50e-15), abs=0.3)
     check_fails(run_in_process("noise", noise_records(amplitude=0.9 * 0.075), tmp_path),
                 "impulse sensitivity: undisturbed record: the smallest cycle swings 270 mV",
                 "below the floor of 300 mV")
 
 
-def test_noise_without_spectrum_fails(tmp_path):
-    path = write_raw(tmp_path / "noise.raw", noise_records()[:2])
+def test_noise_without_spectra_fails(tmp_path):
+    path = write_raw(tmp_path / "noise.raw", noise_records()[:3])
     check_fails(run_post("noise", path, cwd=tmp_path),
-                "holds 2 plots, 3 expected (two transients and .noise)")
+                "holds 3 plots, 10 expected (two transients and eight .noise runs)")
 
 
-def test_noise_with_a_transient_third_plot_fails(tmp_path):
+def test_noise_with_a_transient_spectrum_fails(tmp_path):
     plots = noise_records()
-    check_fails(run_in_process("noise", plots[:2] + [plots[0]], tmp_path),
-                "the third plot is not a .noise spectrum")
+    check_fails(run_in_process("noise", plots[:2] + [plots[0]] + plots[3:], tmp_path),
+                "'Transient Analysis' is not a .noise spectrum")
 
 
 def test_noise_without_impulses_fails(tmp_path):
@@ -727,25 +794,44 @@ def test_noise_with_a_decaying_disturbed_record_fails(tmp_path):
     plots = noise_records()
     for name in ("v(xdut.xa)", "v(xdut.xb)"):
         replace(plots[1], name,
-                lambda t, v: 0.6 + np.interp(t, [100e-9, 168e-9], [1.0, 0.5]) * (v - 0.6))
+                lambda t, v: 0.6 + np.interp(t, [50e-9, 92e-9], [1.0, 0.5]) * (v - 0.6))
     check_fails(run_in_process("noise", plots, tmp_path),
-                "impulse sensitivity: disturbed record: the swing decays from 1200 to")
+                "impulse sensitivity: disturbed record: the swing decays from 1195 to")
 
 
 def test_noise_with_impulses_at_one_phase_fails(tmp_path):
-    plots = noise_records(times=80e-9 + 6 / F_LO * np.arange(16))
+    plots = noise_records(times=45e-9 + 6 / F_LO * np.arange(8))
     check_fails(run_in_process("noise", plots, tmp_path),
                 "impulse sensitivity: impulse phases do not cover the cycle")
 
 
 def test_noise_sweep_that_misses_the_carrier_fails(tmp_path):
     check_fails(run_in_process("noise", noise_records(sweep=(1e9, 2e9)), tmp_path),
-                "carrier 870.0 MHz is outside the .noise sweep")
+                "node noise: 870 MHz is outside the .noise sweep")
 
 
-def test_noise_without_node_noise_fails(tmp_path):
-    check_fails(run_in_process("noise", noise_records(density=0.0), tmp_path),
-                "phase noise: phase-noise inputs must be positive")
+def test_noise_without_device_noise_fails(tmp_path):
+    silent = {device: (0.0, 0.0) for device in DEVICES}
+    check_fails(run_in_process("noise", noise_records(devices=silent), tmp_path),
+                "node noise: phase-noise inputs must be positive")
+
+
+def test_noise_without_device_parts_fails(tmp_path):
+    check_fails(run_in_process("noise", noise_records(devices={}), tmp_path),
+                "node noise:", "the noise plot lists no device contributions")
+
+
+def test_noise_with_pushes_that_move_one_line_fails(tmp_path):
+    steps = np.array([[10e-3, 0, 0], [10e-3, 0, 0], [0, 0, 9e-3]])
+    check_fails(run_in_process("noise", noise_records(steps=steps), tmp_path),
+                "line noise: the line pushes do not separate the lines")
+
+
+def test_noise_record_that_ends_before_the_pushes_fails(tmp_path):
+    plots = noise_records()
+    plots[0] = resample(plots[0], uneven_time(140e-9, step=2e-12))
+    check_fails(run_in_process("noise", plots, tmp_path),
+                "line noise: record ends at 140.0 ns, before the last line push")
 
 
 # ============================================================================

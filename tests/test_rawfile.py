@@ -243,3 +243,38 @@ def test_ngspice_rc_sine(tmp_path):
     assert frequency(t, v_in, 0.0, 25e-9, 100e-9, min_swing=1.0) == pytest.approx(100e6, rel=1e-4)
     gain = swing(t, v_out, 60e-9, 100e-9) / swing(t, v_in, 60e-9, 100e-9)
     assert gain == pytest.approx(2 ** -0.5, rel=5e-3)
+
+
+# ============================================================================
+# Noise plots
+# ============================================================================
+
+def noise_plot(names):
+    return {"plotname": "Noise Spectral Density Curves",
+            "variables": [("frequency", "frequency")] + [(name, "voltage-density") for name in names],
+            "table": np.column_stack([np.linspace(1e6, 2e6, 5)] + [np.full(5, k + 1.0) for k in range(len(names))])}
+
+
+def test_repeated_name_fails_unless_dropped(tmp_path):
+    names = ["onoise_m1", "onoise_m1_flicker", "onoise_m1_flicker", "onoise_m2"]
+    path = write_raw(tmp_path / "noise.raw", [noise_plot(names)])
+    _check_fails(path, "variable onoise_m1_flicker is listed twice")
+    plot = read_raw(path, drop_repeated=True)[0]
+    assert plot.names == ("frequency", "onoise_m1", "onoise_m2")
+    assert plot["onoise_m2"] == pytest.approx(np.full(5, 4.0))
+
+
+def test_repeated_scale_fails_even_when_dropped(tmp_path):
+    plot = noise_plot(["onoise_m1"])
+    plot["variables"][1] = ("frequency", "frequency")
+    path = write_raw(tmp_path / "noise.raw", [plot])
+    _check_fails(path, "variable frequency is listed twice")
+    with pytest.raises(RawFileError, match="the scale frequency is listed twice"):
+        read_raw(path, drop_repeated=True)
+
+
+def test_noise_part_with_spaces_in_its_name(tmp_path):
+    path = write_raw(tmp_path / "noise.raw", [noise_plot(["onoise_r1", "onoise_r1_body 1/f noise"])])
+    plot = read_raw(path)[0]
+    assert plot.names == ("frequency", "onoise_r1", "onoise_r1_body 1/f noise")
+    assert plot["onoise_r1_body 1/f noise"] == pytest.approx(np.full(5, 2.0))
