@@ -103,12 +103,15 @@ plots: venv
 	$(VENV)/bin/pip install --quiet -e '.[plots]'
 	$(VENV)/bin/python tools/plots.py --netlist "extracted core" --run "signoff run $$(date -r build/signoff/llapso/report.json +%F)"
 
-# README results table and doc/results.table from the last signoff run
+# README results table and the datasheet's characteristics from the last
+# signoff run
 results: venv
 	$(VENV)/bin/python tools/results_table.py build/signoff/llapso/spec/values.csv \
-	  --rst doc/results.table --netlist "extracted core" \
+	  --netlist "extracted core" \
 	  --netlist-of "stage_op=stage copies, wiring estimate" \
 	  --run "\`signoff run signoff/llapso.toml\` ($$(date -r build/signoff/llapso/report.json +%F))"
+	$(VENV)/bin/python tools/characteristics.py build/signoff/llapso/spec/values.csv \
+	  --run "signoff run signoff/llapso.toml ($$(date -r build/signoff/llapso/report.json +%F))"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
