@@ -225,9 +225,11 @@ checked against the runs named below.
      - high
      - Accepted. A replica-inverter copy for each diode branch is planned;
        the gates then rail where the headroom is gone.
-     - still open, listed on signoff/pending. The TG is sized for its
-       gates at the rails at tt and ss instead (L4). The stage_op bench
-       prints gm R (10.8 to 23.3) and the TG resistance at every corner.
+     - Not built. The TG is sized for its gates at the rails at tt and ss
+       (L4), where a copy for each branch would rail them too, and at ff,
+       where the diodes have headroom, the present replica already
+       regulates (VGP 0.06 to 0.24 V). The stage_op bench prints gm R
+       (10.8 to 23.3), VGN, VGP and the TG resistance at every corner.
    * - C2
      - With a Vcnt span of 1.09 and f falling as C to the power -0.5,
        code 7 at 0.3 V cannot reach 860 MHz at ff_cold.
@@ -322,6 +324,21 @@ extracted core, unless the column names another run.
        at code 4 and 0.6 V is 1.93.
      - stage_op prints R and gm R at every corner and both Vcnt ends
        (stage operating-point notes); carrier rows at every corner.
+   * - L5
+     - The phase-noise estimate started its .noise run at 200 MHz, so the
+       noise of the bias lines at 1 MHz was never counted (NBIAS 23.7
+       nV/rtHz, about -86 dBc/Hz in total), and it doubled XA's input
+       noise, which already holds every device, for two nodes (+3 dB).
+     - medium (stretch row)
+     - Each device's noise is taken at the stage node, XA or XB, where it
+       is strongest, and the noise and cross-spectra of NBIAS, VGN and VGP
+       at 1 MHz are folded in through each line's measured frequency
+       sensitivity (failure log, item 16). The bias diode gives 27 % of
+       the line noise at ss_cold and 35 % at ff_hot, beside 34 % and 12 %
+       from the VGN current source, so it does not dominate and keeps its
+       size, which sets the 4:1 mirror into the drawn stage.
+     - phase_noise stretch row at every corner (noise bench), unmet at
+       ss; datasheet, section 6.
    * - L6
      - A 1 mV ripple at mid-rail read 870 MHz, a flat output read 0 MHz,
        and a two-point record gave a supply current.
@@ -339,6 +356,17 @@ extracted core, unless the column names another run.
      - A test for each error branch of the post-processing, worst picks
        with unequal values in both orders, restart bounds within 5 %.
      - pytest (228 cases).
+
+   * - L8
+     - CAL_EN high moved the antiphase error at ss_cold in band from
+       -0.10 to -1.13 deg, because the dummy of the CAL_CLK tap on side B
+       never switched.
+     - low
+     - The dummy's gate input follows CAL_EN, with its output unloaded
+       (failure log, item 15). The power-down levels in the datasheet were
+       corrected with the start-up change (section 6).
+     - calen_carrier, calen_antiphase, calen_duty and calen_level rows
+       (carrier_calen bench, in-band setting, every corner).
 
 5. Review of the second step's targets
 ======================================

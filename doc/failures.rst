@@ -474,3 +474,36 @@ Fix: the detector NMOS is a full copy of the bias diode, and an inverter
 pair drives KICK_N and KICK to the rails. The kick_release row holds the
 settled KICK and KICK_N within 0.05 V of their rails over 30 samples at
 ss, 0 C, 1.32 V.
+
+15. CAL_EN moved the antiphase error
+====================================
+
+The review of the first circuit (design review record, section 4, L8)
+found that raising CAL_EN moved the antiphase error at ss_cold in band
+from -0.10 to -1.13 deg.
+
+Cause: the CAL_CLK tap is a NAND gate on the buffer's side A, gated by
+CAL_EN. Its dummy on side B had its gate input tied off, so the two
+second-inverter outputs saw different loads once the tap switched.
+
+Fix: the dummy's gate input follows CAL_EN, with its output unloaded. The
+carrier_calen bench runs the in-band setting with CAL_EN high at every
+corner, and gave 0.37 deg at ss_cold on the extracted core (signoff sim
+of that bench at ss_cold).
+
+16. Phase noise counted one node twice and missed the bias lines
+================================================================
+
+The first phase-noise estimate took the equivalent input noise at XA,
+which already holds every device's noise, and doubled it for the two
+stage nodes. Its .noise run started at 200 MHz, so the noise of NBIAS,
+VGN and VGP at 1 MHz, which moves the frequency, was never counted.
+
+Cause: the estimate followed the white-noise form alone, with one node
+standing for both.
+
+Fix: each device's noise is taken at the stage node where it is
+strongest, and the lines' noise at 1 MHz is folded in through the
+frequency sensitivity of each line, measured by pushing a small current
+into it. The white part fell by about 4.5 dB, and the line part is the
+larger at every corner (datasheet, section 6).
