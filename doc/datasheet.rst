@@ -139,25 +139,47 @@ VCNT at every code and corner. The calibration search that sets the code
 is not part of this release, and it must also set the VCNT DAC code after
 the trim code, because a fixed VCNT can miss the 2.3 % band.
 
-4. Performance
-==============
+4. Electrical characteristics
+=============================
 
-The table gives the specification's rows at each corner, from one signoff
-run. Every row runs the whole oscillator with the core from its extracted
-layout (wiring capacitance, no wire resistance) and the bias block and
-buffer from their schematics with junction areas and estimated wire loads.
-The loop_gain row alone runs on copies of the stage with the wiring
-estimate. The carrier bench runs code 4 at 0.6 V.
+The table below gives every figure of the specification's rows from one
+signoff run. Min and max are taken over the five corners of the
+specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with supply tied to
+process) and typ is the median at tt. "Extracted" means the whole
+oscillator with the core from its extracted layout (wiring capacitance, no
+wire resistance) and the bias block and buffer from their schematics with
+junction areas and estimated wire loads. The start-up loop gain runs on
+copies of the stage with the wiring estimate instead.
 
-.. include:: results.table
+.. include:: characteristics.table
 
-The figure below shows how far each trim code tunes over Vcnt at each
+A swing above 100 % is edge overshoot of about 30 mV beyond each rail
+(carrier run at tt), which the peak-to-peak figure counts.
+
+The start-up loop gain misses the design target of 2 at ss, where the
+NMOS headroom is least, and the phase noise and the frequency drift miss
+their stretch targets. signoff/pending lists these rows with their best
+figures. The carrier still starts and settles within 34 ns at every
+corner and code that was run.
+
+4.1 Tuning
+----------
+
+The figure below shows how far each trim code tunes over VCNT at each
 corner, against the band. It is drawn by tools/plots.py (``make plots``)
 from the overlap runs of the same signoff run.
 
 .. figure:: tuning.png
 
-   Span of each trim code over Vcnt 0.3 to 0.9 V, extracted core.
+   Span of each trim code over VCNT 0.3 to 0.9 V, extracted.
+
+Over the 30-sample mismatch set, the frequency at the band edges has a
+sigma of 2.3 % (ss_hot, code 0 at 0.9 V) and 2.9 % (ff_cold, code 7 at
+0.3 V). The band edges are reached with margins of 122 MHz at the top and
+6.1 MHz at the bottom at 3 sigma (band_top and band_bottom rows).
+
+4.2 Start-up
+------------
 
 The start-up at tt is shown below, from the carrier run. LO_N is high as
 soon as EN releases the buffer, because XB is held at VDD in power-down,
@@ -165,24 +187,9 @@ and the loop settles within 23 ns of EN.
 
 .. figure:: startup.png
 
-   LO_P and LO_N after EN at tt, code 4, Vcnt 0.6 V, extracted core.
+   LO_P and LO_N after EN at tt, code 4, VCNT 0.6 V, extracted.
 
-A swing above 100 % is edge overshoot of about 30 mV beyond each rail
-(carrier run at tt), which the peak-to-peak figure counts.
-
-In the same signoff run, over the 30-sample mismatch set, the frequency
-at the band edges has a sigma of 2.3 % (ss_hot, code 0 at 0.9 V) and 2.9 % (ff_cold, code 7 at
-0.3 V). The margins of the band-edge rows are 122 MHz at the top and
-6.1 MHz at the bottom.
-
-The start-up loop gain, 1.29 at ss_cold and Vcnt 0.9 V on the stage
-copies with the wiring estimate, misses the design target of 2, and the row is listed as out of reach. The carrier still
-starts and settles within 34 ns at every corner and code run. The stretch
-rows for phase noise (-83.2 dBc/Hz at ff_hot) and tempco (11.8 % at tt)
-are not met in the same run, on the extracted core. Rows that are not met, and every part of the specification
-that is not built yet, are listed in signoff/pending.
-
-4.1 Layout
+4.3 Layout
 ----------
 
 The core (two stages with their trim banks, the header, the kick switches
@@ -194,6 +201,52 @@ holds its sleep current and area, and ends SIGNOFF PASS.
 .. figure:: llapso_core_layout.png
 
    llapso_core, drawn by layout/llapso_core.py (``make layout-png``).
+
+6. Phase-noise estimate
+=======================
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the phase noise is an estimate from .noise at the DC
+operating point with EN high, combined with responses measured in
+transient. The noise bench runs it at each corner's in-band setting (the
+code and VCNT of the carrier_inband bench) on the extracted core.
+
+The estimate has two parts, which are added as powers.
+
+* White noise near the carrier. Charges of 1 fC are injected into XA at
+  eight phases of the cycle, and the phase step of each against an
+  undisturbed run gives the impulse sensitivity Gamma/q_max, fitted with two
+  harmonics. Two .noise runs, with the output at XA and at XB, give each
+  device's noise at the carrier, and each device is counted once, as a
+  current at the stage node where it is larger. The single-sideband noise
+  is (Gamma/q_max)^2 (i_A^2 + i_B^2) / (2 (2 pi f_m)^2), after "A General
+  Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee,
+  section IV), with the sensitivity at XB taken equal to that at XA
+  because the core is mirrored.
+* Frequency modulation by the bias lines. After the impulse run, 5 uA is
+  pushed into NBIAS, VGN and VGP in turn, and the frequency shifts give
+  each line's sensitivity df/dV. .noise runs of each line and of each
+  difference of two lines give their spectra and cross-spectra from 0.3 to
+  3 MHz, flicker included. The frequency noise S_f is the sensitivity
+  vector applied to that matrix, and the phase noise is S_f / (2 f_m^2).
+  The noise of VCNT's 10 kOhm source and of the IBIAS reference mirror of
+  the bench is part of it.
+
+The estimate leaves out the cyclostationary modulation of each device's
+noise over the cycle (the noise is taken at the operating point), the
+upconversion of the core devices' own flicker noise through the mean of
+the impulse sensitivity, the noise of the supply, and any noise that a
+DAC driving VCNT adds beyond its 10 kOhm source resistance.
+
+The figure below shows the estimate against offset at each corner, with
+the bias-line part alone dotted. The bias lines give the larger part at
+every corner. Their noise comes mostly from the VGN current source, the
+bias diode and the replica inverter, none of which gives more than 35 %
+of it.
+
+.. figure:: phase_noise.png
+
+   Phase-noise estimate at the in-band setting, extracted, from .noise.
 
 5. Crossings of the ranges
 ==========================
