@@ -9,8 +9,8 @@ export PDK   := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CELLS        := llapso_trim llapso_stage llapso_core llapso_bias llapso_buffer llapso
-SOURCES      := $(CELLS:%=cells/%.cir)
 SCHEMATICS   := $(CELLS:%=xschem/%.sch)
+SYMBOLS      := $(CELLS:%=xschem/%.sym)
 NETLISTS     := $(CELLS:%=build/spice/%.spice)
 XSCHEM       := xschem --rcfile $(CURDIR)/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -22,16 +22,18 @@ all: netlists
 # Schematics and netlists
 # ============================================================================
 
-schematics: $(SCHEMATICS)
+# Every schematic is drawn by hand except the trim bank, which its script
+# types out
+schematics: xschem/llapso_trim.sch
 
-$(SCHEMATICS) &: $(SOURCES) tools/cir2sch.py
-	$(PYTHON) tools/cir2sch.py $(SOURCES) --out xschem
+xschem/llapso_trim.sch: xschem/llapso_trim.py
+	$(PYTHON) xschem/llapso_trim.py
 
 netlists: $(NETLISTS) build/spice/llapso_stage_est.spice
 
 # xschem writes a cell with every cell below it; the top level keeps only
 # its own subcircuit, because signoff supplies the listed cells
-build/spice/%.spice: xschem/%.sch $(SCHEMATICS)
+build/spice/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 	@mkdir -p build/spice build/xschem "$$HOME/.xschem"
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	$(PYTHON) tools/netlist_cell.py build/xschem/$*.spice $* $(if $(filter llapso,$*),--top-only) -o $@
@@ -52,7 +54,7 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 test: netlists venv
-	$(PYTHON) tools/cir2sch.py $(SOURCES) --out xschem --check
+	$(PYTHON) xschem/llapso_trim.py --check
 	$(VENV)/bin/python -m pytest -q tests
 
 # ============================================================================

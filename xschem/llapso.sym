@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* llapso.sym: local oscillator, bias, core and buffer
+* ----------------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,42 +11,42 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 240 -80 240 -80 -20 {}
-T {llapso} -60 -40 0 0 0.3 0.3 {}
-T {@name} 60 -40 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -100 0 -80 0 {}
-T {VDD} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=inout}
-L 4 -100 40 -80 40 {}
-T {EN} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VCNT dir=inout}
-L 4 -100 60 -80 60 {}
-T {VCNT} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=IBIAS dir=inout}
-L 4 -100 80 -80 80 {}
-T {IBIAS} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=TRIM0 dir=inout}
-L 4 -100 100 -80 100 {}
-T {TRIM0} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=TRIM1 dir=inout}
-L 4 -100 120 -80 120 {}
-T {TRIM1} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=TRIM2 dir=inout}
-L 4 -100 140 -80 140 {}
-T {TRIM2} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=CAL_EN dir=inout}
-L 4 -100 160 -80 160 {}
-T {CAL_EN} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=LO_P dir=inout}
-L 4 -100 180 -80 180 {}
-T {LO_P} -75 174 0 0 0.2 0.2 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=LO_N dir=inout}
-L 4 -100 200 -80 200 {}
-T {LO_N} -75 194 0 0 0.2 0.2 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=CAL_CLK dir=inout}
-L 4 -100 220 -80 220 {}
-T {CAL_CLK} -75 214 0 0 0.2 0.2 {}
+P 4 5 -120 -140 120 -140 120 140 -120 140 -120 -140 {}
+L 4 0 -160 0 -140 {}
+L 4 0 140 0 160 {}
+L 4 -140 -100 -120 -100 {}
+L 4 -140 -60 -120 -60 {}
+L 4 -140 -40 -120 -40 {}
+L 4 -140 0 -120 0 {}
+L 4 -140 20 -120 20 {}
+L 4 -140 40 -120 40 {}
+L 4 -140 80 -120 80 {}
+L 4 120 -20 140 -20 {}
+L 4 120 20 140 20 {}
+L 4 120 80 140 80 {}
+B 5 -2.5 -162.5 2.5 -157.5 {name=VDD dir=inout}
+B 5 -2.5 157.5 2.5 162.5 {name=VSS dir=inout}
+B 5 -142.5 -102.5 -137.5 -97.5 {name=EN dir=in}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=VCNT dir=in}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=IBIAS dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=TRIM0 dir=in}
+B 5 -142.5 17.5 -137.5 22.5 {name=TRIM1 dir=in}
+B 5 -142.5 37.5 -137.5 42.5 {name=TRIM2 dir=in}
+B 5 -142.5 77.5 -137.5 82.5 {name=CAL_EN dir=in}
+B 5 137.5 -22.5 142.5 -17.5 {name=LO_P dir=out}
+B 5 137.5 17.5 142.5 22.5 {name=LO_N dir=out}
+B 5 137.5 77.5 142.5 82.5 {name=CAL_CLK dir=out}
+T {VDD} -12 -136 0 0 0.2 0.2 {}
+T {VSS} -12 120 0 0 0.2 0.2 {}
+T {EN} -115 -106 0 0 0.2 0.2 {}
+T {VCNT} -115 -66 0 0 0.2 0.2 {}
+T {IBIAS} -115 -46 0 0 0.2 0.2 {}
+T {TRIM0} -115 -6 0 0 0.2 0.2 {}
+T {TRIM1} -115 14 0 0 0.2 0.2 {}
+T {TRIM2} -115 34 0 0 0.2 0.2 {}
+T {CAL_EN} -115 74 0 0 0.2 0.2 {}
+T {LO_P} 115 -26 0 1 0.2 0.2 {}
+T {LO_N} 115 14 0 1 0.2 0.2 {}
+T {CAL_CLK} 115 74 0 1 0.2 0.2 {}
+T {@symname} -30 -120 0 0 0.3 0.3 {}
+T {@name} 10 -160 0 0 0.2 0.2 {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* llapso_buffer.sym: carrier buffer and mixer drivers
+* ----------------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,33 +11,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 180 -80 180 -80 -20 {}
-T {llapso_buffer} -60 -40 0 0 0.3 0.3 {}
-T {@name} 60 -40 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -100 0 -80 0 {}
-T {VDD} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=inout}
-L 4 -100 40 -80 40 {}
-T {EN} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=CAL_EN dir=inout}
-L 4 -100 60 -80 60 {}
-T {CAL_EN} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=XA dir=inout}
-L 4 -100 80 -80 80 {}
-T {XA} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=XB dir=inout}
-L 4 -100 100 -80 100 {}
-T {XB} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=LO_P dir=inout}
-L 4 -100 120 -80 120 {}
-T {LO_P} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=LO_N dir=inout}
-L 4 -100 140 -80 140 {}
-T {LO_N} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=CAL_CLK dir=inout}
-L 4 -100 160 -80 160 {}
-T {CAL_CLK} -75 154 0 0 0.2 0.2 {}
+P 4 5 -120 -140 120 -140 120 140 -120 140 -120 -140 {}
+L 4 0 -160 0 -140 {}
+L 4 0 140 0 160 {}
+L 4 -140 -100 -120 -100 {}
+L 4 -140 -80 -120 -80 {}
+L 4 -140 -20 -120 -20 {}
+L 4 -140 20 -120 20 {}
+L 4 120 -20 140 -20 {}
+L 4 120 20 140 20 {}
+L 4 120 80 140 80 {}
+B 5 -2.5 -162.5 2.5 -157.5 {name=VDD dir=inout}
+B 5 -2.5 157.5 2.5 162.5 {name=VSS dir=inout}
+B 5 -142.5 -102.5 -137.5 -97.5 {name=EN dir=in}
+B 5 -142.5 -82.5 -137.5 -77.5 {name=CAL_EN dir=in}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=XA dir=in}
+B 5 -142.5 17.5 -137.5 22.5 {name=XB dir=in}
+B 5 137.5 -22.5 142.5 -17.5 {name=LO_P dir=out}
+B 5 137.5 17.5 142.5 22.5 {name=LO_N dir=out}
+B 5 137.5 77.5 142.5 82.5 {name=CAL_CLK dir=out}
+T {VDD} -12 -136 0 0 0.2 0.2 {}
+T {VSS} -12 120 0 0 0.2 0.2 {}
+T {EN} -115 -106 0 0 0.2 0.2 {}
+T {CAL_EN} -115 -86 0 0 0.2 0.2 {}
+T {XA} -115 -26 0 0 0.2 0.2 {}
+T {XB} -115 14 0 0 0.2 0.2 {}
+T {LO_P} 115 -26 0 1 0.2 0.2 {}
+T {LO_N} 115 14 0 1 0.2 0.2 {}
+T {CAL_CLK} 115 74 0 1 0.2 0.2 {}
+T {@symname} -50 -50 0 0 0.3 0.3 {}
+T {@name} 10 -160 0 0 0.2 0.2 {}

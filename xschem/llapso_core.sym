@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* llapso_core.sym: two-stage phase-shift loop with enable
+* ----------------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,45 +11,45 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 260 -80 260 -80 -20 {}
-T {llapso_core} -60 -40 0 0 0.3 0.3 {}
-T {@name} 60 -40 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -100 0 -80 0 {}
-T {VDD} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-L 4 -100 20 -80 20 {}
-T {VSS} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=inout}
-L 4 -100 40 -80 40 {}
-T {EN} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=KICK dir=inout}
-L 4 -100 60 -80 60 {}
-T {KICK} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=KICK_N dir=inout}
-L 4 -100 80 -80 80 {}
-T {KICK_N} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=NBIAS dir=inout}
-L 4 -100 100 -80 100 {}
-T {NBIAS} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=VGN dir=inout}
-L 4 -100 120 -80 120 {}
-T {VGN} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=VGP dir=inout}
-L 4 -100 140 -80 140 {}
-T {VGP} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=TRIM0 dir=inout}
-L 4 -100 160 -80 160 {}
-T {TRIM0} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=TRIM1 dir=inout}
-L 4 -100 180 -80 180 {}
-T {TRIM1} -75 174 0 0 0.2 0.2 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=TRIM2 dir=inout}
-L 4 -100 200 -80 200 {}
-T {TRIM2} -75 194 0 0 0.2 0.2 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=XA dir=inout}
-L 4 -100 220 -80 220 {}
-T {XA} -75 214 0 0 0.2 0.2 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=XB dir=inout}
-L 4 -100 240 -80 240 {}
-T {XB} -75 234 0 0 0.2 0.2 {}
+P 4 5 -120 -140 120 -140 120 140 -120 140 -120 -140 {}
+L 4 0 -160 0 -140 {}
+L 4 0 140 0 160 {}
+L 4 -140 -100 -120 -100 {}
+L 4 -140 -60 -120 -60 {}
+L 4 -140 -40 -120 -40 {}
+L 4 -140 0 -120 0 {}
+L 4 -140 20 -120 20 {}
+L 4 -140 40 -120 40 {}
+L 4 -140 80 -120 80 {}
+L 4 -140 100 -120 100 {}
+L 4 -140 120 -120 120 {}
+L 4 120 -20 140 -20 {}
+L 4 120 20 140 20 {}
+B 5 -2.5 -162.5 2.5 -157.5 {name=VDD dir=inout}
+B 5 -2.5 157.5 2.5 162.5 {name=VSS dir=inout}
+B 5 -142.5 -102.5 -137.5 -97.5 {name=EN dir=in}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=KICK dir=in}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=KICK_N dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=NBIAS dir=in}
+B 5 -142.5 17.5 -137.5 22.5 {name=VGN dir=in}
+B 5 -142.5 37.5 -137.5 42.5 {name=VGP dir=in}
+B 5 -142.5 77.5 -137.5 82.5 {name=TRIM0 dir=in}
+B 5 -142.5 97.5 -137.5 102.5 {name=TRIM1 dir=in}
+B 5 -142.5 117.5 -137.5 122.5 {name=TRIM2 dir=in}
+B 5 137.5 -22.5 142.5 -17.5 {name=XA dir=out}
+B 5 137.5 17.5 142.5 22.5 {name=XB dir=out}
+T {VDD} -12 -136 0 0 0.2 0.2 {}
+T {VSS} -12 120 0 0 0.2 0.2 {}
+T {EN} -115 -106 0 0 0.2 0.2 {}
+T {KICK} -115 -66 0 0 0.2 0.2 {}
+T {KICK_N} -115 -46 0 0 0.2 0.2 {}
+T {NBIAS} -115 -6 0 0 0.2 0.2 {}
+T {VGN} -115 14 0 0 0.2 0.2 {}
+T {VGP} -115 34 0 0 0.2 0.2 {}
+T {TRIM0} -115 74 0 0 0.2 0.2 {}
+T {TRIM1} -115 94 0 0 0.2 0.2 {}
+T {TRIM2} -115 114 0 0 0.2 0.2 {}
+T {XA} 115 -26 0 1 0.2 0.2 {}
+T {XB} 115 14 0 1 0.2 0.2 {}
+T {@symname} -40 -100 0 0 0.3 0.3 {}
+T {@name} 10 -160 0 0 0.2 0.2 {}

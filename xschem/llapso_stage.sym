@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* llapso_stage.sym: gain stage with R, C and trim
+* ----------------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,42 +11,42 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 240 -80 240 -80 -20 {}
-T {llapso_stage} -60 -40 0 0 0.3 0.3 {}
-T {@name} 60 -40 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-L 4 -100 0 -80 0 {}
-T {VDD} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VDDC dir=inout}
-L 4 -100 20 -80 20 {}
-T {VDDC} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
-L 4 -100 40 -80 40 {}
-T {VSS} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=NBIAS dir=inout}
-L 4 -100 60 -80 60 {}
-T {NBIAS} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VGN dir=inout}
-L 4 -100 80 -80 80 {}
-T {VGN} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VGP dir=inout}
-L 4 -100 100 -80 100 {}
-T {VGP} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=TRIM0 dir=inout}
-L 4 -100 120 -80 120 {}
-T {TRIM0} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=TRIM1 dir=inout}
-L 4 -100 140 -80 140 {}
-T {TRIM1} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=TRIM2 dir=inout}
-L 4 -100 160 -80 160 {}
-T {TRIM2} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=IN dir=inout}
-L 4 -100 180 -80 180 {}
-T {IN} -75 174 0 0 0.2 0.2 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=OUT dir=inout}
-L 4 -100 200 -80 200 {}
-T {OUT} -75 194 0 0 0.2 0.2 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=NEXT dir=inout}
-L 4 -100 220 -80 220 {}
-T {NEXT} -75 214 0 0 0.2 0.2 {}
+P 4 5 -100 -120 100 -120 100 120 -100 120 -100 -120 {}
+L 4 -40 -140 -40 -120 {}
+L 4 40 -140 40 -120 {}
+L 4 -40 120 -40 140 {}
+L 4 40 120 40 140 {}
+L 4 60 120 60 140 {}
+L 4 80 120 80 140 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 20 -100 20 {}
+L 4 -120 40 -100 40 {}
+L 4 -120 60 -100 60 {}
+L 4 100 -40 120 -40 {}
+L 4 100 40 120 40 {}
+B 5 -42.5 -142.5 -37.5 -137.5 {name=VDD dir=inout}
+B 5 37.5 -142.5 42.5 -137.5 {name=VDDC dir=inout}
+B 5 -42.5 137.5 -37.5 142.5 {name=VSS dir=inout}
+B 5 -122.5 17.5 -117.5 22.5 {name=NBIAS dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=VGN dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=VGP dir=in}
+B 5 37.5 137.5 42.5 142.5 {name=TRIM0 dir=in}
+B 5 57.5 137.5 62.5 142.5 {name=TRIM1 dir=in}
+B 5 77.5 137.5 82.5 142.5 {name=TRIM2 dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=IN dir=inout}
+B 5 117.5 -42.5 122.5 -37.5 {name=OUT dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=NEXT dir=out}
+T {VDD} -46 -115 0 0 0.2 0.2 {}
+T {VDDC} 28 -115 0 0 0.2 0.2 {}
+T {VSS} -34 115 3 0 0.2 0.2 {}
+T {TRIM0} 46 115 3 0 0.2 0.2 {}
+T {TRIM1} 66 115 3 0 0.2 0.2 {}
+T {TRIM2} 86 115 3 0 0.2 0.2 {}
+T {NBIAS} -95 14 0 0 0.2 0.2 {}
+T {VGN} -95 34 0 0 0.2 0.2 {}
+T {VGP} -95 54 0 0 0.2 0.2 {}
+T {IN} -95 -46 0 0 0.2 0.2 {}
+T {OUT} 95 -46 0 1 0.2 0.2 {}
+T {NEXT} 95 34 0 1 0.2 0.2 {}
+T {@symname} -60 -20 0 0 0.3 0.3 {}
+T {@name} 0 -160 0 0 0.2 0.2 {}
