@@ -10,19 +10,19 @@ S {}
 E {}
 P 4 5 -60 -270 130 -270 130 370 -60 370 -60 -270 {dash=8}
 P 4 5 -420 -90 -80 -90 -80 90 -420 90 -420 -90 {dash=8}
-P 4 5 -540 180 -140 180 -140 470 -540 470 -540 180 {dash=8}
+P 4 5 -540 190 -140 190 -140 470 -540 470 -540 190 {dash=8}
 P 4 5 250 -30 620 -30 620 190 250 190 250 -30 {dash=8}
 T {llapso_stage} -640 -640 0 0 0.6 0.6 {}
 T {Inverter} -50 -300 0 0 0.4 0.4 {}
 T {Transmission-gate R} -410 -120 0 0 0.4 0.4 {}
-T {NMOS gate bias} -530 480 0 0 0.4 0.4 {}
+T {NMOS gate bias} -530 150 0 0 0.4 0.4 {}
 T {Series C and trim} 260 -60 0 0 0.4 0.4 {}
 T {4:1 mirror of
 the bias diode} 130 290 0 0 0.25 0.25 {}
 T {W sets R and centres code 4,
 L 0.25 um for low channel C} -410 100 0 0 0.25 0.25 {}
 T {about 24 fF,
-3x the NMOS gate} -440 200 0 0 0.25 0.25 {}
+3x the NMOS gate} -400 210 0 0 0.25 0.25 {}
 T {about 55 kOhm, bias
 pole near 100 MHz} -200 360 0 0 0.25 0.25 {}
 T {about 56 fF, loop
