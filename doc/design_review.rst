@@ -86,8 +86,8 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
        VDD with the wrong polarity of the kick, so it stays on while the
        loop runs. The kick switches themselves are in the drawn core,
        where the layout fault and LVS guard them.
-     - fault tg_off_polarity against carrier_tt (803 MHz with the
-       fault).
+     - fault tg_off_polarity against carrier_tt (791.7 MHz with the
+       fault, signoff sim of the carrier bench at tt on the patched copy).
    * - R8
      - About 200 long transients exceed the CI time.
      - high
@@ -265,8 +265,7 @@ reviewed by reading its netlists, by short runs at single corners with
 wiring capacitance added on the loop nodes (3 fF on each stage input and
 output, 1 fF on GN, 0.5 fF on each trim switch node) and by mutating the
 measurement code. Findings L5, L8 and L9 concern the noise estimate, the
-calibration tap and the schematics, and stand on signoff/pending until the
-model and the drawn schematics are built. The figures in the last column
+calibration tap and the schematics. The figures in the last column
 come from the signoff run that the README's results name, on the
 extracted core, unless the column names another run.
 
@@ -367,6 +366,18 @@ extracted core, unless the column names another run.
        corrected with the start-up change (section 6).
      - calen_carrier, calen_antiphase, calen_duty and calen_level rows
        (carrier_calen bench, in-band setting, every corner).
+   * - L9
+     - The schematics were written from the SPICE cells by a general
+       converter, with no wires, labels over each other, PMOS beside NMOS
+       and the differential halves not mirrored.
+     - low
+     - Each block is drawn in xschem with wires as its one source, rails at
+       top and bottom, PMOS over NMOS and the halves of the core and the
+       buffer mirrored. Only the trim bank is typed out by a script. The
+       kit's models compute the junction areas from w, l and ng.
+     - The netlists match the earlier ones device by device, and LVS of
+       the drawn core against them passes (signoff run of
+       signoff/core.toml); every bench runs on them.
 
 5. Review of the second step's targets
 ======================================

@@ -6,7 +6,7 @@ import os
 import pya
 
 # ============================================================================
-# Device sizes (um), as in the cells' netlists
+# Device sizes (um), as in the schematics
 # ============================================================================
 
 # name          kind    w      l     ng

@@ -137,8 +137,7 @@ every open item stands on signoff/pending.
 
 | Path | Contents |
 |---|---|
-| cells/ | hand-written SPICE source of each block, with the reason for each size |
-| xschem/ | schematics and symbols, generated from cells/ by tools/cir2sch.py |
+| xschem/ | schematic and symbol of each block, drawn in xschem with the reason for each unusual size; the trim bank is typed out by xschem/llapso_trim.py |
 | benches/ | ngspice benches, the mixer load and the common fixture |
 | llapso/ | Python measurements: raw files, frequency, phase, duty, settling, phase noise |
 | layout/ | the core's layout script (KLayout, the kit's PCells) and the kit-rule script |
