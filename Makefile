@@ -130,6 +130,29 @@ kit-rules: layout venv
 	  grep -qx "$$figure = 0" build/kit_rules/figures.txt || { echo "kit-rules: $$figure is not 0" >&2; exit 1; }; \
 	done
 
+# ============================================================================
+# Calibration logic
+# ============================================================================
+
+.PHONY: cal cal-reset cal-flow
+
+# Each target fails unless its figure is printed and is 0
+cal: venv
+	tb/run.sh bench | tee build/cal.txt
+	@grep -qx "failures = 0" build/cal.txt
+
+cal-reset:
+	@mkdir -p build
+	tb/run.sh reset | tee build/cal_reset.txt
+	@grep -qx "unknown_outputs = 0" build/cal_reset.txt
+
+# Stock OpenROAD flow in build/cal_flow, about 10 minutes on two threads
+cal-flow:
+	@mkdir -p build
+	flow/llapso_cal/run.sh | tee build/cal_flow.txt
+	@grep -q "^violations = 0$$" build/cal_flow.txt
+	@grep -Eq "^slack_ns = [0-9]" build/cal_flow.txt
+
 check: test kit-rules signoff
 
 clean:

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# constraint.sdc: clocks and crossings of llapso_cal
+# ----------------------------------------------------------------------------
+
+current_design llapso_cal
+
+# ============================================================================
+# Clocks
+# ============================================================================
+
+# CAL_CLK at 0.8 ns is the fastest LO that the search visits, with margin
+create_clock -name cal_clk -period 0.8      [get_ports CAL_CLK]
+create_clock -name ref_clk -period 30517.58 [get_ports REF_CLK]
+
+# Ripple prescaler: each stage is clocked by the one before. The clocks are
+# created once the tree is built (post_cts.tcl and the timing of the routed
+# design), because the tree builder stops on a clock at a register output.
+set lo_clocks [get_clocks cal_clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    foreach stage {divide_2 divide_4 divide_8 divide_16} {
+        set register [get_cells "${stage}?_DFF*"]
+        create_generated_clock -name $stage -divide_by 2 \
+            -source [get_pins -of_objects $register -filter "name == CLK"] \
+            [get_pins -of_objects $register -filter "name == Q"]
+        lappend lo_clocks [get_clocks $stage]
+    }
+}
+
+# ============================================================================
+# Crossings and ports
+# ============================================================================
+
+# The gate and the acknowledge cross through two-register synchronisers, and
+# the count is read a whole reference period after its window closes, when
+# it no longer moves. The LO domain's reset changes only while CAL_EN, and
+# with it CAL_CLK, is low.
+set_clock_groups -asynchronous -group $lo_clocks -group [get_clocks ref_clk]
+
+# RST_N and START are asynchronous and synchronised on REF_CLK
+set_false_path -from [get_ports {RST_N START}]
+
+set_output_delay 3000 -clock ref_clk [all_outputs]
+set_load 0.01 [all_outputs]
