@@ -34,7 +34,7 @@ export PLACE_DENSITY      = 0.60
 
 # Liberty's fanout limit of 8 binds the tree's leaves and its root
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 50
 
 export MAKE_TRACKS        = $(LLAPSO_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL      = $(LLAPSO_FLOW_DIR)/fastroute.tcl

@@ -17,12 +17,14 @@ create_clock -name ref_clk -period 30517.58 [get_ports REF_CLK]
 # design), because the tree builder stops on a clock at a register output.
 set lo_clocks [get_clocks cal_clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    # Each stage takes the one before as its source: with the register's own
+    # clock pin as the source, OpenSTA does not return.
+    set source [get_ports CAL_CLK]
     foreach stage {divide_2 divide_4 divide_8 divide_16} {
-        set register [get_cells "${stage}?_DFF*"]
-        create_generated_clock -name $stage -divide_by 2 \
-            -source [get_pins -of_objects $register -filter "name == CLK"] \
-            [get_pins -of_objects $register -filter "name == Q"]
+        set output [get_pins -of_objects [get_cells "${stage}?_DFF*"] -filter "name == Q"]
+        create_generated_clock -name $stage -divide_by 2 -source $source $output
         lappend lo_clocks [get_clocks $stage]
+        set source $output
     }
 }
 

@@ -29,7 +29,7 @@ start=$(date +%s)
 make -C "$FLOW_HOME" DESIGN_CONFIG="$LLAPSO_FLOW_DIR/config.mk" WORK_HOME="$work" \
      NUM_CORES=2 > "$work/flow.log" 2>&1 \
     || { tail -30 "$work/flow.log"; fail "the flow stopped; see $work/flow.log"; }
-echo "flow_minutes = $(( ($(date +%s) - start + 30) / 60 ))" > "$work/time.txt"
+minutes=$(( ($(date +%s) - start + 30) / 60 ))
 
 for file in 6_final.odb 6_final.spef 6_final.gds; do
     [[ -s $LLAPSO_RESULTS/$file ]] || fail "no $file from the flow"
@@ -73,10 +73,11 @@ drc=$(grep -c "violation type" "$drc_report" || true)
 # Area and figures
 # ============================================================================
 
-area=$(sed -n 's/^design__instance__area__stdcell[^0-9]*\([0-9.]*\).*/\1/p' \
-       "$work/reports/ihp-sg13g2/llapso_cal/base/6_finish.rpt" 2>/dev/null | tail -1)
+report=$work/logs/ihp-sg13g2/llapso_cal/base/6_report.json
+area=$(sed -n 's/.*"finish__design__instance__area__stdcell": \([0-9.]*\).*/\1/p' "$report" | tail -1)
+core=$(sed -n 's/.*"finish__design__core__area": \([0-9.]*\).*/\1/p' "$report" | tail -1)
+echo "flow: $minutes min; standard cells ${area:-unread} um2 in a core of ${core:-unread} um2"
 echo "slack (ns): setup slow ${slacks[0]}, hold slow ${slacks[1]}, setup fast ${slacks[2]}, hold fast ${slacks[3]}"
 echo "routing DRC $drc, antenna nets $antenna, open nets $open"
-cat "$work/time.txt"
 printf 'slack_ns = %s\n' "$(printf '%s\n' "${slacks[@]}" | sort -g | head -1)"
 echo "violations = $((drc + antenna + open))"
