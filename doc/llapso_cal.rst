@@ -150,8 +150,8 @@ unrelated. The crossings are listed below.
    * - reset
      - REF_CLK
      - CAL_CLK domain
-     - asynchronous clear from the synchronised reset; it changes only while
-       CAL_EN, and with it CAL_CLK, is low
+     - asynchronous clear from the synchronised reset, which is released
+       only while CAL_EN is low and CAL_CLK with it
    * - RST_N, START
      - outside
      - REF_CLK

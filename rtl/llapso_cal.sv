@@ -50,7 +50,7 @@ module llapso_cal #(
     // ========================================================================
 
     // The LO-domain registers take the synchronised reset asynchronously.
-    // CAL_EN is low whenever that reset changes, so CAL_CLK is held low and
+    // It is released only while CAL_EN is low, when CAL_CLK is held low, so
     // no recovery or removal check applies.
 
     // Ripple prescaler, CAL_CLK / 16

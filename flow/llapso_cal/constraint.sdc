@@ -34,8 +34,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # The gate and the acknowledge cross through two-register synchronisers, and
 # the count is read a whole reference period after its window closes, when
-# it no longer moves. The LO domain's reset changes only while CAL_EN, and
-# with it CAL_CLK, is low.
+# it no longer moves. The LO domain's reset is released only while CAL_EN
+# is low, when CAL_CLK is held low.
 set_clock_groups -asynchronous -group $lo_clocks -group [get_clocks ref_clk]
 
 # RST_N and START are asynchronous and synchronised on REF_CLK
