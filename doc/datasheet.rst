@@ -31,6 +31,9 @@ the mixer and a gated copy of LO_P for the calibration counter.
 2. Ports
 ========
 
+2.1 Oscillator
+--------------
+
 The top-level cell is ``llapso``. Its ports are listed below.
 
 .. list-table::
@@ -74,6 +77,56 @@ The top-level cell is ``llapso``. Its ports are listed below.
      - out
      - rail to rail
      - copy of LO_P for the calibration counter, low when CAL_EN is low
+
+2.2 Calibration logic
+---------------------
+
+llapso_cal (rtl/llapso_cal.sv) is synthesised beside the receiver's logic
+and sets TRIM and the VCNT DAC code. Its ports are listed below, and its
+design is described in the calibration design note (doc/llapso_cal.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - REF_CLK
+     - in
+     - 32.768 kHz reference
+   * - RST_N
+     - in
+     - asynchronous reset, active low, released through two registers on
+       REF_CLK
+   * - START
+     - in
+     - a rising edge starts a search; it must stay high for two reference
+       periods
+   * - CAL_CLK
+     - in
+     - from llapso's CAL_CLK
+   * - CAL_EN
+     - out
+     - to llapso's CAL_EN, high while the search runs
+   * - TRIM[2:0]
+     - out
+     - to llapso's TRIM2 to TRIM0; 4 after reset
+   * - VCNT_CODE[5:0]
+     - out
+     - to the receiver's VCNT DAC, VCNT = 0.3 V + VCNT_CODE x 0.6 V / 63;
+       32 after reset
+   * - COUNT[11:0]
+     - out
+     - last count read, CAL_CLK / 16 over one reference period; 4095 at or
+       above 2147 MHz
+   * - DONE
+     - out
+     - high from the end of a search to the next START
+   * - ERROR
+     - out
+     - with DONE: the nearest count is more than TOLERANCE from TARGET, or
+       CAL_CLK is missing, in which case TRIM and VCNT_CODE return to 4
+       and 32
 
 3. Operation
 ============
@@ -130,14 +183,37 @@ levels printed from a copy of its deck).
    * - LO_P, LO_N, CAL_CLK
      - VSS
 
-3.3 Tuning and calibration
---------------------------
+3.3 Tuning
+----------
 
 The trim code brings the carrier near the band at each part, supply and
-temperature, and VCNT sets it within the band. The frequency rises with
-VCNT at every code and corner. The calibration search that sets the code
-is not part of this release, and it must also set the VCNT DAC code after
-the trim code, because a fixed VCNT can miss the 2.3 % band.
+temperature, and VCNT sets it within the band. The frequency falls with
+the code and rises with VCNT at every code and corner, and adjacent codes
+overlap (section 4.1). A fixed VCNT can miss the 2.3 % band, so the
+calibration search sets both.
+
+3.4 Calibration
+---------------
+
+With EN high and the carrier running, a rising edge on START begins a
+search. llapso_cal raises CAL_EN, so llapso passes a copy of the carrier on
+CAL_CLK, and counts CAL_CLK / 16 over one reference period (1659 counts at
+870 MHz, 0.06 % a count). With VCNT_CODE at 0 (0.3 V) a three-step binary
+search finds the lowest trim code whose count is at or below the target.
+The overlap of adjacent codes then puts the target inside that code's VCNT
+span, and a six-step binary search over VCNT_CODE finds the code whose
+count is nearest the target. START to DONE takes 31 reference periods
+(0.95 ms), with CAL_EN high for 28 of them. EN must stay high from before
+START until DONE. The DAC and the VCO must settle within one reference
+period (30.5 us) of each code change.
+
+At a fixed setting the carrier falls by about 0.17 % per kelvin as the
+temperature rises (frequency drift in section 4, 11.1 to 11.8 % from 0 to
+70 C). A search leaves the carrier at most 2.2 MHz from 870 MHz
+(calibration testbench), so it stays in the band for at least 5.3 K. The
+search must therefore be repeated whenever the temperature has moved by
+5 C since the last one.
+
 
 4. Electrical characteristics
 =============================

@@ -33,48 +33,8 @@ the search stops at once and TRIM and VCNT_CODE return to their reset values.
 2. Ports and parameters
 =======================
 
-The ports of llapso_cal are listed below. Every output is a register on
-REF_CLK, so TRIM and VCNT_CODE change without glitches.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - REF_CLK
-     - in
-     - 32.768 kHz reference
-   * - RST_N
-     - in
-     - asynchronous reset, active low, released through two registers on
-       REF_CLK
-   * - START
-     - in
-     - a rising edge starts a search; synchronised on REF_CLK, so it must
-       stay high for two reference periods
-   * - CAL_CLK
-     - in
-     - copy of the carrier from llapso's buffer, toggling while CAL_EN is high
-   * - CAL_EN
-     - out
-     - high while the search runs
-   * - TRIM[2:0]
-     - out
-     - trim code to llapso, 4 after reset
-   * - VCNT_CODE[5:0]
-     - out
-     - code for the VCNT DAC, 32 after reset
-   * - COUNT[11:0]
-     - out
-     - last count read, 4095 at or above 2147 MHz
-   * - DONE
-     - out
-     - high from the end of a search to the next START
-   * - ERROR
-     - out
-     - with DONE: band missed by more than TOLERANCE, or CAL_CLK missing
-
+The ports are listed in the datasheet of llapso, section 2.2. Every output
+is a register on REF_CLK, so TRIM and VCNT_CODE change without glitches.
 The parameters are given below.
 
 .. list-table::
