@@ -1,0 +1,260 @@
+# ----------------------------------------------------------------------------
+# model.py: frequency law of the oscillator model, and its fit
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+import tomllib
+from collections.abc import Mapping
+from pathlib import Path
+
+
+class FitError(ValueError):
+    pass
+
+
+# ============================================================================
+# Law
+# ============================================================================
+
+# The trim switches code units of capacitance, bit k carrying 2**k of them.
+# The period at each Vcnt end is a cubic in that capacitance through the node
+# codes, whose bits 0 and 2 are equal. Between the ends the log-frequency is
+# a parabola in Vcnt; its bow, as a share of the half-span, is measured at
+# codes 0 and 7 and taken linear in code between them.
+NODE_CODES  = (0, 2, 5, 7)
+BOW_CODES   = (0, 7)
+VCNT_LOW    = 0.3
+VCNT_MID    = 0.6
+VCNT_HIGH   = 0.9
+VCNT_BOW    = 0.5
+CODES       = range(8)
+LN10        = math.log(10.0)
+
+# transistor figures that the fit takes, as (code, Vcnt)
+FIT_POINTS = tuple((code, vcnt) for code in NODE_CODES for vcnt in (VCNT_LOW, VCNT_HIGH)) + tuple(
+    (code, VCNT_BOW) for code in BOW_CODES)
+COMPARISON = (4, VCNT_MID)
+
+FREQUENCY_KEYS = tuple(f"f_{end}_code{code}_mhz" for end in ("low", "high") for code in NODE_CODES)
+BOW_KEYS       = tuple(f"bow_code{code}" for code in BOW_CODES)
+OUTPUT_KEYS    = ("swing_v", "level_v", "tau_ns")
+KEYS           = FREQUENCY_KEYS + BOW_KEYS + OUTPUT_KEYS
+
+
+def node_weights(code: float) -> tuple[float, ...]:
+    """Lagrange weights of the node codes at a code."""
+    weights = []
+    for node in NODE_CODES:
+        weight = 1.0
+        for other in NODE_CODES:
+            if other != node:
+                weight *= (code - other) / (node - other)
+        weights.append(weight)
+    return tuple(weights)
+
+
+def _end_logs(parameters: Mapping[str, float], code: float) -> tuple[float, float]:
+    weights = node_weights(code)
+    logs = []
+    for end in ("low", "high"):
+        period = sum(weight / parameters[f"f_{end}_code{node}_mhz"]
+                     for weight, node in zip(weights, NODE_CODES))
+        if not period > 0:
+            raise FitError(f"the {end} Vcnt period law is not positive at code {code}")
+        logs.append(-math.log(period))
+    return logs[0], logs[1]
+
+
+def _bow(parameters: Mapping[str, float], code: float) -> float:
+    first, last = (parameters[key] for key in BOW_KEYS)
+    return first + (last - first) * (code - BOW_CODES[0]) / (BOW_CODES[1] - BOW_CODES[0])
+
+
+def frequency_mhz(parameters: Mapping[str, float], code: int, vcnt: float) -> float:
+    """Carrier frequency of the law at a trim code and a Vcnt within 0.3 to 0.9 V."""
+    missing = [key for key in FREQUENCY_KEYS + BOW_KEYS if key not in parameters]
+    if missing:
+        raise FitError(f"parameters lack {', '.join(missing)}")
+    if int(code) != code or code not in CODES:
+        raise FitError(f"code {code} is not a trim code of 0 to 7")
+    if not VCNT_LOW - 1e-9 <= vcnt <= VCNT_HIGH + 1e-9:
+        raise FitError(f"Vcnt {vcnt} V lies outside {VCNT_LOW} to {VCNT_HIGH} V")
+
+    low, high = _end_logs(parameters, code)
+    centre, half_span = (low + high) / 2.0, (high - low) / 2.0
+    x = (vcnt - VCNT_MID) / (VCNT_HIGH - VCNT_MID)
+    return math.exp(centre + half_span * x + _bow(parameters, code) * half_span * (x * x - 1.0))
+
+
+# ============================================================================
+# Fit
+# ============================================================================
+
+def _positive(value, label: str) -> float:
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise FitError(f"{label} is not a number ({value!r})") from None
+    if not (math.isfinite(number) and number > 0):
+        raise FitError(f"{label} must be a positive finite number, not {value!r}")
+    return number
+
+
+def fit(frequencies: Mapping[tuple[int, float], float], swing_v: float, level_v: float,
+        settle_ns: float) -> dict[str, float]:
+    """Law parameters from the fit run's figures.
+
+    frequencies maps (code, Vcnt) of every FIT_POINTS entry to MHz. The
+    envelope time constant puts the model's 90 % amplitude at the settling
+    time of the run's first segment.
+    """
+    table = {}
+    for (code, vcnt), value in frequencies.items():
+        key = (int(code), round(float(vcnt), 6))
+        if key == (COMPARISON[0], round(COMPARISON[1], 6)):
+            raise FitError(f"code {code} at Vcnt {vcnt} V is the comparison point, which the fit never uses")
+        table[key] = _positive(value, f"frequency at code {code}, Vcnt {vcnt} V")
+    wanted = [(code, round(vcnt, 6)) for code, vcnt in FIT_POINTS]
+    missing = [point for point in wanted if point not in table]
+    if missing:
+        code, vcnt = missing[0]
+        raise FitError(f"no frequency at code {code}, Vcnt {vcnt} V")
+    extra = sorted(set(table) - set(wanted))
+    if extra:
+        code, vcnt = extra[0]
+        raise FitError(f"code {code} at Vcnt {vcnt} V is not a fit point")
+
+    parameters = {}
+    for code in NODE_CODES:
+        parameters[f"f_low_code{code}_mhz"] = table[code, VCNT_LOW]
+        parameters[f"f_high_code{code}_mhz"] = table[code, VCNT_HIGH]
+
+    # bow of the parabola through the two ends and the point at VCNT_BOW
+    x = (VCNT_BOW - VCNT_MID) / (VCNT_HIGH - VCNT_MID)
+    for code in BOW_CODES:
+        low, high = math.log(table[code, VCNT_LOW]), math.log(table[code, VCNT_HIGH])
+        centre, half_span = (low + high) / 2.0, (high - low) / 2.0
+        if abs(half_span) < 1e-4:
+            raise FitError(f"code {code} does not tune with Vcnt, so its bow is undefined")
+        bow = (math.log(table[code, VCNT_BOW]) - centre - half_span * x) / (x * x - 1.0)
+        parameters[f"bow_code{code}"] = bow / half_span
+
+    parameters["swing_v"] = _positive(swing_v, "swing")
+    parameters["level_v"] = _positive(level_v, "output level")
+    parameters["tau_ns"] = _positive(settle_ns, "settling time") / LN10
+
+    for code in CODES:
+        for vcnt in (VCNT_LOW, VCNT_MID, VCNT_HIGH):
+            f = frequency_mhz(parameters, code, vcnt)
+            if not (math.isfinite(f) and f > 0):
+                raise FitError(f"the fitted law gives {f} MHz at code {code}, Vcnt {vcnt} V")
+    return parameters
+
+
+def error_pct(model_mhz: float, transistor_mhz: float) -> float:
+    model_mhz = _positive(model_mhz, "model frequency")
+    transistor_mhz = _positive(transistor_mhz, "transistor frequency")
+    return abs(model_mhz - transistor_mhz) / transistor_mhz * 100.0
+
+
+# ============================================================================
+# Fit file
+# ============================================================================
+
+def _checked(parameters: Mapping, where: str) -> dict[str, float]:
+    if not isinstance(parameters, Mapping):
+        raise FitError(f"{where}: is not a table of parameters")
+    missing = [key for key in KEYS if key not in parameters]
+    if missing:
+        raise FitError(f"{where}: lacks {', '.join(missing)}")
+    checked = {}
+    for key in KEYS:
+        value = parameters[key]
+        if key in BOW_KEYS:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise FitError(f"{where}: {key} is not a finite number ({value!r})")
+            checked[key] = float(value)
+        else:
+            checked[key] = _positive(value, f"{where}: {key}")
+    return checked
+
+
+def load_fit(path: str | Path) -> dict[str, dict[str, float]]:
+    """Law parameters of every corner in a fit file, by corner name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"{path}: cannot be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise FitError(f"{path}: is not TOML ({error})") from None
+    corners = data.get("corner")
+    if not isinstance(corners, dict) or not corners:
+        raise FitError(f"{path}: holds no [corner.NAME] tables")
+    return {name: _checked(table, f"{path}: corner {name}") for name, table in corners.items()}
+
+
+def fit_text(fits: Mapping[str, Mapping[str, float]], header: list[str]) -> str:
+    lines = [f"# {line}" if line else "#" for line in header]
+    for corner, parameters in fits.items():
+        parameters = _checked(parameters, f"corner {corner}")
+        lines += ["", f"[corner.{corner}]"]
+        width = max(map(len, KEYS))
+        lines += [f"{key:<{width}} = {parameters[key]:.9g}" for key in KEYS]
+    return "\n".join(lines) + "\n"
+
+
+def write_fit(path: str | Path, fits: Mapping[str, Mapping[str, float]], header: list[str]) -> None:
+    Path(path).write_text(fit_text(fits, header))
+
+
+# ============================================================================
+# Collection of the per-corner fits
+# ============================================================================
+
+def collect(folder: str | Path, corners: list[str]) -> dict[str, dict[str, float]]:
+    """Fits that the model bench left in a signoff run folder, one per corner."""
+    fits = {}
+    for corner in corners:
+        path = Path(folder) / corner / "fit.toml"
+        found = load_fit(path)
+        if list(found) != [corner]:
+            raise FitError(f"{path}: holds {', '.join(found)}, not {corner} alone")
+        fits[corner] = found[corner]
+    return fits
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m llapso.model",
+                                     description="collect the model bench's fits into one file")
+    parser.add_argument("folder", help="the model bench's run folder (spec/model of a signoff run)")
+    parser.add_argument("--corners", required=True, help="corner names, comma-separated")
+    parser.add_argument("--command", required=True, help="the command that generates the file")
+    parser.add_argument("-o", "--output", required=True)
+    arguments = parser.parse_args(argv)
+
+    corners = [name for name in arguments.corners.split(",") if name]
+    try:
+        fits = collect(arguments.folder, corners)
+        header = [
+            "llapso_fit.toml: fitted parameters of the oscillator model",
+            "",
+            f"Generated by `{arguments.command}`; do not edit by hand.",
+            "Each corner's parameters come from the model bench's transistor run",
+            "at that corner, extracted core (llapso/model.py gives the law).",
+        ]
+        write_fit(arguments.output, fits, header)
+    except FitError as error:
+        print(f"llapso.model: {error}", file=sys.stderr)
+        return 1
+    print(f"llapso.model: {len(fits)} corners written to {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
