@@ -172,7 +172,7 @@ cal-reset:
 	tb/run.sh reset | tee build/cal_reset.txt
 	@grep -qx "unknown_outputs = 0" build/cal_reset.txt
 
-# Stock OpenROAD flow in build/cal_flow, about 10 minutes on two threads
+# Stock OpenROAD flow in build/cal_flow, about 3 minutes on two threads
 cal-flow:
 	@mkdir -p build
 	flow/llapso_cal/run.sh | tee build/cal_flow.txt

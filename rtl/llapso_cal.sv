@@ -4,8 +4,12 @@
 
 module llapso_cal #(
     // 870 MHz seen through the prescaler over one reference period
-    parameter logic [11:0] TARGET    = 12'd1659,
-    parameter logic [11:0] TOLERANCE = 12'd18
+    parameter logic [11:0] TARGET     = 12'd1659,
+
+    // Final counts that clear ERROR. With one count of error either way
+    // they hold the carrier within 860.37 to 879.76 MHz.
+    parameter logic [11:0] COUNT_LOW  = 12'd1642,
+    parameter logic [11:0] COUNT_HIGH = 12'd1677
 ) (
     input  logic        REF_CLK,
     input  logic        RST_N,
@@ -98,9 +102,10 @@ module llapso_cal #(
     // ========================================================================
 
     // The synchronised gate returns as an acknowledge two reference edges
-    // late. It must be low when a count is read, because the window before
-    // has closed, and high on the next edge, because this window opened.
-    // Otherwise CAL_CLK is missing.
+    // late. Each window must be seen closed when the next one opens, and
+    // open when its own gate falls. The last window must also be seen
+    // closed one period after its gate falls, so a CAL_CLK that stops in
+    // it is caught.
     logic [1:0] ack_sync;
     logic       ack;
 
@@ -116,11 +121,14 @@ module llapso_cal #(
 
     // Each step takes three reference periods: the new code settles, the
     // window is open, and the count is left to freeze before it is read.
-    // One more period after the last step confirms its window.
-    typedef enum logic [2:0] {IDLE, SETTLE, OPEN, FREEZE, CONFIRM} state_t;
+    // The chosen setting is measured once more, and two periods after that
+    // confirm that its window opened and closed.
+    typedef enum logic [2:0] {IDLE, SETTLE, OPEN, FREEZE, CONFIRM, CLOSE} state_t;
 
     state_t      state;
     logic        tuning;
+    logic        final_step;
+    logic        retried;
     logic [2:0]  bit_index;
     logic [2:0]  trim_base;
     logic [5:0]  vcnt_base;
@@ -134,6 +142,7 @@ module llapso_cal #(
 
     // Decision on the count just read
     logic        above;
+    logic        in_limits;
     logic [2:0]  trim_next;
     logic [5:0]  vcnt_next;
     logic [11:0] count_low_next;
@@ -143,6 +152,7 @@ module llapso_cal #(
 
     always_comb begin
         above           = cycles > TARGET;
+        in_limits       = cycles >= COUNT_LOW && cycles <= COUNT_HIGH;
         trim_next       = trim_base;
         vcnt_next       = vcnt_base;
         count_low_next  = count_low;
@@ -163,32 +173,40 @@ module llapso_cal #(
         end
     end
 
-    // Final VCNT_CODE: the last code at or below the target, or the one
+    // Chosen VCNT_CODE: the last code at or below the target, or the one
     // above it, whichever count lies nearer. With no count at or below the
-    // target, code 0 is left, flagged out of band.
+    // target, code 0 is taken unmeasured, which the final count settles.
     logic [11:0] below_error;
     logic [11:0] above_error;
     logic        take_above;
     logic [5:0]  vcnt_final;
-    logic        out_of_band;
 
     always_comb begin
         below_error = TARGET - count_low_next;
         above_error = count_high_next - TARGET;
         take_above  = low_seen_next && high_seen_next && above_error < below_error;
         vcnt_final  = take_above ? vcnt_next + 6'd1 : vcnt_next;
-        out_of_band = !low_seen_next || (take_above ? above_error > TOLERANCE
-                                                    : below_error > TOLERANCE);
     end
 
-    assign clock_fault = (state == SETTLE  && ack != measured) ||
+    // A final count outside the limits, with the trim code below 7 and
+    // VCNT_CODE below 63, comes from a DAC step across the band at the
+    // steep end of that code's span. The VCNT_CODE search is then run
+    // once more on the next slower code, where the target lies higher.
+    logic retry;
+
+    assign retry = !in_limits && !retried && TRIM != 3'd7 && VCNT_CODE != 6'd63;
+
+    assign clock_fault = (state == SETTLE  && measured && !ack) ||
                          (state == FREEZE  && ack) ||
-                         (state == CONFIRM && !ack);
+                         (state == CONFIRM && !ack) ||
+                         (state == CLOSE   && ack);
 
     always_ff @(posedge REF_CLK or negedge reset_n) begin
         if (!reset_n) begin
             state      <= IDLE;
             tuning     <= 1'b0;
+            final_step <= 1'b0;
+            retried    <= 1'b0;
             bit_index  <= 3'd0;
             trim_base  <= 3'd0;
             vcnt_base  <= 6'd0;
@@ -207,23 +225,6 @@ module llapso_cal #(
             ERROR      <= 1'b0;
         end else begin
             case (state)
-                IDLE:
-                    if (launch) begin
-                        state      <= SETTLE;
-                        tuning     <= 1'b0;
-                        bit_index  <= 3'd2;
-                        trim_base  <= 3'd0;
-                        vcnt_base  <= 6'd0;
-                        low_seen   <= 1'b0;
-                        high_seen  <= 1'b0;
-                        measured   <= 1'b0;
-                        CAL_EN     <= 1'b1;
-                        TRIM       <= 3'd3;
-                        VCNT_CODE  <= 6'd0;
-                        DONE       <= 1'b0;
-                        ERROR      <= 1'b0;
-                    end
-
                 SETTLE: begin
                     state <= OPEN;
                     gate  <= 1'b1;
@@ -235,41 +236,65 @@ module llapso_cal #(
                 end
 
                 FREEZE: begin
-                    COUNT      <= cycles;
-                    trim_base  <= trim_next;
-                    vcnt_base  <= vcnt_next;
-                    count_low  <= count_low_next;
-                    count_high <= count_high_next;
-                    low_seen   <= low_seen_next;
-                    high_seen  <= high_seen_next;
-                    measured   <= 1'b1;
-                    bit_index  <= bit_index - 3'd1;
-                    state      <= SETTLE;
+                    COUNT    <= cycles;
+                    measured <= 1'b1;
+                    state    <= SETTLE;
 
-                    if (!tuning && bit_index == 3'd0) begin
-                        tuning    <= 1'b1;
-                        bit_index <= 3'd5;
-                        TRIM      <= trim_next;
-                        VCNT_CODE <= 6'd32;
-                    end else if (!tuning) begin
-                        TRIM <= trim_next + (3'd1 << (bit_index - 3'd1)) - 3'd1;
-                    end else if (bit_index != 3'd0) begin
-                        VCNT_CODE <= vcnt_next | (6'd1 << (bit_index - 3'd1));
+                    // Code 0, taken unmeasured, is now known below the
+                    // target. Code 1 replaces it where nearer.
+                    if (final_step && !low_seen && high_seen && !above &&
+                        count_high - TARGET < TARGET - cycles) begin
+                        low_seen  <= 1'b1;
+                        VCNT_CODE <= VCNT_CODE + 6'd1;
+                    end else if (final_step && retry) begin
+                        final_step <= 1'b0;
+                        retried    <= 1'b1;
+                        bit_index  <= 3'd5;
+                        vcnt_base  <= 6'd0;
+                        low_seen   <= 1'b0;
+                        high_seen  <= 1'b0;
+                        TRIM       <= TRIM + 3'd1;
+                        VCNT_CODE  <= 6'd32;
+                    end else if (final_step) begin
+                        state <= CONFIRM;
+                        miss  <= !in_limits;
                     end else begin
-                        state     <= CONFIRM;
-                        VCNT_CODE <= vcnt_final;
-                        miss      <= out_of_band;
+                        trim_base  <= trim_next;
+                        vcnt_base  <= vcnt_next;
+                        count_low  <= count_low_next;
+                        count_high <= count_high_next;
+                        low_seen   <= low_seen_next;
+                        high_seen  <= high_seen_next;
+                        bit_index  <= bit_index - 3'd1;
+
+                        if (!tuning && bit_index == 3'd0) begin
+                            tuning    <= 1'b1;
+                            bit_index <= 3'd5;
+                            TRIM      <= trim_next;
+                            VCNT_CODE <= 6'd32;
+                        end else if (!tuning) begin
+                            TRIM <= trim_next + (3'd1 << (bit_index - 3'd1)) - 3'd1;
+                        end else if (bit_index != 3'd0) begin
+                            VCNT_CODE <= vcnt_next | (6'd1 << (bit_index - 3'd1));
+                        end else begin
+                            final_step <= 1'b1;
+                            VCNT_CODE  <= vcnt_final;
+                        end
                     end
                 end
 
-                CONFIRM: begin
+                CONFIRM:
+                    state <= CLOSE;
+
+                CLOSE: begin
                     state  <= IDLE;
                     CAL_EN <= 1'b0;
                     DONE   <= 1'b1;
                     ERROR  <= miss;
                 end
 
-                default: state <= IDLE;
+                default:
+                    state <= IDLE;
             endcase
 
             // Missing acknowledge: CAL_CLK is absent, so the search stops
@@ -281,6 +306,28 @@ module llapso_cal #(
                 VCNT_CODE <= VCNT_RESET;
                 DONE      <= 1'b1;
                 ERROR     <= 1'b1;
+            end
+
+            // START, also during a search, which then begins afresh. The
+            // first SETTLE checks no acknowledge, because a window left
+            // open by a lost CAL_CLK is still flushing through it.
+            if (launch) begin
+                state      <= SETTLE;
+                tuning     <= 1'b0;
+                final_step <= 1'b0;
+                retried    <= 1'b0;
+                bit_index  <= 3'd2;
+                trim_base  <= 3'd0;
+                vcnt_base  <= 6'd0;
+                low_seen   <= 1'b0;
+                high_seen  <= 1'b0;
+                measured   <= 1'b0;
+                gate       <= 1'b0;
+                CAL_EN     <= 1'b1;
+                TRIM       <= 3'd3;
+                VCNT_CODE  <= 6'd0;
+                DONE       <= 1'b0;
+                ERROR      <= 1'b0;
             end
         end
     end

@@ -17,15 +17,10 @@ mkdir -p "$out"
 
 case ${1:-} in
     bench)
-        # The fitted model serves once it is in the project, else the
-        # stand-in law
-        if [[ -e $fit ]]; then
-            source=(--fit "$fit")
-        else
-            source=(--corners tb/osc_corners.toml)
-        fi
-        echo "oscillator table: tools/osc_table.py ${source[*]}"
-        "$python" tools/osc_table.py "${source[@]}" -o "$out/osc_table.txt"
+        # A missing or broken fit stops the bench
+        [[ -f $fit ]] || fail "no fitted model $fit"
+        "$python" tools/osc_table.py --fit "$fit" --concave 0.6 -o "$out/osc_table.txt" \
+            || fail "no oscillator table from $fit"
         iverilog -g2012 -o "$out/bench.vvp" rtl/llapso_cal.sv tb/llapso_cal_tb.sv
         vvp -n "$out/bench.vvp" +table="$out/osc_table.txt" | tee "$out/bench.log"
         figure=failures

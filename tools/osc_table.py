@@ -4,9 +4,10 @@
 # ----------------------------------------------------------------------------
 """Tabulate f against trim code and VCNT_CODE at each corner.
 
-The table comes from the fitted model (--fit, through llapso.model) or from
-the stand-in law of tb/osc_corners.toml (--corners). The testbench reads the
-output with $fscanf, one frequency a line.
+The table comes from the fitted model through llapso.model. With --concave,
+one more corner keeps the typical corner's fitted end points and joins them
+with a power law that is steep at 0.3 V. The testbench reads the output with
+$fscanf, one frequency a line.
 """
 import argparse
 import math
@@ -41,32 +42,6 @@ def read_toml(path):
 
 
 # ============================================================================
-# Stand-in law
-# ============================================================================
-
-def stand_in_mhz(figures, span, shape, code, vcnt):
-    """Capacitor law in code, power law in Vcnt, through both band edges."""
-    f_low, f_high = figures["f_low_mhz"], figures["f_high_mhz"]
-    ratio = f_high / (f_low * span)
-    unit = (ratio - 1) / 7
-    position = (vcnt - VCNT_LOW) / (VCNT_HIGH - VCNT_LOW)
-    return f_low * ratio / (1 + unit * code) * span ** (position ** shape)
-
-
-def stand_in_table(path):
-    data = read_toml(path)
-    try:
-        span, shape = float(data["span"]), float(data["shape"])
-        corners = data["corner"]
-        figures = {name: {key: float(corners[name][key]) for key in ("f_low_mhz", "f_high_mhz")}
-                   for name in CORNERS}
-    except (KeyError, TypeError, ValueError) as error:
-        raise TableError(f"{path}: missing or bad entry {error}") from error
-    return {name: [[stand_in_mhz(figures[name], span, shape, code, vcnt_volts(vcnt))
-                    for vcnt in VCNT_CODES] for code in CODES] for name in CORNERS}
-
-
-# ============================================================================
 # Fitted model
 # ============================================================================
 
@@ -85,6 +60,15 @@ def fitted_table(path):
         raise TableError(f"{path}: no fit for {', '.join(missing)}")
     return {name: [[frequency_mhz(fit[name], code, vcnt_volts(vcnt))
                     for vcnt in VCNT_CODES] for code in CODES] for name in CORNERS}
+
+
+def concave_rows(rows, shape):
+    """Rows with their end points kept and f_low + span * x ** shape between."""
+    if not 0 < shape < 1:
+        raise TableError(f"concave shape {shape} must lie between 0 and 1")
+    last = len(VCNT_CODES) - 1
+    return [[row[0] + (row[last] - row[0]) * (vcnt / last) ** shape for vcnt in VCNT_CODES]
+            for row in rows]
 
 
 # ============================================================================
@@ -114,21 +98,22 @@ def write(table, path, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--fit", help="fitted model parameters (llapso.model.load_fit)")
-    source.add_argument("--corners", help="stand-in band edges (tb/osc_corners.toml)")
+    parser.add_argument("--fit", required=True, help="fitted model parameters (llapso.model.load_fit)")
+    parser.add_argument("--concave", type=float, help="add corner tt_concave with this power law")
     parser.add_argument("-o", "--out", required=True)
     args = parser.parse_args(argv)
 
     try:
-        table = fitted_table(args.fit) if args.fit else stand_in_table(args.corners)
+        table = fitted_table(args.fit)
+        if args.concave is not None:
+            table["tt_concave"] = concave_rows(table["tt"], args.concave)
         check(table)
     except TableError as error:
         print(f"osc_table: {error}", file=sys.stderr)
         return 1
 
-    source = f"--fit {args.fit}" if args.fit else f"--corners {args.corners}"
-    write(table, args.out, f"tools/osc_table.py {source} -o {args.out}")
+    options = f"--fit {args.fit}" + (f" --concave {args.concave:g}" if args.concave is not None else "")
+    write(table, args.out, f"tools/osc_table.py {options} -o {args.out}")
     return 0
 
 

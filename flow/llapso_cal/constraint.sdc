@@ -12,6 +12,12 @@ current_design llapso_cal
 create_clock -name cal_clk -period 0.8      [get_ports CAL_CLK]
 create_clock -name ref_clk -period 30517.58 [get_ports REF_CLK]
 
+# CAL_CLK comes from a 2u/1u inverter of the buffer driving one counter
+# input. Its edge is taken as 0.12 ns at every corner, half as slow again
+# as the 50 to 80 ps expected at typical. The first prescaler register's
+# pulse width check fails at 0.8 ns once the edge passes about 0.16 ns.
+set_input_transition 0.12 [get_ports CAL_CLK]
+
 # Ripple prescaler: each stage is clocked by the one before. The clocks are
 # created once the tree is built (post_cts.tcl and the timing of the routed
 # design), because the tree builder stops on a clock at a register output.

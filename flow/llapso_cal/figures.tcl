@@ -40,8 +40,28 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -d
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# Pulse width and period of every clock pin. The Liberty gives no
+# minimum_period, so the pulse width checks hold the 0.8 ns CAL_CLK.
+set pulse_report $results/pulse_width_$corner.rpt
+report_check_types -min_pulse_width -min_period -digits 4 > $pulse_report
+set handle [open $pulse_report]
+set pulse_text [read $handle]
+close $handle
+puts $pulse_text
+set pulse ""
+foreach line [split $pulse_text "\n"] {
+    if {[regexp {\s(-?[0-9.]+) \((MET|VIOLATED)\)\s*$} $line -> value]} {
+        if {$pulse eq "" || $value < $pulse} { set pulse $value }
+    }
+}
+if {$pulse eq ""} {
+    puts stderr "figures: no pulse width check at $corner"
+    exit 1
+}
+
 puts "setup_slack_ns $corner = [format %.4f $setup]"
 puts "hold_slack_ns $corner = [format %.4f $hold]"
+puts "pulse_width_slack_ns $corner = [format %.4f $pulse]"
 
 if {$corner ne "slow"} { exit 0 }
 

@@ -61,6 +61,7 @@ slacks=()
 for corner in slow fast; do
     slacks+=("$(figure "setup_slack_ns $corner" "$work/figures_$corner.log")")
     slacks+=("$(figure "hold_slack_ns $corner" "$work/figures_$corner.log")")
+    slacks+=("$(figure "pulse_width_slack_ns $corner" "$work/figures_$corner.log")")
 done
 antenna=$(figure antenna_nets "$work/figures_slow.log")
 open=$(figure open_nets "$work/figures_slow.log")
@@ -77,7 +78,8 @@ report=$work/logs/ihp-sg13g2/llapso_cal/base/6_report.json
 area=$(sed -n 's/.*"finish__design__instance__area__stdcell": \([0-9.]*\).*/\1/p' "$report" | tail -1)
 core=$(sed -n 's/.*"finish__design__core__area": \([0-9.]*\).*/\1/p' "$report" | tail -1)
 echo "flow: $minutes min; standard cells ${area:-unread} um2 in a core of ${core:-unread} um2"
-echo "slack (ns): setup slow ${slacks[0]}, hold slow ${slacks[1]}, setup fast ${slacks[2]}, hold fast ${slacks[3]}"
+echo "slack (ns): setup slow ${slacks[0]}, hold slow ${slacks[1]}, pulse width slow ${slacks[2]}"
+echo "slack (ns): setup fast ${slacks[3]}, hold fast ${slacks[4]}, pulse width fast ${slacks[5]}"
 echo "routing DRC $drc, antenna nets $antenna, open nets $open"
 printf 'slack_ns = %s\n' "$(printf '%s\n' "${slacks[@]}" | sort -g | head -1)"
 echo "violations = $((drc + antenna + open))"
