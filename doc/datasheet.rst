@@ -124,9 +124,9 @@ design is described in the calibration design note (doc/llapso_cal.rst).
      - high from the end of a search to the next START
    * - ERROR
      - out
-     - with DONE: the nearest count is more than TOLERANCE from TARGET, or
-       CAL_CLK is missing, in which case TRIM and VCNT_CODE return to 4
-       and 32
+     - with DONE: the count at the chosen setting lies outside COUNT_LOW
+       to COUNT_HIGH (860.4 to 879.8 MHz), or CAL_CLK is missing, in
+       which case TRIM and VCNT_CODE return to 4 and 32
 
 3. Operation
 ============
@@ -202,17 +202,21 @@ CAL_CLK, and counts CAL_CLK / 16 over one reference period (1659 counts at
 search finds the lowest trim code whose count is at or below the target.
 The overlap of adjacent codes then puts the target inside that code's VCNT
 span, and a six-step binary search over VCNT_CODE finds the code whose
-count is nearest the target. START to DONE takes 31 reference periods
-(0.95 ms), with CAL_EN high for 28 of them. EN must stay high from before
-START until DONE. The DAC and the VCO must settle within one reference
-period (30.5 us) of each code change.
+count is nearest the target. The chosen setting is then counted once more,
+and ERROR is set from that count alone. Where it misses the band, the
+VCNT_CODE search is repeated once on the next trim code. START to DONE
+takes 35 reference periods (1.07 ms) in a normal search and at most 59
+(1.80 ms), with CAL_EN high for 32 periods in a normal search. EN must
+stay high from before START until DONE. The DAC and the VCO must settle
+within one reference period (30.5 us) of each code change.
 
 At a fixed setting the carrier falls by about 0.17 % per kelvin as the
 temperature rises (frequency drift in section 4, 11.1 to 11.8 % from 0 to
-70 C). A search leaves the carrier at most 2.2 MHz from 870 MHz
-(calibration testbench), so it stays in the band for at least 5.3 K. The
-search must therefore be repeated whenever the temperature has moved by
-5 C since the last one.
+70 C). A search leaves the carrier at most 3.0 MHz from 870 MHz
+(calibration testbench on the fitted model, every corner at scales of
+0.91 to 1.09), so it stays in the band for at least 4.8 K of rising
+temperature. The search must therefore be repeated whenever the
+temperature has moved by 4 C since the last one.
 
 
 4. Electrical characteristics
