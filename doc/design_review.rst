@@ -476,3 +476,92 @@ clamps, floating nodes in power-down or the antiphase effect of the
 unequal kick devices. It found the excursion of INA over VDD closest to
 the limit at ff, 0 C, 1.32 V (0.287 V in its own core model), which the
 stage_excursion row covers at ff_cold.
+
+7. Review of the calibration logic
+==================================
+
+The first cut of llapso_cal was reviewed by one reviewer who had no part
+in it, given the specification, the plan of the logic and its design note,
+RTL, testbench and flow settings. The reviewer worked the sequences in
+Icarus with directed benches and mutated copies of its own and ran no
+flow. Every finding was mended before the logic landed. The covering
+cases are in the calibration testbench (calibration design note,
+section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A window counted only in part passed: CAL_CLK absent for 4.75 us
+       in window 2 at tt ended at trim code 1 and 1024 MHz with ERROR
+       low, because the chosen setting was never counted again.
+     - medium
+     - The chosen setting is counted once more and ERROR is set from that
+       count alone, and the last window must be seen to close.
+     - directed cases gap_window_2, late_window_1, stop_final_window,
+       stop_last_search_window and gap_final_window.
+   * - Q2
+     - A window left open by a lost CAL_CLK made the next healthy search
+       end with ERROR at its first step.
+     - low
+     - The first acknowledge check of a search is skipped; the first
+       window must still be seen closed when it opens.
+     - each stop case followed by a healthy search.
+   * - Q3
+     - Trim code 7 was chosen without a count when codes 3, 5 and 6 read
+       above the target, so ERROR rose at 867.0 MHz (ff_cold, x1.092).
+     - low
+     - Covered by the count at the chosen setting (Q1).
+     - directed case ff_cold_code7_867.
+   * - Q4
+     - The chosen code puts the target at the steep end of its VCNT
+       span, where one DAC step jumped the band (tt x1.069, concave law:
+       859.5 and 881.5 MHz at VCNT_CODE 0 and 1).
+     - medium
+     - On a miss the VCNT_CODE search is repeated once on the next trim
+       code. Choosing the code at VCNT_CODE 32 instead missed 81 of 2005
+       reachable points of the fitted model, because adjacent codes
+       overlap by less than half a span.
+     - tt_concave cases at x0.960 and x1.063.
+   * - Q5
+     - A tolerance of 18 counts about 1659 let a carrier 0.17 MHz below
+       the band pass and could flag one in band.
+     - low
+     - Separate count limits COUNT_LOW = 1642 and COUNT_HIGH = 1677
+       (860.4 to 879.8 MHz with one count of error).
+     - flat_count cases at 1641, 1642, 1677 and 1678.
+   * - Q6
+     - The testbench passed a tolerance of 60 counts and a design with
+       the acknowledge checks removed.
+     - medium
+     - Directed cases at each limit and for CAL_CLK gaps, late starts and
+       stops.
+     - the review's four mutants fail the testbench with 8, 3, 26 and 17
+       failures.
+   * - Q7
+     - The testbench's stand-in law was far from the extracted figures
+       (1770 against 1455 MHz at ff_cold, code 0, 0.3 V), and scales of
+       0.94 to 1.06 covered only about 2.3 sigma of mismatch.
+     - medium
+     - The table comes from the fitted model alone, with no fallback, at
+       scales of 0.91 to 1.09 and with a concave VCNT law as well.
+     - cal_bench row; pytest of tools/osc_table.py with a missing and a
+       garbled fit.
+   * - Q8
+     - A START during a search was dropped without notice.
+     - low
+     - It starts a fresh search, and DONE rises only for that one.
+     - directed case start_during_search.
+   * - Q9
+     - Minimum pulse width at 0.8 ns was never checked, and no edge was
+       set on CAL_CLK.
+     - low
+     - CAL_CLK has a 0.12 ns edge in the constraints, and the pulse-width
+       slack counts in the slack figure.
+     - cal_slack row (0.055 ns, pulse width at the slow corner).
