@@ -44,6 +44,10 @@ BOW_KEYS       = tuple(f"bow_code{code}" for code in BOW_CODES)
 OUTPUT_KEYS    = ("swing_v", "level_v", "tau_ns")
 KEYS           = FREQUENCY_KEYS + BOW_KEYS + OUTPUT_KEYS
 
+# comparison figures kept beside each fit, for the error budget
+MEASURED_KEYS  = ("f_transistor_mhz", "f_model_mhz", "freq_error_pct", "settle_transistor_ns",
+                  "settle_model_ns", "cpu_s")
+
 
 def node_weights(code: float) -> tuple[float, ...]:
     """Lagrange weights of the node codes at a code."""
@@ -94,14 +98,20 @@ def frequency_mhz(parameters: Mapping[str, float], code: int, vcnt: float) -> fl
 # Fit
 # ============================================================================
 
-def _positive(value, label: str) -> float:
+def _number(value, label: str, positive: bool = True) -> float:
+    if isinstance(value, (bool, str)):
+        raise FitError(f"{label} is not a number ({value!r})")
     try:
         number = float(value)
     except (TypeError, ValueError):
         raise FitError(f"{label} is not a number ({value!r})") from None
-    if not (math.isfinite(number) and number > 0):
-        raise FitError(f"{label} must be a positive finite number, not {value!r}")
+    if not math.isfinite(number) or number < 0 or (positive and number == 0):
+        raise FitError(f"{label} must be a {'positive' if positive else 'non-negative'} finite number, not {value!r}")
     return number
+
+
+def _positive(value, label: str) -> float:
+    return _number(value, label)
 
 
 def fit(frequencies: Mapping[tuple[int, float], float], swing_v: float, level_v: float,
@@ -199,34 +209,66 @@ def load_fit(path: str | Path) -> dict[str, dict[str, float]]:
     return {name: _checked(table, f"{path}: corner {name}") for name, table in corners.items()}
 
 
-def fit_text(fits: Mapping[str, Mapping[str, float]], header: list[str]) -> str:
+def load_measured(path: str | Path) -> dict[str, dict[str, float]]:
+    """Transistor and model figures that the model bench printed beside each fit."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise FitError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FitError(f"{path}: is not TOML ({error})") from None
+    tables = data.get("measured")
+    if not isinstance(tables, dict) or not tables:
+        raise FitError(f"{path}: holds no [measured.NAME] tables")
+    found = {}
+    for corner, table in tables.items():
+        if not isinstance(table, dict):
+            raise FitError(f"{path}: measured {corner} is not a table")
+        missing = [key for key in MEASURED_KEYS if key not in table]
+        if missing:
+            raise FitError(f"{path}: measured {corner} lacks {', '.join(missing)}")
+        found[corner] = {key: _number(table[key], f"{path}: measured {corner} {key}", key != "freq_error_pct")
+                         for key in MEASURED_KEYS}
+    return found
+
+
+def _block(title: str, table: Mapping[str, float], keys: tuple[str, ...]) -> list[str]:
+    width = max(map(len, keys))
+    return ["", f"[{title}]"] + [f"{key:<{width}} = {table[key]:.9g}" for key in keys]
+
+
+def fit_text(fits: Mapping[str, Mapping[str, float]], header: list[str],
+             measured: Mapping[str, Mapping[str, float]] | None = None) -> str:
     lines = [f"# {line}" if line else "#" for line in header]
     for corner, parameters in fits.items():
-        parameters = _checked(parameters, f"corner {corner}")
-        lines += ["", f"[corner.{corner}]"]
-        width = max(map(len, KEYS))
-        lines += [f"{key:<{width}} = {parameters[key]:.9g}" for key in KEYS]
+        lines += _block(f"corner.{corner}", _checked(parameters, f"corner {corner}"), KEYS)
+    for corner, figures in (measured or {}).items():
+        missing = [key for key in MEASURED_KEYS if key not in figures]
+        if missing:
+            raise FitError(f"measured {corner} lacks {', '.join(missing)}")
+        lines += _block(f"measured.{corner}", figures, MEASURED_KEYS)
     return "\n".join(lines) + "\n"
 
 
-def write_fit(path: str | Path, fits: Mapping[str, Mapping[str, float]], header: list[str]) -> None:
-    Path(path).write_text(fit_text(fits, header))
+def write_fit(path: str | Path, fits: Mapping[str, Mapping[str, float]], header: list[str],
+              measured: Mapping[str, Mapping[str, float]] | None = None) -> None:
+    Path(path).write_text(fit_text(fits, header, measured))
 
 
 # ============================================================================
 # Collection of the per-corner fits
 # ============================================================================
 
-def collect(folder: str | Path, corners: list[str]) -> dict[str, dict[str, float]]:
-    """Fits that the model bench left in a signoff run folder, one per corner."""
-    fits = {}
+def collect(folder: str | Path, corners: list[str]) -> tuple[dict, dict]:
+    """Fits and comparison figures that the model bench left in a signoff run folder, one per corner."""
+    fits, measured = {}, {}
     for corner in corners:
         path = Path(folder) / corner / "fit.toml"
-        found = load_fit(path)
-        if list(found) != [corner]:
+        found, figures = load_fit(path), load_measured(path)
+        if list(found) != [corner] or list(figures) != [corner]:
             raise FitError(f"{path}: holds {', '.join(found)}, not {corner} alone")
-        fits[corner] = found[corner]
-    return fits
+        fits[corner], measured[corner] = found[corner], figures[corner]
+    return fits, measured
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -240,15 +282,17 @@ def main(argv: list[str] | None = None) -> int:
 
     corners = [name for name in arguments.corners.split(",") if name]
     try:
-        fits = collect(arguments.folder, corners)
+        fits, measured = collect(arguments.folder, corners)
         header = [
             "llapso_fit.toml: fitted parameters of the oscillator model",
             "",
             f"Generated by `{arguments.command}`; do not edit by hand.",
-            "Each corner's parameters come from the model bench's transistor run",
-            "at that corner, extracted core (llapso/model.py gives the law).",
+            "Each [corner.NAME] is fitted from the model bench's transistor run at",
+            "that corner, extracted core, and llapso/model.py gives the law. Each",
+            "[measured.NAME] holds the bench's transistor and model figures at code 4",
+            "and Vcnt 0.6 V, the point that the fit never uses.",
         ]
-        write_fit(arguments.output, fits, header)
+        write_fit(arguments.output, fits, header, measured)
     except FitError as error:
         print(f"llapso.model: {error}", file=sys.stderr)
         return 1

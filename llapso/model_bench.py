@@ -57,7 +57,7 @@ PLAN = (
     ((0, 0.9), 60e-9), ((2, 0.9), 35e-9), ((5, 0.9), 35e-9), ((7, 0.9), 35e-9),
 )
 
-# Lines of an ngspice log that void its results; a failed meas has none here.
+# Lines of an ngspice log that void its results
 NGSPICE_ERRORS = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
     r"timestep too small|no such command|unable to open|undefined parameter|"
@@ -320,8 +320,6 @@ def bench(setting: Setting) -> list[tuple[str, float]]:
         parameters = model.fit(measured.frequencies, measured.swing_v, measured.level_v, measured.settle_ns)
     except model.FitError as error:
         raise BenchError(f"fit: {error}") from None
-    header = [f"fit of the model bench at {setting.corner}, extracted core"]
-    model.write_fit(setting.folder / "fit.toml", {setting.corner: parameters}, header)
 
     # transistors and model at the comparison point
     comparison = [model.COMPARISON]
@@ -336,9 +334,21 @@ def bench(setting: Setting) -> list[tuple[str, float]]:
     raw, cpu_model = run(setting, "model", text)
     f_model, settle_model = measure_carrier(raw, vdd)
 
+    measured_figures = {
+        "f_transistor_mhz":     f_transistor,
+        "f_model_mhz":          f_model,
+        "freq_error_pct":       model.error_pct(f_model, f_transistor),
+        "settle_transistor_ns": settle_transistor,
+        "settle_model_ns":      settle_model,
+        "cpu_s":                cpu_fit + cpu_transistor + cpu_model,
+    }
+    header = [f"fit of the model bench at {setting.corner} (vdd {vdd:g} V), extracted core"]
+    model.write_fit(setting.folder / "fit.toml", {setting.corner: parameters}, header,
+                    {setting.corner: measured_figures})
+
     law = model.frequency_mhz(parameters, *model.COMPARISON)
     figures = [
-        ("freq_error_pct",        model.error_pct(f_model, f_transistor)),
+        ("freq_error_pct",        measured_figures["freq_error_pct"]),
         ("f_model_mhz",           f_model),
         ("f_transistor_mhz",      f_transistor),
         ("f_law_mhz",             law),

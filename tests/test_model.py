@@ -1,0 +1,309 @@
+# ----------------------------------------------------------------------------
+# test_model.py: frequency law, fit and fit file of the model
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from llapso import model
+
+from test_rawfile import write_raw
+
+# ============================================================================
+# Known laws
+# ============================================================================
+
+# Periods linear in code at each Vcnt end, which the cubic through the node
+# codes must reproduce exactly.
+LOW_PERIOD  = (1 / 1200.0, 1 / 2400.0)     # us at code 0, and per code
+HIGH_PERIOD = (1 / 1600.0, 1 / 3200.0)
+
+
+def linear_law(bow0=0.0, bow7=0.0):
+    parameters = {}
+    for code in model.NODE_CODES:
+        parameters[f"f_low_code{code}_mhz"] = 1.0 / (LOW_PERIOD[0] + code * LOW_PERIOD[1])
+        parameters[f"f_high_code{code}_mhz"] = 1.0 / (HIGH_PERIOD[0] + code * HIGH_PERIOD[1])
+    parameters.update(bow_code0=bow0, bow_code7=bow7, swing_v=1.25, level_v=0.6, tau_ns=10.0)
+    return parameters
+
+
+def measured_points(parameters):
+    return {point: model.frequency_mhz(parameters, *point) for point in model.FIT_POINTS}
+
+
+def test_law_at_the_ends_is_the_node_frequency():
+    law = linear_law(0.3, -0.2)
+    assert model.frequency_mhz(law, 2, 0.3) == pytest.approx(law["f_low_code2_mhz"], rel=1e-12)
+    assert model.frequency_mhz(law, 7, 0.9) == pytest.approx(law["f_high_code7_mhz"], rel=1e-12)
+
+
+def test_law_between_nodes_follows_linear_periods():
+    law = linear_law()
+    assert model.frequency_mhz(law, 4, 0.3) == pytest.approx(400.0, rel=1e-12)
+    assert model.frequency_mhz(law, 4, 0.9) == pytest.approx(1600.0 / 3.0, rel=1e-12)
+    assert model.frequency_mhz(law, 3, 0.3) == pytest.approx(480.0, rel=1e-12)
+
+    # no bow: the geometric mean of the ends at mid Vcnt
+    assert model.frequency_mhz(law, 4, 0.6) == pytest.approx(461.880215, rel=1e-8)
+
+
+def test_bow_raises_the_middle_by_its_share_of_the_half_span():
+    flat, bowed = linear_law(), linear_law(-0.25, -0.25)
+    low, high = (model.frequency_mhz(flat, 4, vcnt) for vcnt in (0.3, 0.9))
+    half_span = math.log(high / low) / 2.0
+    ratio = model.frequency_mhz(bowed, 4, 0.6) / model.frequency_mhz(flat, 4, 0.6)
+    assert ratio == pytest.approx(math.exp(0.25 * half_span), rel=1e-12)
+    assert ratio > 1.0
+
+
+def test_bow_is_linear_in_code():
+    law = linear_law(-0.4, 0.0)
+    middle = linear_law(-0.4 * 3 / 7, -0.4 * 3 / 7)
+    assert model.frequency_mhz(law, 4, 0.45) == pytest.approx(model.frequency_mhz(middle, 4, 0.45), rel=1e-12)
+
+
+def test_frequency_falls_with_code_and_rises_with_vcnt():
+    law = linear_law(-0.2, -0.1)
+    by_code = [model.frequency_mhz(law, code, 0.6) for code in model.CODES]
+    by_vcnt = [model.frequency_mhz(law, 3, 0.3 + k * 0.6 / 63) for k in range(64)]
+    assert all(np.diff(by_code) < 0)
+    assert all(np.diff(by_vcnt) > 0)
+
+
+@pytest.mark.parametrize("code, vcnt", [(8, 0.6), (-1, 0.6), (1.5, 0.6), (4, 0.29), (4, 0.95)])
+def test_law_refuses_points_outside_its_range(code, vcnt):
+    with pytest.raises(model.FitError):
+        model.frequency_mhz(linear_law(), code, vcnt)
+
+
+def test_law_refuses_missing_parameters():
+    law = linear_law()
+    del law["f_high_code5_mhz"]
+    with pytest.raises(model.FitError, match="f_high_code5_mhz"):
+        model.frequency_mhz(law, 4, 0.6)
+
+
+# ============================================================================
+# Fit
+# ============================================================================
+
+def test_fit_recovers_known_parameters():
+    law = linear_law(-0.31, 0.17)
+    recovered = model.fit(measured_points(law), 1.25, 0.6, 10.0 * math.log(10.0))
+    for key in model.KEYS:
+        assert recovered[key] == pytest.approx(law[key], rel=1e-9, abs=1e-9), key
+    assert model.frequency_mhz(recovered, 4, 0.6) == pytest.approx(model.frequency_mhz(law, 4, 0.6), rel=1e-9)
+
+
+def test_fit_time_constant_puts_ninety_percent_at_the_settling_time():
+    fitted = model.fit(measured_points(linear_law()), 1.2, 0.6, 23.0)
+    assert 1.0 - math.exp(-23.0 / fitted["tau_ns"]) == pytest.approx(0.9, rel=1e-12)
+
+
+def test_fit_never_takes_the_comparison_point():
+    points = measured_points(linear_law())
+    points[model.COMPARISON] = 800.0
+    with pytest.raises(model.FitError, match="comparison"):
+        model.fit(points, 1.2, 0.6, 20.0)
+
+
+def test_fit_points_hold_no_code_whose_bits_0_and_2_differ():
+    # the trim-swap fault changes exactly those codes
+    assert all((code & 1) == (code >> 2) & 1 for code, _ in model.FIT_POINTS)
+    assert model.COMPARISON not in model.FIT_POINTS
+
+
+def test_fit_refuses_a_missing_point():
+    points = measured_points(linear_law())
+    del points[5, 0.9]
+    with pytest.raises(model.FitError, match="code 5"):
+        model.fit(points, 1.2, 0.6, 20.0)
+
+
+def test_fit_refuses_an_extra_point():
+    points = measured_points(linear_law())
+    points[3, 0.3] = 900.0
+    with pytest.raises(model.FitError, match="not a fit point"):
+        model.fit(points, 1.2, 0.6, 20.0)
+
+
+@pytest.mark.parametrize("value", [0.0, -900.0, math.nan, math.inf, "900", None])
+def test_fit_refuses_garbled_frequencies(value):
+    points = measured_points(linear_law())
+    points[2, 0.3] = value
+    with pytest.raises(model.FitError):
+        model.fit(points, 1.2, 0.6, 20.0)
+
+
+@pytest.mark.parametrize("swing, level, settle", [(0.0, 0.6, 20.0), (1.2, math.nan, 20.0), (1.2, 0.6, -1.0)])
+def test_fit_refuses_garbled_envelope_figures(swing, level, settle):
+    with pytest.raises(model.FitError):
+        model.fit(measured_points(linear_law()), swing, level, settle)
+
+
+def test_fit_refuses_a_code_that_does_not_tune():
+    points = measured_points(linear_law())
+    points[7, 0.9] = points[7, 0.3]
+    with pytest.raises(model.FitError, match="does not tune"):
+        model.fit(points, 1.2, 0.6, 20.0)
+
+
+def test_error_is_taken_against_the_transistors_in_both_orders():
+    assert model.error_pct(102.0, 100.0) == pytest.approx(2.0)
+    assert model.error_pct(98.0, 100.0) == pytest.approx(2.0)
+    assert model.error_pct(100.0, 98.0) == pytest.approx(2.0 / 0.98)
+
+
+# ============================================================================
+# Fit file
+# ============================================================================
+
+MEASURED = {"f_transistor_mhz": 872.5, "f_model_mhz": 869.5, "freq_error_pct": 0.34,
+            "settle_transistor_ns": 22.8, "settle_model_ns": 25.3, "cpu_s": 140.0}
+
+
+def test_fit_file_round_trip(tmp_path):
+    laws = {"tt": linear_law(-0.3, -0.2), "ff_hot": linear_law(0.1, 0.0)}
+    path = tmp_path / "fit.toml"
+    model.write_fit(path, laws, ["generated by a test"], {"tt": MEASURED})
+    assert path.read_text().startswith("# generated by a test\n")
+    loaded = model.load_fit(path)
+    assert list(loaded) == ["tt", "ff_hot"]
+    for corner, law in laws.items():
+        assert model.frequency_mhz(loaded[corner], 4, 0.6) == pytest.approx(
+            model.frequency_mhz(law, 4, 0.6), rel=1e-8)
+    assert model.load_measured(path)["tt"]["f_transistor_mhz"] == 872.5
+
+
+def test_committed_fit_file_loads_with_every_corner():
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "model" / "llapso_fit.toml"
+    loaded = model.load_fit(path)
+    assert set(loaded) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert "generated" in path.read_text().splitlines()[2].lower()
+    tt, ss_hot = (model.frequency_mhz(loaded[name], 4, 0.6) for name in ("tt", "ss_hot"))
+    assert 800.0 < tt < 950.0 and ss_hot < tt
+
+
+def test_load_fit_refuses_a_missing_file(tmp_path):
+    with pytest.raises(model.FitError, match="cannot be read"):
+        model.load_fit(tmp_path / "absent.toml")
+
+
+def test_load_fit_refuses_garbled_toml(tmp_path):
+    path = tmp_path / "fit.toml"
+    path.write_text("[corner.tt]\nf_low_code0_mhz = = 12\n")
+    with pytest.raises(model.FitError, match="not TOML"):
+        model.load_fit(path)
+
+
+def test_load_fit_refuses_a_file_without_corners(tmp_path):
+    path = tmp_path / "fit.toml"
+    path.write_text("# nothing here\n")
+    with pytest.raises(model.FitError, match="no \\[corner"):
+        model.load_fit(path)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("", "lacks f_high_code7_mhz"),
+    ('f_high_code7_mhz = "750"', "not a number"),
+    ("f_high_code7_mhz = -750.0", "positive"),
+    ("f_high_code7_mhz = nan", "positive"),
+])
+def test_load_fit_refuses_garbled_parameters(tmp_path, line, words):
+    path = tmp_path / "fit.toml"
+    model.write_fit(path, {"tt": linear_law()}, ["test"])
+    text = "\n".join(row for row in path.read_text().splitlines() if not row.startswith("f_high_code7_mhz"))
+    path.write_text(text + "\n" + line + "\n")
+    with pytest.raises(model.FitError, match=words):
+        model.load_fit(path)
+
+
+def test_collect_needs_every_corner(tmp_path):
+    folder = tmp_path / "model"
+    (folder / "tt").mkdir(parents=True)
+    model.write_fit(folder / "tt" / "fit.toml", {"tt": linear_law()}, ["test"], {"tt": MEASURED})
+    fits, measured = model.collect(folder, ["tt"])
+    assert list(fits) == ["tt"] and measured["tt"]["f_model_mhz"] == 869.5
+    with pytest.raises(model.FitError, match="cannot be read"):
+        model.collect(folder, ["tt", "ss_hot"])
+
+
+def test_collect_refuses_a_fit_without_its_figures(tmp_path):
+    folder = tmp_path / "model"
+    (folder / "tt").mkdir(parents=True)
+    model.write_fit(folder / "tt" / "fit.toml", {"tt": linear_law()}, ["test"])
+    with pytest.raises(model.FitError, match="measured"):
+        model.collect(folder, ["tt"])
+
+
+# ============================================================================
+# Fit run of the model bench
+# ============================================================================
+
+def _fit_record(frequencies, vdd=1.2, step=5e-12, swap=None):
+    """LO pair and controls of a fit run, each segment at its own frequency."""
+    from llapso import model_bench
+
+    points = model_bench.plan_points()
+    t = np.arange(0.0, model_bench.plan_stop() + step / 2, step)
+    index = np.searchsorted(model_bench.plan_starts(), t, side="right") - 1
+    applied = [(swap or {}).get(point, point) for point in points]
+    controls = {"v(vcnt_set)": np.array([vcnt for _, vcnt in applied])[index]}
+    for bit in range(3):
+        controls[f"v(trim{bit}_set)"] = np.array([((code >> bit) & 1) * vdd for code, _ in applied])[index]
+    f = np.array([frequencies[point] for point in points])[index] * 1e6
+    phase = np.concatenate(([0.0], np.cumsum(f[1:] * np.diff(t))))
+    enable = vdd * np.clip((t - 5e-9) / 1e-10, 0.0, 1.0)
+    on = t > 5.05e-9
+    wave = np.where(on, np.tanh(4 * np.sin(2 * np.pi * (phase - phase[np.argmax(on)]))) / np.tanh(4), -1.0)
+    lo_p = vdd / 2 * (1 + wave)
+    lo_n = vdd / 2 * (1 - np.where(on, wave, 1.0))
+    vectors = {"v(en)": enable, "v(lo_p)": lo_p, "v(lo_n)": lo_n, "v(vdd)": np.full_like(t, vdd), **controls}
+    names = list(vectors)
+    return {"variables": [("time", "time")] + [(name, "voltage") for name in names],
+            "table": np.column_stack([t] + [vectors[name] for name in names])}
+
+
+def test_fit_run_gives_each_segment_its_frequency(tmp_path):
+    from llapso import model_bench
+
+    frequencies = {point: 3.0 * f for point, f in measured_points(linear_law(-0.2, -0.1)).items()}
+    path = write_raw(tmp_path / "fit.raw", [_fit_record(frequencies)])
+    run = model_bench.measure_fit_run(path, 1.2)
+    for point, f in frequencies.items():
+        assert run.frequencies[point] == pytest.approx(f, rel=2e-4), point
+    assert run.swing_v == pytest.approx(1.2, rel=0.01)
+    assert run.level_v == pytest.approx(0.6, rel=0.01)
+
+
+def test_fit_run_refuses_a_segment_at_the_wrong_code(tmp_path):
+    from llapso import model_bench
+
+    frequencies = {point: 3.0 * f for point, f in measured_points(linear_law()).items()}
+    record = _fit_record(frequencies, swap={(5, 0.3): (4, 0.3)})
+    path = write_raw(tmp_path / "fit.raw", [record])
+    with pytest.raises(model_bench.BenchError, match="not code 5"):
+        model_bench.measure_fit_run(path, 1.2)
+
+
+def test_fit_run_refuses_a_truncated_record(tmp_path):
+    from llapso import model_bench
+    from llapso.rawfile import RawFileError
+
+    frequencies = {point: 3.0 * f for point, f in measured_points(linear_law()).items()}
+    path = write_raw(tmp_path / "fit.raw", [_fit_record(frequencies)])
+    blob = path.read_bytes()
+    path.write_bytes(blob[: len(blob) // 2])
+    with pytest.raises(RawFileError):
+        model_bench.measure_fit_run(path, 1.2)
+
+
+def test_bench_refuses_to_run_outside_signoff(tmp_path):
+    from llapso import model_bench
+
+    with pytest.raises(model_bench.BenchError, match="SIGNOFF_DIR"):
+        model_bench.setting_from({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}, tmp_path)
