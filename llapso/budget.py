@@ -291,8 +291,11 @@ def table_text(budget: Budget, command: str, runs: str) -> str:
     rows = [[coverage.direction, coverage.corner, f"{coverage.ratio:.3f}", f"{coverage.needed:.3f}",
              f"{coverage.margin:.3f}", f"{coverage.margin_3sigma:.3f}"] for coverage in budget.coverages]
     lines += _rst_table(
-        "The coverage ratios below run from code 4 at 0.6 V to the band's edge at the corner "
-        "with the least room, and the margin is the ratio over the one needed, also after 3 sigma of mismatch.",
+        "The coverage ratios are given below at the corner with the least room. The upward ratio is "
+        "f at code 0 and 0.9 V over f at code 4 and 0.6 V, and it needs 880 MHz over the latter. The "
+        "downward ratio is f at code 4 and 0.6 V over f at code 7 and 0.3 V, and it needs the former "
+        "over 860 MHz. The margin is the ratio over the one needed, also after the top or bottom moves by "
+        f"3 sigma of mismatch ({budget.sigma_pct:.2f} % at tt).",
         ["Direction", "Corner", "Ratio", "Needed", "Margin", "Margin, 3 sigma"], rows)
     rows = [[name, f"{drift:+.4f}", f"{abs(drift) / 100.0 * BAND_CENTRE:.3f}", f"{budget.interval_c[name]:.1f}"]
             for name, drift in budget.drifts.items()]
@@ -309,26 +312,31 @@ def table_text(budget: Budget, command: str, runs: str) -> str:
 # Inputs from the runs
 # ============================================================================
 
-def printed_figures(path: str | Path) -> dict[str, float]:
-    """The 'name = number' lines of a post-processing log, each name once."""
+def printed_figures(path: str | Path) -> dict[str, list[float]]:
+    """The values of each name in the 'name = number' lines of a post-processing log."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BudgetError(f"{path}: cannot be read ({error.strerror})") from None
-    found: dict[str, float] = {}
+    found: dict[str, list[float]] = {}
     for line in text.splitlines():
         name, equals, value = line.partition("=")
         if not equals:
             continue
-        name = name.strip()
         try:
             number = float(value)
         except ValueError:
             raise BudgetError(f"{path}: {line.strip()!r} holds no number") from None
-        if name in found:
-            raise BudgetError(f"{path}: {name} is printed twice")
-        found[name] = number
+        found.setdefault(name.strip(), []).append(number)
     return found
+
+
+def single_figures(path: str | Path, names: Sequence[str]) -> dict[str, float]:
+    figures = printed_figures(path)
+    for name in names:
+        if len(figures.get(name, [])) != 1:
+            raise BudgetError(f"{path}: {name} is printed {len(figures.get(name, []))} times, once expected")
+    return _need({name: figures[name][0] for name in names}, names, str(path))
 
 
 def _folders(folder: Path, label: str) -> list[Path]:
@@ -352,14 +360,13 @@ def supply_runs(folder: Path) -> dict[float, float]:
 
 
 def tempco_run(folder: Path) -> tuple[float, float]:
-    figures = printed_figures(folder / "tt" / "post.log")
-    pair = _need(figures, ("f_0c_mhz", "f_70c_mhz"), f"{folder}/tt/post.log")
+    pair = single_figures(folder / "tt" / "post.log", ("f_0c_mhz", "f_70c_mhz"))
     return pair["f_0c_mhz"], pair["f_70c_mhz"]
 
 
 def mismatch_runs(folder: Path) -> list[float]:
     samples = [path for path in _folders(folder, "mismatch samples") if "_sample_" in path.name]
-    return [_need(printed_figures(path / "post.log"), ("freq_mhz",), str(path))["freq_mhz"] for path in samples]
+    return [single_figures(path / "post.log", ("freq_mhz",))["freq_mhz"] for path in samples]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -196,13 +196,15 @@ def test_budget_refuses_a_missing_law():
 # Run folders
 # ============================================================================
 
-def test_printed_figures_refuse_garbled_or_repeated_lines(tmp_path):
+def test_printed_figures_refuse_garbled_repeated_or_missing_lines(tmp_path):
     path = tmp_path / "post.log"
-    path.write_text("freq_mhz = 870.5\nswing_pct = 105\n")
-    assert budget.printed_figures(path) == {"freq_mhz": 870.5, "swing_pct": 105.0}
-    path.write_text("freq_mhz = 870.5\nfreq_mhz = 871\n")
-    with pytest.raises(budget.BudgetError, match="twice"):
-        budget.printed_figures(path)
+    path.write_text("freq_mhz = 870.5\nswing_pct = 105\nswing_pct = 104\n")
+    assert budget.printed_figures(path) == {"freq_mhz": [870.5], "swing_pct": [105.0, 104.0]}
+    assert budget.single_figures(path, ["freq_mhz"]) == {"freq_mhz": 870.5}
+    with pytest.raises(budget.BudgetError, match="2 times"):
+        budget.single_figures(path, ["swing_pct"])
+    with pytest.raises(budget.BudgetError, match="0 times"):
+        budget.single_figures(path, ["settle_ns"])
     path.write_text("freq_mhz = lots\n")
     with pytest.raises(budget.BudgetError, match="no number"):
         budget.printed_figures(path)
@@ -224,7 +226,7 @@ def test_runs_are_read_from_their_folders(tmp_path):
     for sample, f in ((1, 860.0), (2, 871.0), (3, 880.0)):
         folder = tmp_path / "mismatch" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(f"freq_mhz = {f}\nswing_pct = 105\n")
+        (folder / "post.log").write_text(f"freq_mhz = {f}\nswing_pct = 105\nswing_pct = 104\n")
     (tmp_path / "mismatch" / "tt").mkdir()
     assert sorted(budget.mismatch_runs(tmp_path / "mismatch")) == [860.0, 871.0, 880.0]
 
