@@ -428,6 +428,15 @@ changed before the work started.
        antiphase_mismatch at tt.
      - CPU time of one extracted carrier run and of the whole CI run, in
        the README.
+   * - T5
+     - The error budget could not separate supply from process, because
+       every corner ties them, and the VCNT DAC search had no place in
+       the plan or the ports.
+     - medium
+     - The budget adds tt at 1.08 and 1.32 V, and llapso_cal searches
+       VCNT_CODE[5:0] after the trim code.
+     - error budget (datasheet, section 5: supply -9.0 to +8.2 % at tt);
+       cal_bench row.
 
 6. Review of the start-up and power-down change
 ===============================================
