@@ -146,6 +146,9 @@ results: venv
 	$(VENV)/bin/python tools/results_table.py build/signoff/llapso/spec/values.csv \
 	  --netlist "extracted core" \
 	  --netlist-of "stage_op=stage copies, wiring estimate" \
+	  --netlist-of "model=model against extracted core" \
+	  --netlist-of "cal=RTL around the fitted model" --netlist-of "cal_reset=RTL" \
+	  --netlist-of "cal_flow=routed netlist" \
 	  --run "\`signoff run signoff/llapso.toml\` ($$(date -r build/signoff/llapso/report.json +%F))"
 	$(VENV)/bin/python tools/characteristics.py build/signoff/llapso/spec/values.csv \
 	  --run "signoff run signoff/llapso.toml ($$(date -r build/signoff/llapso/report.json +%F))"

@@ -28,6 +28,12 @@ open-loop replica of the stage drives the transmission-gate gates. A
 buffer with AC-coupled, self-biased inputs and a cross-coupled pair drives
 the mixer and a gated copy of LO_P for the calibration counter.
 
+The calibration logic llapso_cal counts that copy against the receiver's
+32.768 kHz reference and sets the trim code and the code of the
+receiver's VCNT DAC, so the carrier lands in the band at every corner. A
+Verilog-A model, fitted at each corner to the extracted core, stands in
+for the oscillator in receiver-level runs.
+
 2. Ports
 ========
 

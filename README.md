@@ -11,7 +11,11 @@ CMOS Phase-Shift Oscillator for Short-Range Wireless Communication"
 (Nakamura, Matsuoka and Taniguchi, section 2). The inverter's NMOS takes
 the signal through a coupling capacitor and its bias from the bias block,
 so the stage current, and with it the frequency, follows IBIAS and VCNT
-rather than the thresholds. doc/datasheet.rst is the datasheet.
+rather than the thresholds. A calibration search in SystemVerilog,
+llapso_cal, sets the trim code and the code of the receiver's VCNT DAC by
+counting the carrier against a 32.768 kHz reference, and a Verilog-A model
+fitted to the extracted core stands in for the oscillator in long runs.
+doc/datasheet.rst is the datasheet.
 
 ```
           VCNT    IBIAS                          EN
@@ -21,19 +25,25 @@ rather than the thresholds. doc/datasheet.rst is the datasheet.
      | Vcnt gm (rhigh),   |  VGN,VGP  | stage A <-> stage B  |  XB  | AC-coupled input |  LO_N   gates
      | mirror, TG replica |---------->| header, kick, trim   |----->| cross-coupled,   |------>
      +--------------------+           +----------^-----------+      | drivers          |
-                                                 | TRIM[2:0]        +--------+---------+
-                                                                    CAL_EN   | CAL_CLK
+            ^ VCNT from the                      | TRIM[2:0]        +---^--------+-----+
+            | receiver's DAC          +----------+-----------+  CAL_EN  |        | CAL_CLK
+            +-------------------------| llapso_cal (logic)   |----------+        |
+                   VCNT_CODE[5:0]     | trim, then VCNT      |<------------------+
+                                      | search; REF_CLK      |
+                                      +----------------------+
 ```
-
 ## Results
 
-Every row runs the whole oscillator with llapso_core from its extracted
-layout (Magic, wiring capacitance without wire resistance) and the bias
-block and buffer, which are not drawn yet, from their schematics with
+Every transistor row runs the whole oscillator with llapso_core from its
+extracted layout (Magic, wiring capacitance without wire resistance) and
+the bias block and buffer, which are not drawn, from their schematics with
 junction areas and estimated wire loads. signoff calls such a run
 "schematic" in its own table, because some blocks are not extracted. The
 loop_gain row runs on copies of the stage with the wiring estimate of the
-design review (section 4) instead of the drawn core. The carrier bench
+design review (section 4) instead of the drawn core. model_agreement
+compares the Verilog-A model with the extracted core, the cal rows run the
+calibration logic as RTL in Icarus around the fitted model, and cal_slack
+and cal_route come from its routed netlist. The carrier bench
 runs code 4 at Vcnt 0.6 V, and the band-edge rows take code 0 at 0.9 V at
 ss_hot and code 7 at 0.3 V at ff_cold over 30 mismatch samples, each the
 corner with the least margin in the range run.
@@ -93,14 +103,14 @@ and the coverage ratio f(ss_hot, code 0, 0.9 V) / f(ff_cold, code 7,
 0.3 V) is 1.37. Each adjacent pair's trim step is at most 0.75 of its
 Vcnt span (ss_hot, pair 0).
 
-Rows not met, and every part of the specification not built yet (the
-model, the calibration logic and the drawn schematics), are listed in
-[signoff/pending](signoff/pending), which CI prints. The start-up loop
-gain is listed there as out of reach, with its attempts in
-signoff/attempts. The drawn core has its own configuration,
-signoff/core.toml (DRC, LVS, extraction, sleep current and area), which
-ends SIGNOFF PASS. The design notes are in doc/: the stage operating
-point, the design review record and the failure log.
+Rows not met are listed in [signoff/pending](signoff/pending), which CI
+prints: the start-up loop gain, which is out of reach with its attempts in
+signoff/attempts, and the stretch rows for phase noise and frequency drift.
+The kit-rule check stands there too, because signoff cannot run it. The
+drawn core has its own configuration, signoff/core.toml (DRC, LVS,
+extraction, sleep current and area), which ends SIGNOFF PASS. The design
+notes are in doc/: the stage operating point, the calibration logic, the
+design review record and the failure log.
 
 One carrier run at tt on the extracted core (`signoff sim
 signoff/llapso.toml carrier --corner tt --samples 0 -j 1`, 150 ns at a
@@ -111,7 +121,9 @@ post-processing included. The whole of `.ci/run` took 122 CPU-minutes, or
 ## Use
 
 Two commands do all the set-up on a fresh machine with the IHP kit under
-`$PDK_ROOT` (default /opt/pdk), ngspice, xschem and `signoff`:
+`$PDK_ROOT` (default /opt/pdk), ngspice, xschem, OpenVAF, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default
+/opt/orfs/flow), KLayout and `signoff`:
 
 ```
 make carrier    # oscillator at the typical corner, figures printed
@@ -126,7 +138,17 @@ and the wide-metal spacing rules on the core's GDS with the project's own
 script, because signoff runs a command bench only on a netlist. `make
 stage-op` prints the stage operating point at every corner into
 doc/stage_operating_point.table, and after a signoff run `make results`
-and `make plots` regenerate the table above and the datasheet's figures.
+and `make plots` regenerate the table above, the datasheet's
+characteristics and its figures.
+
+The model needs OpenVAF: `make model` compiles model/llapso_vco.va into
+build/model, `make model-fit` runs the model bench at the five corners on
+the extracted core and writes model/llapso_fit.toml, and `make budget`
+writes the datasheet's error budget from the fit and three runs at tt. The
+calibration logic needs Icarus Verilog for `make cal` (testbench around a
+table of the fitted model) and `make cal-reset`, and Yosys, OpenROAD and
+OpenROAD-flow-scripts for `make cal-flow` (the stock flow on IHP SG13G2,
+in build/cal_flow).
 
 The project needs `signoff`, the sign-off command of this machine. It
 judges every bench against the specification's limits, and its last line
@@ -139,8 +161,11 @@ every open item stands on signoff/pending.
 |---|---|
 | xschem/ | schematic and symbol of each block, drawn in xschem with the reason for each unusual size; the trim bank is typed out by xschem/llapso_trim.py |
 | benches/ | ngspice benches, the mixer load and the common fixture |
-| llapso/ | Python measurements: raw files, frequency, phase, duty, settling, phase noise |
+| llapso/ | Python measurements (raw files, frequency, phase, duty, settling, phase noise), the model's fit and bench, and the error budget |
+| model/ | Verilog-A model, its subcircuit wrapper and the fitted parameters of each corner |
+| rtl/, tb/ | calibration logic, its testbench and reset test |
+| flow/ | OpenROAD flow settings and script for the calibration logic |
 | layout/ | the core's layout script (KLayout, the kit's PCells) and the kit-rule script |
 | signoff/ | sign-off configurations, the locked limits, the pending list and the records of the loop-gain attempts |
 | tests/ | pytest cases, written cases in tests/cases, the planted faults in tests/faults |
-| doc/ | datasheet, stage operating point, design review and failure log |
+| doc/ | datasheet, calibration logic, stage operating point, design review and failure log |
