@@ -2,7 +2,7 @@
 * fixture.spice: sources, loads and the llapso instance of every bench
 * ----------------------------------------------------------------------------
 * A bench that includes this file defines the setting nodes en_edge,
-* vcnt_set, trim0_set, trim1_set, trim2_set and ref_on (20 uA reference
+* vcnt_set, trim0_set, trim1_set, trim2_set and ref_on (80 uA reference
 * enable, in volts of 0 or 1).
 
 * supply, 0.5 Ohm and 100 pF
@@ -17,11 +17,11 @@ vlogic  vlogic 0 {vdd}
 xenbuf  en en_edge vlogic 0 sg13g2_buf_2
 xeninv  en_n en vlogic 0 sg13g2_inv_2
 
-* IBIAS: 20 uA reference mirrored from VDD, output switched by EN
-bref    ref_d 0 i = 20u * v(ref_on)
-xmref   ref_d ref_d vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xmout   ibias_m ref_d vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xmsw    ibias en_n ibias_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* IBIAS: 80 uA reference mirrored from VDD, output switched by EN
+bref    ref_d 0 i = 80u * v(ref_on)
+xmref   ref_d ref_d vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+xmout   ibias_m ref_d vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+xmsw    ibias en_n ibias_m vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xwibias ibias 0 cparasitic c=30f
 
 * tuning and trim, through their source resistances

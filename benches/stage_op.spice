@@ -25,8 +25,8 @@ btrim2  trim2_set 0 v = v(vlogic) * v(code_bit)
 * ends on a copy of stage A and B, so the cut node carries its real load.
 * The copies are schematic stages with the wiring estimate, because the
 * drawn core cannot be cut; every figure below is read from them.
-xmlgout lg_ibias_m ref_d vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xmlgsw  lg_ibias en_n lg_ibias_m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmlgout lg_ibias_m ref_d vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+xmlgsw  lg_ibias en_n lg_ibias_m vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xlgbias vdd 0 en vcnt lg_ibias lg_nbias lg_vgn lg_vgp lg_kick lg_kickn llapso_bias
 xmlghd  lg_vddc en_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
 xlga    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ina lg_xa lg_inb llapso_stage_est

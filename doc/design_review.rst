@@ -129,7 +129,7 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
      - Loop gain at start of 3 or more with every parasitic; the replica's
        drive follows the tail current.
      - benches/stage_op.spice prints the broken-loop gain at codes 0 and 7
-       (1.29 to 3.40; the target became 2 in T1 and is out of reach,
+       (1.30 to 3.41; the target became 2 in T1 and is out of reach,
        listed).
    * - R14
      - With f falling with Vcnt, a bench that reads each code at one Vcnt end
@@ -242,11 +242,11 @@ checked against the runs named below.
        adds loss at code 7.
      - medium
      - Accepted as a risk. The stage_op bench prints the bit 0 switch at
-       code 7: 8.8 to 18.8 kOhm at tt, 10 to 32 kOhm at ss and 5.9 to
+       code 7: 8.8 to 18.8 kOhm at tt, 11 to 34 kOhm at ss and 5.9 to
        6.7 kOhm at ff, so the units take part of their capacitance at ss.
        The runs include the effect. The switches were later cut to a
        quarter of their first width for the range (failure log, item 9).
-     - stage_op loop gain at code 7, ss_cold (1.29 to 1.47); trim_overlap
+     - stage_op loop gain at code 7, ss_cold (1.30 to 1.48); trim_overlap
        at ss_cold (53 MHz or more at every pair).
    * - C4
      - The stage current now comes from an L 0.13 um mirror, whose
@@ -332,10 +332,11 @@ extracted core, unless the column names another run.
      - Each device's noise is taken at the stage node, XA or XB, where it
        is strongest, and the noise and cross-spectra of NBIAS, VGN and VGP
        at 1 MHz are folded in through each line's measured frequency
-       sensitivity (failure log, item 16). The bias diode gives 27 % of
-       the line noise at ss_cold and 35 % at ff_hot, beside 34 % and 12 %
-       from the VGN current source, so it does not dominate and keeps its
-       size, which sets the 4:1 mirror into the drawn stage.
+       sensitivity (failure log, item 16). The 2 um bias diode gave 27 %
+       of the line noise at ss_cold and 35 % at ff_hot, beside 34 % and
+       12 % from the VGN current source, so it did not dominate the
+       noise. It did dominate the frequency mismatch, and it is now the
+       stage NMOS's size with IBIAS at 80 uA (failure log, item 17).
      - phase_noise stretch row at every corner (noise bench), unmet at
        ss; datasheet, section 6.
    * - L6

@@ -507,3 +507,29 @@ strongest, and the lines' noise at 1 MHz is folded in through the
 frequency sensitivity of each line, measured by pushing a small current
 into it. The white part fell by about 4.5 dB, and the line part is the
 larger at every corner (datasheet, section 6).
+
+17. Band bottom missed with a new mismatch draw
+===============================================
+
+Once the schematics were drawn in xschem, the instances came out in
+another order, so each fixed-seed mismatch sample drew other values. The
+band_bottom row then gave mean plus 3 sigma of 886 MHz at ff_cold (code 7,
+0.3 V; sigma 4.0 %, against 2.9 % with the earlier draw), and the sigma at
+ss_hot rose from 2.3 to 3.1 %.
+
+Cause: the bias diode, 2 um by 0.13 um for a 4:1 mirror into the stage
+NMOS, has a threshold sigma of 7.6 mV, and every mV of it moves the
+frequency at ff_cold, code 7, 0.3 V by 3.2 MHz. Runs of that setting with a
+10 mV offset on each bias device in turn, outside CI, put it at 24 of the
+25 MHz of frequency sigma that the bias block gives, with the VGN stack
+switch (4 MHz) and the replica current copy (3.5 MHz) next. A sigma of
+2.9 % had been a fortunate draw.
+
+Fix: the bias diode is the stage NMOS's size (8 um, four fingers), so the
+mirror into each stage is 1:1 and the diode's threshold sigma halves. IBIAS
+rises from 20 to 80 uA and the Vcnt mirror from 1:1 to 1:4 to keep the
+stage current, which adds about 0.18 mA of supply current at tt with the
+bench's reference. The frequency at code 4 and 0.6 V moved by less than
+1 % at tt, ff_cold and ss_hot, and band_bottom gave mean plus 3 sigma of
+850.6 MHz (sigma 2.5 %) at ff_cold (signoff sim of the band-edge bench,
+30 samples).

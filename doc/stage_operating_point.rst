@@ -33,21 +33,21 @@ which writes the table that follows.
 
 The starving NMOS keeps 0.25 V or more of VDS - VDSAT at Vcnt 0.3 V at
 every corner, but only 0.10 V at 0.9 V at ss_cold and ss_hot, where the
-stage current is 143 uA and the trip point falls to 0.28 V (R2). The bias
-current ratio I(0.9 V)/I(0.3 V) is 2.16 to 3.17 (R4).
+stage current is 140 uA and the trip point falls to 0.28 V (R2). The bias
+current ratio I(0.9 V)/I(0.3 V) is 2.22 to 3.17 (R4).
 
 The transmission-gate drive from the replica (VGN and VGP in the table)
 sits within 0.07 V of the rails at tt and ss, because the replica diode on
 top of the replica's trip point needs more than the supply there. It
 regulates only at ff, where VGP rises to 0.24 V and raises R over its
 value with the gates at the rails. The TG is therefore sized for the
-frequency at tt with its gates at the rails, and R runs from 3.9 kOhm
-(ss_cold, 0.9 V) to 10.0 kOhm (ff_hot, 0.3 V). gm R runs from 10.8 to
-23.3 (R1, L4).
+frequency at tt with its gates at the rails, and R runs from 4.0 kOhm
+(ss_cold, 0.9 V) to 10.0 kOhm (ff_hot, 0.3 V). gm R runs from 10.9 to
+23.2 (R1, L4).
 
-The start-up loop gain is 1.32 to 2.46 at code 0 and 1.29 to 3.40 at
+The start-up loop gain is 1.34 to 2.49 at code 0 and 1.30 to 3.41 at
 code 7. It is least at Vcnt 0.9 V at ss, where the NMOS headroom is
-least, and it is 2.10 or more at every code and Vcnt at ff (L2). The
+least, and it is 2.12 or more at every code and Vcnt at ff (L2). The
 target of 2 is missed at tt, ss_cold and ss_hot, and the loop_gain row is
 listed as out of reach (failure log, items 11 and 13). Every code still
 starts at every corner, and the carrier settles within 34 ns (carrier,
@@ -55,15 +55,15 @@ carrier_inband, restart and startup_code0 rows).
 
 The oscillation runs above the small-signal start frequency, where the
 plan expected it to settle well below the frequency of equation (3) (R10).
-At tt and Vcnt 0.3 V, the broken loop passes a whole turn at 1049 MHz at
-code 0 and 565 MHz at code 7, while the range bench oscillates at 1211 and
+At tt and Vcnt 0.3 V, the broken loop passes a whole turn at 1045 MHz at
+code 0 and 594 MHz at code 7, while the range bench oscillates at 1211 and
 616 MHz there on the extracted core (signoff run). The likely cause is the large swing,
 which drives both inverter devices far past their bias point and raises
 their average transconductance. Sizes were therefore set from transient
 runs only.
 
 The trim switches have little overdrive at the trip point at ss, where
-the bit 0 switch reads 10 to 32 kOhm at code 7 against 6 to 7 kOhm at ff.
+the bit 0 switch reads 11 to 34 kOhm at code 7 against 6 to 7 kOhm at ff.
 At ss a unit therefore adds less than its full capacitance, which narrows
 the trim steps there. Every overlap at ss is still 37.6 MHz or more, and
 each pair's step is at most 0.75 of its Vcnt span (overlap bench, signoff

@@ -31,7 +31,7 @@ module llapso_vco(VDD, VSS, EN, VCNT, IBIAS, TRIM0, TRIM1, TRIM2, CAL_EN, LO_P, 
 
     // pins
     parameter real r_out            = 100.0  from (0:inf);
-    parameter real r_ibias          = 27.5e3 from (0:inf);
+    parameter real r_ibias          = 6.9e3 from (0:inf);
     parameter real sharpness        = 3.0    from (0:inf);
     parameter real logic_width      = 0.02   from (0:inf);
 

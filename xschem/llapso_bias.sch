@@ -25,15 +25,16 @@ T {NMOS gate drive} -630 -590 0 0 0.4 0.4 {}
 T {Replica inverter} -280 -590 0 0 0.4 0.4 {}
 T {PMOS gate drive} 10 -590 0 0 0.4 0.4 {}
 T {Bias-ready detector} 430 -590 0 0 0.4 0.4 {}
-T {long L for a 1:1 copy} -1560 -530 0 0 0.25 0.25 {}
+T {long L, four times the Vcnt current} -1560 -530 0 0 0.25 0.25 {}
 T {mirror gate line} -1510 -270 0 0 0.25 0.25 {}
 T {long L, on over
 0.3 to 0.9 V} -1880 -90 0 0 0.25 0.25 {}
 T {about 4 kOhm,
 sets the slope} -1880 -10 0 0 0.25 0.25 {}
 T {carries IBIAS at ss} -1010 -330 0 0 0.25 0.25 {}
-T {a quarter of the
-stage NMOS} -1280 490 0 0 0.25 0.25 {}
+T {the stage NMOS's size, 1:1;
+a 2 um diode's Vt
+mismatch gave 4 % sigma} -1280 490 0 0 0.25 0.25 {}
 T {twice the bias current} -620 -530 0 0 0.25 0.25 {}
 T {24 TG NMOS in parallel
 at twice the bias current} -620 -20 0 0 0.25 0.25 {}
@@ -42,8 +43,8 @@ stage devices} -280 400 0 0 0.25 0.25 {}
 T {24 TG PMOS in parallel} 130 -130 0 0 0.25 0.25 {}
 T {0.8 to 2.3 uA pull-up,
 holds the kick in sleep} 530 -400 0 0 0.25 0.25 {}
-T {full copy of
-the bias diode} 530 360 0 0 0.25 0.25 {}
+T {a quarter of the bias
+diode, 8 times the pull-up} 530 360 0 0 0.25 0.25 {}
 N -2200 -600 1100 -600 {lab=VDD}
 N -2200 600 1100 600 {lab=VSS}
 N -2200 -370 -2040 -370 {lab=EN}
@@ -214,13 +215,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -2000 -290 0 0 {name=MSN w=0.5u l=0.13u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -450 0 0 {name=MSP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1220 -200 0 0 {name=MIB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1060 -200 2 1 {name=MIBP w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1140 450 0 0 {name=MD w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1140 450 0 0 {name=MD w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 450 0 0 {name=MCL w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1660 -150 0 0 {name=MGM w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} -1640 0 0 0 {name=RDEG model=rhigh w=0.5u l=1.4u m=1 b=0 body=VSS spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1660 150 0 0 {name=MFT w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1620 -450 0 1 {name=MPD w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1460 -450 0 0 {name=MPO w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1460 -450 0 0 {name=MPO w=16u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1860 -450 0 0 {name=MPOFF w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 450 0 0 {name=MNR w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -680 -450 0 1 {name=MPR w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
