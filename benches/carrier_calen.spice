@@ -9,15 +9,15 @@ llapso carrier_calen: in-band setting with CAL_EN high, EN rising at 5 ns
 * in-band setting of each corner, picked out by supply and temperature
 *   corner    code  Vcnt
 *   tt        4     0.60 V
-*   ss_cold   2     0.589 V
-*   ss_hot    1     0.531 V
+*   ss_cold   2     0.615 V
+*   ss_hot    1     0.557 V
 *   ff_cold   7     0.432 V
 *   ff_hot    6     0.502 V
 .param slow = {vdd < 1.15}
 .param fast = {vdd > 1.25}
 ven     en_edge 0 pwl(0 0 5n 0 5.1n {vdd})
 vref    ref_on 0 1
-bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.531 : 0.589) + {fast} * (temper > 35 ? 0.502 : 0.432) + (1 - {slow} - {fast}) * 0.6
+bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.557 : 0.615) + {fast} * (temper > 35 ? 0.502 : 0.432) + (1 - {slow} - {fast}) * 0.6
 btrim0  trim0_set 0 v = ({slow} * (temper > 35 ? 1 : 0) + {fast} * (temper > 35 ? 0 : 1)) * {vdd}
 btrim1  trim1_set 0 v = ({slow} * (temper > 35 ? 0 : 1) + {fast}) * {vdd}
 btrim2  trim2_set 0 v = (1 - {slow}) * {vdd}

@@ -13,7 +13,7 @@ llapso noise: impulse sensitivity, line sensitivities and .noise spectra
 ven     en_ctrl 0 dc 0 pwl(0 0 5n 0 5.1n 1)
 ben     en_edge 0 v = {vdd} * v(en_ctrl)
 vref    ref_on 0 1
-bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.531 : 0.589) + {fast} * (temper > 35 ? 0.502 : 0.432) + (1 - {slow} - {fast}) * 0.6
+bvcnt   vcnt_set 0 v = {slow} * (temper > 35 ? 0.557 : 0.615) + {fast} * (temper > 35 ? 0.502 : 0.432) + (1 - {slow} - {fast}) * 0.6
 btrim0  trim0_set 0 v = ({slow} * (temper > 35 ? 1 : 0) + {fast} * (temper > 35 ? 0 : 1)) * {vdd}
 btrim1  trim1_set 0 v = ({slow} * (temper > 35 ? 0 : 1) + {fast}) * {vdd}
 btrim2  trim2_set 0 v = (1 - {slow}) * {vdd}
