@@ -114,7 +114,7 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
      - Transmission-gate area for sigma(ln R) of 1.5 % or less. The TG
        later shrank to 0.665/1.33 um for the frequency plan, and the
        mismatch row bounds the result.
-     - antiphase_mismatch row: 2.44 deg worst of 30 at tt.
+     - antiphase_mismatch row: 1.71 deg worst of 30 at tt.
    * - R12
      - Calibration at 0.6 V picks a code that cannot reach 860 MHz, and an
        11-bit counter wraps.
@@ -197,7 +197,7 @@ table.
        code 7 is 1.10 at ss, 1.18 at tt and 1.28 to 1.34 at ff, and the
        trim unit is a fifth of C, so the wider span at ff covers the lower
        end.
-     - range_low row (794 MHz at ff_cold); trim_overlap row (37.6 MHz least,
+     - range_low row (794 MHz at ff_cold); trim_overlap row (39.5 MHz least,
        ss_hot pair 6); stage_op prints the bias current ratio.
 
 3. Review of the stage change
@@ -253,8 +253,8 @@ checked against the runs named below.
        mismatch between the stages turns into phase error.
      - low
      - Widen the mirror if the mismatch set shows more than 2 deg.
-     - antiphase_mismatch row: 2.44 deg worst of 30 at tt, on the 4:1
-       mirror.
+     - antiphase_mismatch row: 1.71 deg worst of 30 at tt, with the bias
+       diode at the stage NMOS's size (failure log, item 17).
 
 
 4. Review of the first circuit
@@ -285,12 +285,13 @@ extracted core, unless the column names another run.
        against 1.13 for the band and 3 sigma of mismatch each side.
      - high
      - Trim unit of 0.37 C on a 56 fF C, trim switches at a quarter of
-       their first width, a 4:1 stage mirror and the core drawn compactly
-       (failure log, items 9 and 10). Coverage is 1.35 on the schematic
-       with the wiring estimate and 1.38 on the extracted core.
+       their first width, four times the stage current per unit of IBIAS
+       and the core drawn compactly (failure log, items 9, 10 and 17).
+       Coverage is 1.35 on the schematic with the wiring estimate and 1.36
+       on the extracted core.
      - band_top row (ss_hot, code 0 at 0.9 V, 30 samples, mean less
-       3 sigma 1010 MHz) and band_bottom row (ff_cold, code 7 at 0.3 V,
-       mean plus 3 sigma 845 MHz); range_low and range_high rows.
+       3 sigma 993.7 MHz) and band_bottom row (ff_cold, code 7 at 0.3 V,
+       mean plus 3 sigma 850.6 MHz); range_low and range_high rows.
    * - L2
      - Start-up at code 0 and Vcnt 0.3 V at ff_cold had a loop gain of 1.3
        and took 34 to 61 ns as wiring was added, and the kick had decayed
@@ -338,7 +339,7 @@ extracted core, unless the column names another run.
        noise. It did dominate the frequency mismatch, and it is now the
        stage NMOS's size with IBIAS at 80 uA (failure log, item 17).
      - phase_noise stretch row at every corner (noise bench), unmet at
-       ss; datasheet, section 6.
+       ff_cold; datasheet, section 6.
    * - L6
      - A 1 mV ripple at mid-rail read 870 MHz, a flat output read 0 MHz,
        and a two-point record gave a supply current.

@@ -27,7 +27,7 @@ switches moved to the driven side of the capacitors, a smaller trim unit
 and twice the replica current into the NMOS gate diode. The loop gain of
 that core at tt rose to 2.7 to 3.0 over codes 0 and 7 (stage_op, tt).
 L 0.25 um departs from the plan's L of 0.5 um or more, which was set for
-matching. The antiphase_mismatch row holds the result (2.44 deg worst of 30
+matching. The antiphase_mismatch row holds the result (1.71 deg worst of 30
 at tt on the extracted core, signoff run of the present design).
 
 2. Carrier 11 % high once the real buffer loaded the core
@@ -505,8 +505,9 @@ standing for both.
 Fix: each device's noise is taken at the stage node where it is
 strongest, and the lines' noise at 1 MHz is folded in through the
 frequency sensitivity of each line, measured by pushing a small current
-into it. The white part fell by about 4.5 dB, and the line part is the
-larger at every corner (datasheet, section 6).
+into it. The white part fell by about 4.5 dB, and the line part was then
+the larger at every corner; since the bias diode was enlarged (item 17) it
+is the larger at ss only (datasheet, section 6).
 
 17. Band bottom missed with a new mismatch draw
 ===============================================

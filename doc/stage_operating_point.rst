@@ -12,7 +12,7 @@ llapso stage operating point notes
 Each gain stage is a CMOS inverter whose PMOS gate takes the stage input
 directly and whose NMOS gate takes it through a 24 fF coupling capacitor.
 The NMOS gate is biased from NBIAS through 55 kOhm of rhigh, so the NMOS
-is a 4:1 mirror of the bias diode and sets the stage current. The PMOS
+is a 1:1 mirror of the bias diode and sets the stage current. The PMOS
 and the transmission gate R self-bias the output at the level where the
 PMOS carries that current. Only the NMOS is stacked under the inverter's
 output, so the current follows IBIAS and Vcnt at every corner, not the
@@ -65,6 +65,6 @@ runs only.
 The trim switches have little overdrive at the trip point at ss, where
 the bit 0 switch reads 11 to 34 kOhm at code 7 against 6 to 7 kOhm at ff.
 At ss a unit therefore adds less than its full capacitance, which narrows
-the trim steps there. Every overlap at ss is still 37.6 MHz or more, and
+the trim steps there. Every overlap at ss is still 39.5 MHz or more, and
 each pair's step is at most 0.75 of its Vcnt span (overlap bench, signoff
 run).

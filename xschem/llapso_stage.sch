@@ -17,7 +17,7 @@ T {Inverter} -50 -300 0 0 0.4 0.4 {}
 T {Transmission-gate R} -410 -120 0 0 0.4 0.4 {}
 T {NMOS gate bias} -530 150 0 0 0.4 0.4 {}
 T {Series C and trim} 260 -60 0 0 0.4 0.4 {}
-T {4:1 mirror of
+T {1:1 mirror of
 the bias diode} 130 290 0 0 0.25 0.25 {}
 T {W sets R and centres code 4,
 L 0.25 um for low channel C} -410 100 0 0 0.25 0.25 {}

@@ -58,50 +58,54 @@ Mismatch samples run at the corners that their row names, tt if none.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| carrier_tt | 860 to 880 MHz | extracted core | 872.7 |  |  |  |  |
-| carrier_swing | >= 90 % | extracted core | 105.1 | 108.8 | 106.9 | 104.4 | 103.8 |
-| range_low | <= 860 MHz | extracted core | 615.6 | 471.3 | 435.2 | 793.7 | 740.7 |
-| range_high | >= 880 MHz | extracted core | 1621 | 1181 | 1086 | 2212 | 1939 |
-| trim_overlap at pair 0 to 6 | >= 0 MHz | extracted core | 95.36 to 190 | 53.12 to 116.7 | 37.59 to 70.27 | 202 to 413.2 | 123.8 to 248.6 |
-| startup | <= 100 ns | extracted core | 22.8 | 32.82 | 26.2 | 18.27 | 14.31 |
-| antiphase | <= 6 deg | extracted core | 0.009987 | 0.01759 | 0.01212 | 0.006068 | 0.00231 |
-| antiphase_mismatch (30 samples) | <= 6 deg | extracted core | 0.005545 to 2.438 |  |  |  |  |
-| duty | 45 to 55 % | extracted core | 50.07 | 50.08 to 50.09 | 50.04 to 50.05 | 50.09 to 50.1 | 50.24 |
-| supply_current | <= 2 mA | extracted core | 0.8658 |  |  |  |  |
-| powerdown_current | <= 1 uA | extracted core |  |  |  |  | 0.1921 |
-| model_agreement | <= 2 % | not run | not run | not run | not run | not run | not run |
-| phase_noise (stretch) | <= -85 dBc/Hz | extracted core | -89.95 | -89.69 | -88.66 | -83.93 | -83.15 |
-| tempco (stretch) | <= 8 % | extracted core | 11.84 | 11.13 | 11.13 | 11.21 | 11.21 |
-| cal_bench | <= 0 | not run | not run |  |  |  |  |
-| cal_reset | <= 0 | not run | not run |  |  |  |  |
-| cal_slack | >= 0 ns | not run | not run |  |  |  |  |
-| cal_route | <= 0 | not run | not run |  |  |  |  |
-| sleep_after_burst | <= 1 uA | extracted core |  |  |  |  | 0.1862 |
-| restart_settle | <= 100 ns | extracted core | 22.78 | 32.83 | 26.21 | 18.44 | 14.56 |
-| inband_carrier | 860 to 880 MHz | extracted core | 872.7 | 869 | 870.1 | 870.7 | 869.5 |
-| inband_startup | <= 100 ns | extracted core | 22.8 | 33.53 | 28.87 | 19.52 | 14.22 |
-| inband_swing | >= 90 % | extracted core | 105.1 | 108.8 | 106.9 | 104.4 | 103.8 |
-| inband_duty | 45 to 55 % | extracted core | 50.07 | 50.47 to 50.49 | 50.57 to 50.58 | 49.8 to 49.81 | 50.1 to 50.11 |
-| inband_antiphase | <= 6 deg | extracted core | 0.009987 | 0.02209 | 0.01888 | 0.005751 | 0.002547 |
-| band_top (30 samples, 3sigma) | >= 880 MHz | extracted core |  |  | 1002 to 1150 |  |  |
-| band_bottom (30 samples, 3sigma) | <= 860 MHz | extracted core |  |  |  | 715.3 to 853.9 |  |
-| startup_code0 | <= 100 ns | extracted core |  |  |  | 20.99 | 18.5 |
-| kick_release (30 samples) at vdd 1.32 | <= 0.05 V | extracted core |  | 4.355e-06 to 0.000132 |  |  |  |
-| stage_excursion | <= 0.3 V | extracted core | 0.02375 | 0.02487 | 0.02622 | 0.02473 | 0.0331 |
-| loop_gain | >= 2 | stage copies, wiring estimate | 1.768 | 1.292 | 1.552 | 2.101 | 2.312 |
+| carrier_tt | 860 to 880 MHz | extracted core | 871.5 |  |  |  |  |
+| carrier_swing | >= 90 % | extracted core | 105.2 | 108.8 | 106.7 to 106.8 | 104.4 | 103.8 |
+| range_low | <= 860 MHz | extracted core | 614.3 | 465.7 | 431 | 793.5 | 740.5 |
+| range_high | >= 880 MHz | extracted core | 1619 | 1173 | 1078 | 2211 | 1939 |
+| trim_overlap at pair 0 to 6 | >= 0 MHz | extracted core | 96.07 to 191.8 | 56.36 to 124.1 | 39.46 to 75.01 | 201.8 to 413.3 | 123.7 to 248.5 |
+| startup | <= 100 ns | extracted core | 22.56 | 32.75 | 25.94 | 18.23 | 14.93 |
+| antiphase | <= 6 deg | extracted core | 0.009861 | 0.01692 | 0.01198 | 0.005672 | 0.002267 |
+| antiphase_mismatch (30 samples) | <= 6 deg | extracted core | 0.01978 to 1.714 |  |  |  |  |
+| duty | 45 to 55 % | extracted core | 50.07 | 50.06 to 50.07 | 50.03 to 50.04 | 50.09 to 50.1 | 50.24 |
+| supply_current | <= 2 mA | extracted core | 1.044 |  |  |  |  |
+| powerdown_current | <= 1 uA | extracted core |  |  |  |  | 0.1941 |
+| model_agreement | <= 2 % | model against extracted core | 0.3642 | 0.2488 | 0.2423 | 0.3211 | 0.4712 |
+| phase_noise (stretch) | <= -85 dBc/Hz | extracted core | -87.53 | -86.69 | -86.68 | -83.98 | -87.82 |
+| tempco (stretch) | <= 8 % | extracted core | 11.8 | 11.05 | 11.05 | 11.2 | 11.2 |
+| cal_bench | <= 0 | RTL around the fitted model | 0 |  |  |  |  |
+| cal_reset | <= 0 | RTL | 0 |  |  |  |  |
+| cal_slack | >= 0 ns | routed netlist | 0.0553 |  |  |  |  |
+| cal_route | <= 0 | routed netlist | 0 |  |  |  |  |
+| sleep_after_burst | <= 1 uA | extracted core |  |  |  |  | 0.1957 |
+| restart_settle | <= 100 ns | extracted core | 22.54 | 32.76 | 25.95 | 18.2 | 15 |
+| inband_carrier | 860 to 880 MHz | extracted core | 871.5 | 873 | 872.1 | 870.5 | 869.3 |
+| inband_startup | <= 100 ns | extracted core | 22.56 | 32.98 | 28.4 | 20.22 | 14.88 |
+| inband_swing | >= 90 % | extracted core | 105.2 | 108.6 to 108.7 | 106.9 | 104.4 | 103.8 |
+| inband_duty | 45 to 55 % | extracted core | 50.07 | 50.49 to 50.51 | 50.58 to 50.59 | 49.8 to 49.81 | 50.1 to 50.11 |
+| inband_antiphase | <= 6 deg | extracted core | 0.009861 | 0.02027 | 0.01874 | 0.005572 | 0.002967 |
+| calen_carrier | 860 to 880 MHz | extracted core | 871.5 | 873 | 872.1 | 870.4 | 869.3 |
+| calen_antiphase | <= 6 deg | extracted core | 0.261 | 0.367 | 0.3717 | 0.1943 | 0.1998 |
+| calen_duty | 45 to 55 % | extracted core | 50.08 to 50.1 | 50.49 to 50.53 | 50.6 to 50.63 | 49.83 to 49.85 | 50.14 to 50.15 |
+| calen_level | >= 1 V | extracted core | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 |
+| band_top (30 samples, 3sigma) | >= 880 MHz | extracted core |  |  | 993.7 to 1153 |  |  |
+| band_bottom (30 samples, 3sigma) | <= 860 MHz | extracted core |  |  |  | 731.7 to 850.6 |  |
+| startup_code0 | <= 100 ns | extracted core |  |  |  | 24.28 | 21.23 |
+| kick_release (30 samples) at vdd 1.32 | <= 0.05 V | extracted core |  | 4e-06 to 0.000146 |  |  |  |
+| stage_excursion | <= 0.3 V | extracted core | 0.01717 | 0.02053 | 0.02029 | 0.01646 | 0.06808 |
+| loop_gain | >= 2 | stage copies, wiring estimate | 1.771 | 1.301 | 1.576 | 2.121 | 2.458 |
 
 <!-- end of results -->
 
 In the same run, on the extracted core, the margins of the band edges over
-the mismatch set are 122 MHz at the top
-(ss_hot, code 0 at 0.9 V: mean 1076.0 MHz, sigma 24.6 MHz or 2.3 %, mean
-less 3 sigma 1002.3 MHz against 880) and 6.1 MHz at the bottom (ff_cold,
-code 7 at 0.3 V: mean 784.6 MHz, sigma 23.1 MHz or 2.9 %, mean plus
-3 sigma 853.9 MHz against 860). The spread of f at code 4 and 0.6 V over
-the five corners is 1.94 (606.9 MHz at ss_hot to 1175.7 MHz at ff_cold),
+the mismatch set are 114 MHz at the top
+(ss_hot, code 0 at 0.9 V: mean 1073.3 MHz, sigma 26.6 MHz or 2.5 %, mean
+less 3 sigma 993.7 MHz against 880) and 9.4 MHz at the bottom (ff_cold,
+code 7 at 0.3 V: mean 791.2 MHz, sigma 19.8 MHz or 2.5 %, mean plus
+3 sigma 850.6 MHz against 860). The spread of f at code 4 and 0.6 V over
+the five corners is 1.95 (601.8 MHz at ss_hot to 1175.4 MHz at ff_cold),
 and the coverage ratio f(ss_hot, code 0, 0.9 V) / f(ff_cold, code 7,
-0.3 V) is 1.37. Each adjacent pair's trim step is at most 0.75 of its
-Vcnt span (ss_hot, pair 0).
+0.3 V) is 1.36. Each adjacent pair's trim step is at most 0.75 of its
+Vcnt span (ss_hot, pair 3).
 
 Rows not met are listed in [signoff/pending](signoff/pending), which CI
 prints: the start-up loop gain, which is out of reach with its attempts in
@@ -115,8 +119,8 @@ design review record and the failure log.
 One carrier run at tt on the extracted core (`signoff sim
 signoff/llapso.toml carrier --corner tt --samples 0 -j 1`, 150 ns at a
 10 ps step) takes 41 s of CPU on one thread, extraction and
-post-processing included. The whole of `.ci/run` took 122 CPU-minutes, or
-16.4 minutes on 8 cores, on a clean clone with an empty HOME.
+post-processing included. The whole of `.ci/run` took 159 CPU-minutes, or
+25.2 minutes on 8 cores, on a clean clone with an empty HOME.
 
 ## Use
 
