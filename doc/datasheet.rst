@@ -407,39 +407,40 @@ transistors. The table lists the figures of each crossing.
      - Code 4, 0.6 V (MHz)
      - Start-up at code 4 (ns)
    * - ss, 0 C, 1.32 V, passives wcs
-     - 602
-     - 1555
+     - 601
+     - 1553
      - 828
-     - 31.5
+     - 31.4
    * - ss, 70 C, 1.32 V, passives wcs
-     - 537
-     - 1376
-     - 732
-     - 25.0
+     - 536
+     - 1374
+     - 731
+     - 25.4
    * - ff, 0 C, 1.08 V, passives bcs
-     - 679
-     - 1817
-     - 1003
+     - 677
+     - 1814
+     - 1001
      - 18.3
    * - ff, 70 C, 1.08 V, passives bcs
-     - 633
-     - 1599
-     - 893
-     - 14.4
+     - 632
+     - 1597
+     - 891
+     - 15.2
    * - ss, 70 C, 1.08 V, passives bcs
-     - 504
-     - 1268
-     - 723
-     - 17.3
+     - 497
+     - 1257
+     - 715
+     - 16.7
    * - ff, 0 C, 1.32 V, passives wcs
-     - 717
+     - 716
      - 1924
      - 1018
-     - 32.5
+     - 32.8
 
 Every crossing reaches both 860 and 880 MHz and starts within 33 ns, with
 duty cycles of 49.96 to 50.32 %, antiphase errors below 0.02 deg and stage
-nodes within 0.03 V of the rails at code 4. KICK settles within 0.1 mV of
-VSS at every crossing. The corners of the specification remain the worst
+nodes within 0.04 V of the rails at code 4. KICK settles within 0.2 mV of
+VSS at every crossing. The runs are of the present bias block, with the
+bias diode at the stage NMOS's size. The corners of the specification remain the worst
 cases for the range rows (ss_hot for code 0 at 0.9 V, ff_cold for code 7
 at 0.3 V), so no crossing was added as a row.
