@@ -69,8 +69,9 @@ signoff run whose results the README lists (rows) or from ``make stage-op``
      - high
      - Downward and upward ratios budgeted apart (1.30 at ff_cold, 1.37 at
        ss_hot).
-     - range_low and range_high rows. The error budget that reports both
-       ratios comes with the model and is not built yet.
+     - range_low and range_high rows; the error budget gives both ratios
+       (1.48 down at ff_cold and 1.79 up at ss_hot against 1.37 and 1.46
+       needed; datasheet, section 5).
    * - R6
      - IBIAS still flowing in power-down, or a live NBIAS feeding tail B
        through the XB kick switch.
@@ -321,7 +322,7 @@ extracted core, unless the column names another run.
        at ss, and the replica's diodes are wider, so R rises at ff where
        the loop gain is short. No servo was added, because a servo against
        rhigh brings rhigh's spread and tempco into f (T2). The spread of f
-       at code 4 and 0.6 V is 1.93.
+       at code 4 and 0.6 V is 1.95.
      - stage_op prints R and gm R at every corner and both Vcnt ends
        (stage operating-point notes); carrier rows at every corner.
    * - L5
@@ -412,8 +413,8 @@ changed before the work started.
      - No servo; the spread is printed and the band-edge rows are taken
        at the slower and the faster corner of each pair.
      - range run: ss_hot is the slowest corner at code 0 and 0.9 V
-       (1096 MHz against 1199 MHz at ss_cold) and ff_cold the fastest at
-       code 7 and 0.3 V (793 against 740 MHz at ff_hot); spread 1.93.
+       (1078 MHz against 1173 MHz at ss_cold) and ff_cold the fastest at
+       code 7 and 0.3 V (793 against 741 MHz at ff_hot); spread 1.95.
    * - T3
      - The measurement floor was to come after the design work that
        relies on it, and the crossings before the extracted re-centre.
