@@ -16,7 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from llapso import model
-from llapso.measure import MeasureError, crossings, frequency, segments, settle_time, swing
+from llapso.measure import MeasureError, frequency, segments, settle_time, swing
+from llapso.post import PostError, enable_time
 from llapso.rawfile import RawFileError, read_raw
 
 
@@ -222,12 +223,9 @@ def _plot(raw: Path):
 
 def _enable(plot, vdd: float) -> float:
     try:
-        rising = crossings(plot["time"], plot["v(en)"], vdd / 2.0, "rising")
-    except MeasureError:
-        raise BenchError("v(en) never rises") from None
-    if rising.size != 1:
-        raise BenchError(f"v(en) rises {rising.size} times, once expected")
-    return float(rising[0])
+        return enable_time(plot, vdd)
+    except PostError as error:
+        raise BenchError(str(error)) from None
 
 
 # ============================================================================

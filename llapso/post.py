@@ -95,7 +95,7 @@ def _supply(plot: Plot, start: float, stop: float) -> float:
     return vdd
 
 
-def _enable_time(plot: Plot, vdd: float) -> float:
+def enable_time(plot: Plot, vdd: float) -> float:
     try:
         rising = crossings(plot["time"], plot["v(en)"], vdd / 2.0, "rising")
     except MeasureError:
@@ -116,7 +116,7 @@ def _final_window(plot: Plot, length: float) -> tuple[float, float]:
 def _carrier_frequency(plot: Plot) -> tuple[float, float, float, float, float]:
     start, stop = _final_window(plot, CARRIER_WINDOW)
     vdd = _supply(plot, start, stop)
-    enable = _enable_time(plot, vdd)
+    enable = enable_time(plot, vdd)
     if enable >= start:
         raise PostError(f"v(en) rises inside the last {CARRIER_WINDOW * 1e9:g} ns")
     with _about("v(lo_p) frequency"):
