@@ -209,10 +209,11 @@ search finds the lowest trim code whose count is at or below the target.
 The overlap of adjacent codes then puts the target inside that code's VCNT
 span, and a six-step binary search over VCNT_CODE finds the code whose
 count is nearest the target. The chosen setting is then counted once more,
-and ERROR is set from that count alone. Where it misses the band, the
-VCNT_CODE search is repeated once on the next trim code. START to DONE
-takes 35 reference periods (1.07 ms) in a normal search and at most 59
-(1.80 ms), with CAL_EN high for 32 periods in a normal search. EN must
+and ERROR is set from that count alone. Where it misses the band,
+VCNT_CODE moves one DAC step toward the band and is counted again, and
+where that misses too, the VCNT_CODE search is repeated once on the next
+slower trim code. START to DONE takes 35 reference periods (1.07 ms) in a
+normal search and at most 59 (1.80 ms), with CAL_EN high for 32 periods in a normal search. EN must
 stay high from before START until DONE. The DAC and the VCO must settle
 within one reference period (30.5 us) of each code change.
 

@@ -34,9 +34,14 @@ unnoticed. Three special cases extend the final measurement:
 * Where code 0 was taken unmeasured and its final count lies below the
   target, code 1 replaces it when its count is nearer, and is measured
   again.
-* Where the final count lies outside the limits with the trim code below 7
-  and VCNT_CODE below 63, the VCNT_CODE search is repeated once on the next
-  slower trim code and its result measured. The oscillator's Vcnt law is
+* Where the final count lies outside the limits, VCNT_CODE first moves one
+  DAC step toward the band (up for a count below COUNT_LOW, down for one
+  above COUNT_HIGH) and that setting is measured. This mends a setting
+  whose count alone reads off while its neighbour is in band. The step is
+  taken once a search.
+* Where the count after that step still lies outside the limits with the
+  trim code below 7 and VCNT_CODE below 63, the VCNT_CODE search is
+  repeated once on the next slower trim code and its result measured. The oscillator's Vcnt law is
   concave, and near 0.3 V one DAC step can be wider than the band.
   Choosing the trim code at VCNT_CODE 32 was also evaluated on the fitted
   model, with the counts computed rather than simulated, and missed the
@@ -196,6 +201,11 @@ in steps of 0.03), which cover more than three sigma of mismatch at sigma
        across the band and the repeated search is needed
    * - ff_cold scaled so that code 7 gives 867.0 MHz at VCNT_CODE 0
      - in the band, code 7 measured
+   * - ss_hot, the setting of the plain search 20 MHz low, then 20 MHz
+       high, from its final count on
+     - in the band without ERROR on the same trim code, one DAC step from
+       that setting (without the step toward the band, the repeated search
+       on the slower code ends at 836.9 MHz with ERROR)
    * - every setting at one frequency, counts 1641, 1642, 1677 and 1678
      - COUNT as built, ERROR exactly outside 1642 to 1677
    * - CAL_CLK gap of 4.75 us in window 2, CAL_CLK 4.3 us late in window 1
@@ -255,7 +265,8 @@ setting on the side of the band, and prints the case as out of reach.
 The testbench also prints the largest distance of an in-band carrier from
 870 MHz over the sweep, and the longest search of the sweep.
 
-The last run gave failures = 0 over 55 searches. The results are
+The last run (tb/run.sh bench on the committed fit) gave failures = 0 over
+58 searches. The results are
 summarised below.
 
 .. list-table::
@@ -264,14 +275,16 @@ summarised below.
    * - Result
      - Value
    * - Largest distance of the carrier from 870 MHz, sweep
-     - 2.95 MHz (ff_cold x0.97)
+     - 2.73 MHz (ff_cold x0.97)
    * - Largest distance of the carrier from 870 MHz, every case in the band
        except those at one frequency
      - 3.0 MHz (ff_cold with code 7 at 867.0 MHz)
    * - START to DONE, sweep
      - 35 periods, 38 with code 1 measured after code 0
-   * - START to DONE, concave law and CAL_CLK gaps
-     - 56 periods
+   * - START to DONE, directed final step toward the band
+     - 38 periods
+   * - START to DONE, concave law
+     - 59 periods
    * - Fastest CAL_CLK in a window, sweep
      - 1103.4 MHz (ff_cold x1.09)
 

@@ -128,6 +128,7 @@ module llapso_cal #(
     state_t      state;
     logic        tuning;
     logic        final_step;
+    logic        stepped;
     logic        retried;
     logic [2:0]  bit_index;
     logic [2:0]  trim_base;
@@ -188,10 +189,19 @@ module llapso_cal #(
         vcnt_final  = take_above ? vcnt_next + 6'd1 : vcnt_next;
     end
 
-    // A final count outside the limits, with the trim code below 7 and
-    // VCNT_CODE below 63, comes from a DAC step across the band at the
-    // steep end of that code's span. The VCNT_CODE search is then run
-    // once more on the next slower code, where the target lies higher.
+    // A final count outside the limits is first met by one DAC step toward
+    // the band and a count there, which mends a setting that reads low or
+    // high on its own while its neighbour is in band.
+    logic slow;
+    logic step;
+
+    assign slow = cycles < COUNT_LOW;
+    assign step = !in_limits && !stepped && (slow ? VCNT_CODE != 6'd63 : VCNT_CODE != 6'd0);
+
+    // A miss after that step, with the trim code below 7 and VCNT_CODE
+    // below 63, comes from a DAC step across the band at the steep end of
+    // that code's span. The VCNT_CODE search is then run once more on the
+    // next slower code, where the target lies higher.
     logic retry;
 
     assign retry = !in_limits && !retried && TRIM != 3'd7 && VCNT_CODE != 6'd63;
@@ -206,6 +216,7 @@ module llapso_cal #(
             state      <= IDLE;
             tuning     <= 1'b0;
             final_step <= 1'b0;
+            stepped    <= 1'b0;
             retried    <= 1'b0;
             bit_index  <= 3'd0;
             trim_base  <= 3'd0;
@@ -246,6 +257,9 @@ module llapso_cal #(
                         count_high - TARGET < TARGET - cycles) begin
                         low_seen  <= 1'b1;
                         VCNT_CODE <= VCNT_CODE + 6'd1;
+                    end else if (final_step && step) begin
+                        stepped   <= 1'b1;
+                        VCNT_CODE <= slow ? VCNT_CODE + 6'd1 : VCNT_CODE - 6'd1;
                     end else if (final_step && retry) begin
                         final_step <= 1'b0;
                         retried    <= 1'b1;
@@ -315,6 +329,7 @@ module llapso_cal #(
                 state      <= SETTLE;
                 tuning     <= 1'b0;
                 final_step <= 1'b0;
+                stepped    <= 1'b0;
                 retried    <= 1'b0;
                 bit_index  <= 3'd2;
                 trim_base  <= 3'd0;

@@ -83,16 +83,22 @@ module llapso_cal_tb;
     // Oscillator model
     // ========================================================================
 
-    // Case under test: a corner's table times a scale, one frequency at
-    // every setting, or no clock at all
+    // Case under test: a corner's table times a scale, with a step of
+    // frequency at one setting, one frequency at every setting, or no clock
+    // at all
     int  case_corner;
     real case_scale;
     real case_flat_mhz;
     bit  case_dead;
+    int  case_spot_code;
+    int  case_spot_vcnt;
+    real case_spot_mhz;
 
     function automatic real model_mhz(input logic [2:0] code, input logic [5:0] vcnt);
         if ($isunknown(code) || $isunknown(vcnt)) return 0.0;
         if (case_flat_mhz > 0.0) return case_flat_mhz;
+        if (code == case_spot_code && vcnt == case_spot_vcnt && dut.final_step)
+            return table_mhz[case_corner][code][vcnt] * case_scale + case_spot_mhz;
         return table_mhz[case_corner][code][vcnt] * case_scale;
     endfunction
 
@@ -123,7 +129,7 @@ module llapso_cal_tb;
     real f_goal, f_from, f_now, f_fastest;
     real t_change;
 
-    always @(trim or vcnt_code or case_corner or case_scale or case_flat_mhz) begin
+    always @(trim or vcnt_code or case_corner or case_scale or case_flat_mhz or case_spot_mhz or dut.final_step) begin
         f_from   = f_now;
         f_goal   = model_mhz(trim, vcnt_code);
         t_change = $realtime;
@@ -375,9 +381,20 @@ module llapso_cal_tb;
     endtask
 
     task automatic set_table(input int corner, input real scale);
-        case_corner   = corner;
-        case_scale    = scale;
-        case_flat_mhz = 0.0;
+        case_corner    = corner;
+        case_scale     = scale;
+        case_flat_mhz  = 0.0;
+        case_spot_code = -1;
+        case_spot_vcnt = -1;
+        case_spot_mhz  = 0.0;
+    endtask
+
+    // One setting reads off by a step from the final count on, as a
+    // disturbed count would, while its neighbours stay in band
+    task automatic set_spot(input int code, input int vcnt, input real step_mhz);
+        case_spot_code = code;
+        case_spot_vcnt = vcnt;
+        case_spot_mhz  = step_mhz;
     endtask
 
     // CAL_CLK stops in a window, after a delay, for a length or for good
@@ -411,8 +428,10 @@ module llapso_cal_tb;
 
     initial begin
         string path;
-        int    slow_corner, fast_corner, tt, ff_cold, concave;
+        int    slow_corner, fast_corner, tt, ss_hot, ff_cold, concave;
         int    flat_counts [4];
+        int    spot_code, spot_vcnt;
+        real   spot_steps [2] = '{-20.0, 20.0};
 
         flat_counts = '{COUNT_LOW, COUNT_LOW - 1, COUNT_HIGH, COUNT_HIGH + 1};
         if (!$value$plusargs("table=%s", path)) $fatal(1, "no +table=FILE given");
@@ -425,6 +444,7 @@ module llapso_cal_tb;
         trouble_late    = 1'b0;
         clock_blocked   = 1'b0;
         tt      = corner_index("tt");
+        ss_hot  = corner_index("ss_hot");
         ff_cold = corner_index("ff_cold");
         concave = corner_index("tt_concave");
 
@@ -459,6 +479,17 @@ module llapso_cal_tb;
         // Code 7 in the band at VCNT_CODE 0, never measured by the trim steps
         set_table(ff_cold, 867.0 / table_mhz[ff_cold][7][0]);
         run_case(EDGE, "ff_cold_code7_867");
+
+        // The plain answer 20 MHz low, then high, at its final count
+        set_table(ss_hot, 1.0);
+        run_case(SWEEP, "ss_hot_plain");
+        spot_code = trim;
+        spot_vcnt = vcnt_code;
+        foreach (spot_steps[i]) begin
+            set_table(ss_hot, 1.0);
+            set_spot(spot_code, spot_vcnt, spot_steps[i]);
+            run_case(EDGE, spot_steps[i] < 0.0 ? "ss_hot_final_dip_20" : "ss_hot_final_bump_20");
+        end
 
         // Final counts just inside and just outside each limit
         foreach (flat_counts[i]) begin
