@@ -24,9 +24,12 @@ class MeasureError(ValueError):
 # unresolved, so crossings interpolated across it are guesses. A running
 # loop holds its cycle swing to well under 1 % in the carrier window, so a
 # fall below DECAY_LIMIT of the first cycles is a loop that is dying.
+# A glitch across the level splits a cycle in two, so every cycle must lie
+# within PERIOD_TOLERANCE of the window's median period.
 MIN_CYCLES         = 5
 MIN_CYCLE_POINTS   = 20
 DECAY_LIMIT        = 0.8
+PERIOD_TOLERANCE   = 0.2
 POINTS_PER_PERIOD  = 1024
 CONTROL_TOLERANCE  = 0.01
 MIN_SEGMENT        = 2e-9
@@ -114,6 +117,17 @@ def check_cycles(t, v, rising, level: float, min_swing: float) -> np.ndarray:
         raise MeasureError(
             f"the smallest cycle swings {swings.min() * 1e3:.4g} mV peak to peak, "
             f"below the floor of {min_swing * 1e3:.4g} mV")
+
+    # each period against the median
+    periods = np.diff(rising)
+    median = float(np.median(periods))
+    deviation = periods / median - 1.0
+    worst = int(np.argmax(np.abs(deviation)))
+    if abs(deviation[worst]) > PERIOD_TOLERANCE:
+        raise MeasureError(
+            f"the cycle from {rising[worst] * 1e9:.4g} ns lasts {periods[worst] * 1e12:.4g} ps, "
+            f"{deviation[worst] * 100:+.0f} % from the median period of {median * 1e12:.4g} ps "
+            f"(at most {PERIOD_TOLERANCE * 100:g} %)")
 
     quarter = max(1, cycles // 4)
     first, last = swings[:quarter].mean(), swings[-quarter:].mean()

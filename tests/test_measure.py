@@ -41,6 +41,21 @@ def centred_wave(t, peak_to_peak, f=F_LO, mid=0.6):
     return mid + peak_to_peak * (square(t * f, 0.5) - 0.5)
 
 
+def pulse(t, at, width, edge=10e-12):
+    # one trapezoid of unit height, crossing one half at at and at + width
+    return (np.clip((t - at) / edge + 0.5, 0.0, 1.0)
+            - np.clip((t - at - width) / edge + 0.5, 0.0, 1.0))
+
+
+def spiked(t, v, at, width=80e-12, high=1.2):
+    return np.maximum(v, high * pulse(t, at, width))
+
+
+def notched(t, v, delay=0.0):
+    # a dip from 1.2 to 0.4 V, 0.06 to 0.14 periods after every rising edge
+    return v - 0.8 * square((t - delay) * F_LO - 0.06, 0.08)
+
+
 # ============================================================================
 # Crossings, frequency, duty cycle, swing
 # ============================================================================
@@ -207,6 +222,61 @@ def test_coarse_record_is_refused():
         F_LO, rel=1e-3)
 
 
+def test_spike_in_one_low_half_cycle_is_refused():
+    # an 80 ps full-swing spike 0.75 periods into one cycle, which read 895.6 MHz
+    t = uneven_time(60e-9)
+    v = spiked(t, square_wave(t), 40.75 / F_LO)
+    message = (r"^20 to 60 ns: the cycle from 46.84 ns lasts 287.4 ps, -75 % from the median "
+               r"period of 1149 ps \(at most 20 %\)$")
+    with pytest.raises(MeasureError, match=message):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match=message):
+        duty_cycle(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+def test_notch_after_each_rising_edge_is_refused():
+    # read 1758.6 MHz, twice the carrier
+    t = uneven_time(60e-9)
+    v = notched(t, square_wave(t))
+    message = (r"^20 to 60 ns: the cycle from 35.79 ns lasts 994.3 ps, \+541 % from the median "
+               r"period of 155.2 ps")
+    with pytest.raises(MeasureError, match=message):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match=message):
+        duty_cycle(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+@pytest.mark.parametrize("first, second", [(0.75, 0.6), (0.6, 0.75)])
+def test_worst_cycle_is_named_in_both_orders(first, second):
+    # A spike at 0.75 of a period leaves a cycle 75 % short, one at 0.6 a
+    # cycle 60 % short, so the first is named wherever it lies.
+    t = uneven_time(60e-9)
+    v = spiked(t, spiked(t, square_wave(t), (30 + first) / F_LO), (40 + second) / F_LO)
+    worst = (30 + first if first > second else 40 + second) / F_LO
+    with pytest.raises(MeasureError, match=f"the cycle from {worst * 1e9:.4g} ns lasts 287.4 ps, -75 %"):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+@pytest.mark.parametrize("stretch", [1.15, 0.85, 1.25, 0.75])
+def test_period_tolerance_sits_at_its_value(stretch):
+    # The cycle from 40 periods lasts stretch periods, every other one period.
+    # Its edges straddle the change of rate, which moves them by about 0.3 ps.
+    t = uneven_time(60e-9)
+    times = np.array([0.0, 40.0, 40.0 + stretch, 60e-9 * F_LO]) / F_LO
+    phases = np.array([0.0, 40.0, 41.0, 41.0 + (60e-9 - times[2]) * F_LO])
+    v = 1.2 * square(np.interp(t, times, phases), 0.5)
+    if abs(stretch - 1.0) > 0.2:
+        message = rf"the cycle from 45.98 ns lasts \d+(\.\d)? ps, \{(stretch - 1) * 100:+.0f} % from"
+        with pytest.raises(MeasureError, match=message):
+            frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+        return
+    rising = np.interp(np.arange(18, 52), phases, times)
+    rising = rising[(rising >= 20e-9) & (rising <= 60e-9)]
+    expected = (rising.size - 1) / (rising[-1] - rising[0])
+    assert frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR) == pytest.approx(expected, rel=2e-4)
+    assert abs(expected / F_LO - 1) == pytest.approx(0.15 / (rising.size - 1), rel=0.05)
+
+
 def test_check_cycles_returns_the_swings():
     t = uneven_time(20e-9)
     v = centred_wave(t, 0.8)
@@ -271,6 +341,20 @@ def test_phase_rejects_a_dead_output():
         phase_error(t, square_wave(t), v_n, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
     with pytest.raises(MeasureError, match="^v_p: 20 to 60 ns: the smallest cycle swings"):
         phase_error(t, v_n, square_wave(t), F_LO, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+@pytest.mark.parametrize("glitch", ["spike", "notch"])
+def test_phase_rejects_a_glitch_on_either_output(glitch):
+    t = uneven_time(60e-9)
+    v_p, v_n = square_wave(t), square_wave(t, delay=0.5 / F_LO)
+    if glitch == "spike":
+        broken = spiked(t, v_n, 40.25 / F_LO)
+    else:
+        broken = notched(t, v_n, delay=0.5 / F_LO)
+    with pytest.raises(MeasureError, match="^v_n: 20 to 60 ns: the cycle from"):
+        phase_error(t, v_p, broken, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match="^v_p: 20 to 60 ns: the cycle from"):
+        phase_error(t, broken, v_p, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
 
 
 def test_phase_rejects_an_output_at_twice_the_frequency():
