@@ -25,11 +25,14 @@ class MeasureError(ValueError):
 # loop holds its cycle swing to well under 1 % in the carrier window, so a
 # fall below DECAY_LIMIT of the first cycles is a loop that is dying.
 # A glitch across the level splits a cycle in two, so every cycle must lie
-# within PERIOD_TOLERANCE of the window's median period.
+# within PERIOD_TOLERANCE of the window's median period. A settling figure
+# is refused while its final window still grows by more than GROWTH_LIMIT,
+# because its final amplitude would then lie short of the asymptote.
 MIN_CYCLES         = 5
 MIN_CYCLE_POINTS   = 20
 DECAY_LIMIT        = 0.8
 PERIOD_TOLERANCE   = 0.2
+GROWTH_LIMIT       = 0.01
 POINTS_PER_PERIOD  = 1024
 CONTROL_TOLERANCE  = 0.01
 MIN_SEGMENT        = 2e-9
@@ -298,7 +301,7 @@ def _pulse_centres(t, v, level, start, stop) -> np.ndarray:
 # Start-up
 # ============================================================================
 
-def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float,
+def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float, min_output_swing: float,
                 frequency_tolerance: float = 0.01, amplitude_fraction: float = 0.9,
                 final_window: float = FINAL_WINDOW) -> float:
     t, v_p = _trace(t, v_p, "v_p")
@@ -307,6 +310,8 @@ def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float,
         raise MeasureError(
             f"enable at {t_enable:.4g} s leaves no final {final_window:.4g} s in the record")
     difference = v_p - v_n
+    final_start = t[-1] - final_window
+    where = f"in the final {final_window * 1e9:g} ns"
 
     # cycles of the differential signal
     try:
@@ -320,12 +325,31 @@ def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float,
     cycle_frequency = 1.0 / (stops - starts)
     amplitude, _ = cycle_swings(t, difference, rising, 0.0)
 
-    # final values, from cycles that pass the floors
-    final = starts >= t[-1] - final_window
+    # final window of the pair, which must have stopped growing
     try:
-        check_cycles(t, difference, rising[rising >= t[-1] - final_window], 0.0, min_swing)
+        swings = check_cycles(t, difference, rising[rising >= final_start], 0.0, min_swing)
     except MeasureError as error:
-        raise _labelled(f"the output pair in the final {final_window * 1e9:g} ns", error) from None
+        raise _labelled(f"the output pair {where}", error) from None
+    quarter = max(1, swings.size // 4)
+    first, last = swings[:quarter].mean(), swings[-quarter:].mean()
+    if last > (1.0 + GROWTH_LIMIT) * first:
+        raise MeasureError(
+            f"the output pair {where}: the swing still grows from {first * 1e3:.4g} to "
+            f"{last * 1e3:.4g} mV peak to peak, more than {GROWTH_LIMIT * 100:g} %")
+
+    # each output at its own mid level
+    for label, v in (("v_p", v_p), ("v_n", v_n)):
+        _, values = _clip(t, v, final_start, t[-1])
+        level = (values.max() + values.min()) / 2.0
+        try:
+            output_rising = crossings(t, v, level, "rising")
+            check_cycles(t, v, output_rising[output_rising >= final_start], level,
+                         min_output_swing)
+        except MeasureError as error:
+            raise _labelled(f"{label} {where}", error) from None
+
+    # final values
+    final = starts >= final_start
     final_frequency = cycle_frequency[final].mean()
     final_amplitude = amplitude[final].mean()
 
@@ -335,7 +359,7 @@ def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float,
               & (amplitude >= amplitude_fraction * final_amplitude))
     outside = np.nonzero(~within)[0]
     settled = 0 if outside.size == 0 else outside[-1] + 1
-    if settled >= starts.size or starts[settled] > t[-1] - final_window:
+    if settled >= starts.size or starts[settled] > final_start:
         raise MeasureError("the output pair does not settle before the final window")
     return float((starts[settled] - t_enable) * 1e9)
 

@@ -48,6 +48,8 @@ CONTROLS           = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_se
 # Swing floors, peak to peak in every cycle, as shares of VDD. LO_P and LO_N
 # are rail-to-rail buffer outputs that the swing rows hold to 90 %, so half
 # of VDD refuses only a dead carrier, and their difference gets twice that.
+# The pair floor alone passes one output at mid-rail, so every figure that
+# reads the pair also holds each output to its own floor.
 # XA - XB swings 1.9 V at tt (carrier run) and has no row of its own, so
 # its floor of a quarter of VDD sits far below that and far above a ripple.
 OUTPUT_FLOOR       = 0.5
@@ -146,7 +148,8 @@ def carrier_figures(plots: list[Plot]) -> list[tuple[str, float]]:
 
     with _about("settling time"):
         figures.append(("settle_ns", settle_time(t, lo_p, lo_n, enable,
-                                                 min_swing=PAIR_FLOOR * vdd)))
+                                                 min_swing=PAIR_FLOOR * vdd,
+                                                 min_output_swing=OUTPUT_FLOOR * vdd)))
     with _about("antiphase error"):
         phase = phase_error(t, lo_p, lo_n, f, start, stop, min_swing=OUTPUT_FLOOR * vdd)
     figures.append(("phase_error_deg", abs(phase.dft_deg)))
@@ -294,7 +297,7 @@ def restart_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     after = t >= second - 1e-9
     with _about("second start"):
         settle = settle_time(t[after], plot["v(lo_p)"][after], plot["v(lo_n)"][after], second,
-                             min_swing=PAIR_FLOOR * vdd)
+                             min_swing=PAIR_FLOOR * vdd, min_output_swing=OUTPUT_FLOOR * vdd)
     with _about("v(lo_p) frequency"):
         f = frequency(t, plot["v(lo_p)"], vdd / 2.0, start, stop, min_swing=OUTPUT_FLOOR * vdd)
     return [

@@ -10,8 +10,9 @@ from llapso.measure import (MIN_CYCLE_POINTS, MeasureError, average, check_cycle
                             cycle_swings, duty_cycle, frequency, overlap, phase_error,
                             range_extremes, segments, settle_time, swing)
 
-F_LO  = 870e6
-FLOOR = 0.6
+F_LO    = 870e6
+FLOOR   = 0.6
+STARTUP = {"min_swing": 1.0, "min_output_swing": 0.5}
 
 
 # ============================================================================
@@ -402,7 +403,7 @@ def test_settle_time(tau_amplitude, tau_frequency):
 
     # 90 % of the amplitude after tau ln 10, 1 % of the frequency after tau ln 20
     expected = max(tau_amplitude * np.log(10), tau_frequency * np.log(20)) * 1e9
-    assert settle_time(t, v_p, v_n, 5e-9, min_swing=1.0) == pytest.approx(expected, abs=1.0 / F_LO * 1e9 * 1.5)
+    assert settle_time(t, v_p, v_n, 5e-9, **STARTUP) == pytest.approx(expected, abs=1.0 / F_LO * 1e9 * 1.5)
 
 
 def test_settle_time_rejects_a_dead_pair():
@@ -410,7 +411,7 @@ def test_settle_time_rejects_a_dead_pair():
     t = uneven_time(150e-9, step=4e-12)
     ripple = 1e-3 * np.sin(2 * np.pi * F_LO * t)
     with pytest.raises(MeasureError, match="final 20 ns: the smallest cycle swings 4(\\.000)? mV"):
-        settle_time(t, 0.6 + ripple, 0.6 - ripple, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + ripple, 0.6 - ripple, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_decaying_pair():
@@ -418,23 +419,23 @@ def test_settle_time_rejects_a_decaying_pair():
     v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
     fade = np.interp(t, [130e-9, 150e-9], [1.0, 0.6])
     with pytest.raises(MeasureError, match="final 20 ns: the swing decays"):
-        settle_time(t, 0.6 + fade * (v_p - 0.6), 0.6 + fade * (v_n - 0.6), 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + fade * (v_p - 0.6), 0.6 + fade * (v_n - 0.6), 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_late_enable():
     t = uneven_time(150e-9, step=4e-12)
     v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
     with pytest.raises(MeasureError, match="^enable at 1.3e-07 s leaves no final 2e-08 s"):
-        settle_time(t, v_p, v_n, 130e-9, min_swing=1.0)
+        settle_time(t, v_p, v_n, 130e-9, **STARTUP)
     with pytest.raises(MeasureError, match="^enable at 1.6e-07 s leaves no final 2e-08 s"):
-        settle_time(t, v_p, v_n, 160e-9, min_swing=1.0)
+        settle_time(t, v_p, v_n, 160e-9, **STARTUP)
 
 
 def test_settle_time_rejects_one_crossing():
     t = uneven_time(150e-9, step=4e-12)
     difference = np.clip((t - 50e-9) / 1e-9, -1.0, 1.0)
     with pytest.raises(MeasureError, match="^the output pair does not oscillate after enable$"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_burst_of_two_cycles():
@@ -443,7 +444,7 @@ def test_settle_time_rejects_a_burst_of_two_cycles():
     difference = np.where((t > 10e-9) & (t < 10e-9 + 1.5 / F_LO),
                           np.sin(2 * np.pi * F_LO * (t - 10e-9) + 0.1), -0.5)
     with pytest.raises(MeasureError, match="^the output pair in the final 20 ns: 0 whole cycles"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_step_inside_the_final_window():
@@ -454,24 +455,103 @@ def test_settle_time_rejects_a_step_inside_the_final_window():
     cycles = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(t))))
     difference = np.sin(2 * np.pi * cycles)
     with pytest.raises(MeasureError, match="^the output pair does not settle before the final"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_wandering_and_silent():
     t = uneven_time(150e-9, step=4e-12)
     difference = (1.0 + 0.5 * np.sin(2 * np.pi * t / 25e-9)) * np.sin(2 * np.pi * F_LO * t)
     with pytest.raises(MeasureError, match="final 20 ns: the swing decays"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
     # frequency wandering by 3 % at a steady amplitude
     difference = np.sin(2 * np.pi * F_LO * (t + 0.03 * 25e-9 / (2 * np.pi)
                                               * np.sin(2 * np.pi * t / 25e-9)))
     with pytest.raises(MeasureError, match="does not settle before the final window"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
     flat = np.full_like(t, 0.6)
     with pytest.raises(MeasureError, match="oscillate"):
-        settle_time(t, flat, flat, 5e-9, min_swing=1.0)
+        settle_time(t, flat, flat, 5e-9, **STARTUP)
+
+
+@pytest.mark.parametrize("tau", [30e-9, 35e-9, 40e-9, 45e-9, 50e-9, 60e-9])
+def test_settle_time_refuses_a_growing_final_window(tau):
+    # Before the growth limit these read 81.5, 87.2, 91.8 and 97.6 ns from
+    # 40 ns on, against true 90 % times of tau ln 10 (92.1 to 138.2 ns).
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, tau, 5e-9)
+    if tau >= 40e-9:
+        with pytest.raises(MeasureError, match="^the output pair in the final 20 ns: the swing still grows"):
+            settle_time(t, v_p, v_n, 5e-9, **STARTUP)
+        return
+
+    # The final amplitude is the mean over the last 20 ns, which still lies
+    # a share d short of the asymptote at its centre, so the 90 % mark is met
+    # tau ln(1 + 9 d) early: 2.9 ns of 69.1 at 30 ns and 6.1 ns of 80.6 at
+    # 35 ns, the slowest envelope under the limit. The figure is the start
+    # of a whole cycle, so one period is allowed beside that.
+    true = tau * np.log(10)
+    short = tau * np.log(1 + 9 * np.exp(-(140e-9 - 5e-9) / tau))
+    reading = settle_time(t, v_p, v_n, 5e-9, **STARTUP) * 1e-9
+    assert reading == pytest.approx(true - short, abs=1.0 / F_LO)
+    assert reading < true
+
+
+@pytest.mark.parametrize("growth", [0.008, 0.012])
+def test_growth_limit_sits_at_its_value(growth):
+    # the swing steps up by growth at 140 ns, halfway through the final window
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 2e-9, 2e-9)
+    scale = np.where(t > 140e-9, 1.0 + growth, 1.0)
+    v_p, v_n = 0.6 + scale * (v_p - 0.6), 0.6 + scale * (v_n - 0.6)
+    if growth > 0.01:
+        with pytest.raises(MeasureError, match="the swing still grows from 2000 to 2024 mV peak to peak"):
+            settle_time(t, v_p, v_n, 5e-9, **STARTUP)
+    else:
+        assert settle_time(t, v_p, v_n, 5e-9, **STARTUP) == pytest.approx(
+            2 * np.log(20), abs=1.5e9 / F_LO)
+
+
+def test_settle_time_refuses_a_glitch_in_the_final_window():
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
+    low = crossings(t, v_p, 0.6, "falling")[-10] + 0.25 / F_LO
+    message = "^the output pair in the final 20 ns: the cycle from 139.1 ns lasts 280.7 ps, -76 %"
+    with pytest.raises(MeasureError, match=message):
+        settle_time(t, spiked(t, v_p, low), v_n, 5e-9, **STARTUP)
+
+
+@pytest.mark.parametrize("dead", ["v_p", "v_n"])
+def test_settle_time_holds_each_output_to_its_floor(dead):
+    # The live output swings 1.2 V, so the pair passes its 1 V floor with
+    # the other output at mid-rail, as LO_N read 11.49 ns after a restart.
+    t = uneven_time(150e-9, step=4e-12)
+    live, _ = startup(t, 5e-9, 5e-9, 5e-9, amplitude=1.2)
+    outputs = {"flat": np.full_like(t, 0.6), "ripple": 0.6 + 1e-3 * np.sin(2 * np.pi * F_LO * t),
+               "weak": 0.6 + (live - 0.6) / 3}
+    messages = {"flat":   "no rising crossing of 0.6$",
+                "ripple": r"the smallest cycle swings 2(\.000)? mV peak to peak, below the floor of 500 mV$",
+                "weak":   "the smallest cycle swings 400 mV peak to peak, below the floor of 500 mV$"}
+    for kind, output in outputs.items():
+        pair = (live, 1.2 - output) if dead == "v_n" else (output, 1.2 - live)
+        with pytest.raises(MeasureError, match=f"^{dead} in the final 20 ns: {messages[kind]}"):
+            settle_time(t, *pair, 5e-9, **STARTUP)
+
+    # both outputs at 450 mV peak to peak pass a floor of 400 mV, and the
+    # frequency settles last, 1 % after 5 ns ln 20
+    small = startup(t, 5e-9, 5e-9, 5e-9, amplitude=0.45)
+    assert settle_time(t, *small, 5e-9, min_swing=0.8, min_output_swing=0.4) == pytest.approx(
+        5 * np.log(20), abs=1.5e9 / F_LO)
+
+
+def test_settle_time_needs_an_output_floor():
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
+    with pytest.raises(TypeError, match="min_output_swing"):
+        settle_time(t, v_p, v_n, 5e-9, min_swing=1.0)
+    with pytest.raises(MeasureError, match="^v_p in the final 20 ns: the swing floor must be positive"):
+        settle_time(t, v_p, v_n, 5e-9, min_swing=1.0, min_output_swing=0.0)
 
 
 # ============================================================================

@@ -647,7 +647,7 @@ def test_weak_lo_p_after_restart_fails(tmp_path):
     data = replace(restart_record(), "v(lo_p)",
                    lambda t, v: np.where(t > 185e-9, VDD / 2 + (v - VDD / 2) / 3, v))
     check_fails(run_in_process("restart", [data], tmp_path),
-                "v(lo_p) frequency: 290 to 330 ns: the smallest cycle swings 400 mV")
+                "second start: v_p in the final 20 ns: the smallest cycle swings 400 mV")
 
 
 # ============================================================================
