@@ -15,10 +15,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent))
 
-from test_measure import F_LO, square, uneven_time  # noqa: E402
+from test_measure import F_LO, notched, spiked, square, uneven_time  # noqa: E402
 from test_rawfile import raw_text, write_raw        # noqa: E402
 
 from llapso import post                             # noqa: E402
+from llapso.measure import crossings                # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD  = 1.2
@@ -373,6 +374,76 @@ def test_wandering_carrier_fails_the_settling_time(tmp_path):
 
 
 # ============================================================================
+# Glitches, slow start-ups and a dead LO_N
+# ============================================================================
+
+def in_low_half(data, name, after, share=0.5):
+    # a time inside the first low half-cycle of a vector after a given time
+    t = data["table"][:, 0]
+    v = data["table"][:, column(data, name)]
+    falling = crossings(t, v, VDD / 2, "falling")
+    rising = crossings(t, v, VDD / 2, "rising")
+    start = falling[falling > after][0]
+    return start + share * (rising[rising > start][0] - start)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("v(lo_p)", "v(lo_p) frequency: 110 to 150 ns: the cycle from"),
+    ("v(lo_n)", "v(lo_n) duty cycle: 110 to 150 ns: the cycle from")])
+def test_carrier_with_a_spike_fails(tmp_path, name, words):
+    data = carrier_record()
+    at = in_low_half(data, name, 130e-9)
+    replace(data, name, lambda t, v: spiked(t, v, at, high=VDD))
+    check_fails(run_in_process("carrier", [data], tmp_path), words, "from the median period of 1149 ps")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("v(lo_p)", "v(lo_p) frequency: 110 to 150 ns: the cycle from"),
+    ("v(lo_n)", "v(lo_n) duty cycle: 110 to 150 ns: the cycle from")])
+def test_carrier_with_a_notch_after_each_rising_edge_fails(tmp_path, name, words):
+    data = carrier_record()
+    delay = 5.05e-9 + (0.5 + 10e-12 * F_LO) / F_LO * (name == "v(lo_n)")
+    replace(data, name, lambda t, v: notched(t, v, delay=delay))
+    check_fails(run_in_process("carrier", [data], tmp_path), words, "% from the median period of")
+
+
+@pytest.mark.parametrize("tau", [30e-9, 35e-9, 40e-9, 45e-9, 50e-9, 60e-9])
+def test_carrier_refuses_a_start_up_still_growing(tmp_path, tau):
+    # From 40 ns on these read 81.6, 86.2, 90.8 and 97.7 ns before the
+    # growth limit, against 92.1 to 138.2 ns. The bounds are those of the
+    # settling time's own test: the mean over the final 20 ns lies a share d
+    # short of the asymptote, so the figure reads tau ln(1 + 9 d) early,
+    # within a period.
+    run = run_in_process("carrier", [carrier_record(tau=tau)], tmp_path)
+    if tau >= 40e-9:
+        check_fails(run, "settling time: the output pair in the final 20 ns: the swing still grows from")
+        return
+    true = tau * np.log(10)
+    short = tau * np.log(1 + 9 * np.exp(-(140e-9 - 5.05e-9) / tau))
+    settle = dict(parse(run))["settle_ns"] * 1e-9
+    assert settle == pytest.approx(true - short, abs=1.0 / F_LO)
+    assert settle < true
+
+
+def test_carrier_with_lo_n_at_mid_rail_fails(tmp_path, monkeypatch):
+    # LO_P swings 5 % beyond the rails, so the pair alone passes its floor
+    def record(dead):
+        data = replace(carrier_record(), "v(lo_p)", lambda t, v: VDD / 2 + 1.05 * (v - VDD / 2))
+        return replace(data, "v(lo_n)", lambda t, v: dead(t))
+
+    flat = record(lambda t: np.full_like(t, VDD / 2))
+    check_fails(run_in_process("carrier", [flat], tmp_path), "v(lo_n) duty cycle: no rising crossing of 0.6")
+
+    # the settling time holds LO_N to its floor by itself
+    monkeypatch.setattr(post, "duty_cycle", lambda *arguments, **keywords: 50.0)
+    check_fails(run_in_process("carrier", [flat], tmp_path),
+                "settling time: v_n in the final 20 ns: no rising crossing of 0.6")
+    check_fails(run_in_process("carrier", [record(ripple)], tmp_path),
+                "settling time: v_n in the final 20 ns: the smallest cycle swings",
+                "below the floor of 600 mV")
+
+
+# ============================================================================
 # Common failures
 # ============================================================================
 
@@ -505,6 +576,26 @@ def test_dead_segment_fails(tmp_path):
     check_fails(run_in_process("range", [data], tmp_path),
                 "segment at 40.5 ns, v(lo_p) frequency: ",
                 "the smallest cycle swings", "below the floor of 600 mV")
+
+
+def test_spike_in_one_segment_fails(tmp_path):
+    # one spike in the code 7, 0.3 V segment, which read 920.8 MHz against 850
+    data = segment_record(RANGE_SETTINGS)
+    at = in_low_half(data, "v(lo_p)", 70e-9)
+    replace(data, "v(lo_p)", lambda t, v: spiked(t, v, at, high=VDD))
+    check_fails(run_in_process("range", [data], tmp_path),
+                "segment at 40.5 ns, v(lo_p) frequency: 64.2 to 80 ns: the cycle from",
+                "from the median period of 1176 ps")
+
+
+def test_spike_in_one_overlap_segment_fails(tmp_path):
+    settings = [(4, 0.3, 850e6), (3, 0.9, 960e6), (3, 0.3, 900e6), (4, 0.9, 910e6)]
+    data = segment_record(settings)
+    at = in_low_half(data, "v(lo_p)", 150e-9, share=0.8)
+    replace(data, "v(lo_p)", lambda t, v: spiked(t, v, at, high=VDD))
+    check_fails(run_in_process("overlap", [data], tmp_path),
+                "segment at 120.5 ns, v(lo_p) frequency: 144.2 to 160 ns: the cycle from",
+                "from the median period of 1099 ps")
 
 
 def test_range_without_code_0_at_0p9_fails(tmp_path):
@@ -648,6 +739,34 @@ def test_weak_lo_p_after_restart_fails(tmp_path):
                    lambda t, v: np.where(t > 185e-9, VDD / 2 + (v - VDD / 2) / 3, v))
     check_fails(run_in_process("restart", [data], tmp_path),
                 "second start: v_p in the final 20 ns: the smallest cycle swings 400 mV")
+
+
+@pytest.mark.parametrize("name, label", [("v(lo_n)", "v_n"), ("v(lo_p)", "v_p")])
+def test_restart_with_one_output_at_mid_rail_fails(tmp_path, name, label):
+    # With LO_N at VDD / 2 after the second EN this read 11.49 ns and 870 MHz.
+    # The live output swings 5 % beyond the rails, as the real outputs do,
+    # so the pair alone passes its floor.
+    live = "v(lo_p)" if name == "v(lo_n)" else "v(lo_n)"
+
+    def record(dead):
+        data = replace(restart_record(), live, lambda t, v: VDD / 2 + 1.05 * (v - VDD / 2))
+        return replace(data, name, lambda t, v: np.where(t > 185e-9, dead(t), v))
+
+    check_fails(run_in_process("restart", [record(lambda t: np.full_like(t, VDD / 2))], tmp_path),
+                f"second start: {label} in the final 20 ns: no rising crossing of 0.6")
+    check_fails(run_in_process("restart", [record(ripple)], tmp_path),
+                f"second start: {label} in the final 20 ns: the smallest cycle swings 2",
+                "mV peak to peak, below the floor of 600 mV")
+
+
+def test_restart_with_a_spike_on_lo_n_fails(tmp_path):
+    # the spike stops short of LO_P, so the pair does not cross
+    data = restart_record()
+    at = in_low_half(data, "v(lo_n)", 320e-9)
+    replace(data, "v(lo_n)", lambda t, v: spiked(t, v, at, high=0.9 * VDD))
+    check_fails(run_in_process("restart", [data], tmp_path),
+                "second start: v_n in the final 20 ns: the cycle from 32",
+                "-75 % from the median period of 1149 ps")
 
 
 # ============================================================================
