@@ -10,8 +10,9 @@ from llapso.measure import (MIN_CYCLE_POINTS, MeasureError, average, check_cycle
                             cycle_swings, duty_cycle, frequency, overlap, phase_error,
                             range_extremes, segments, settle_time, swing)
 
-F_LO  = 870e6
-FLOOR = 0.6
+F_LO    = 870e6
+FLOOR   = 0.6
+STARTUP = {"min_swing": 1.0, "min_output_swing": 0.5}
 
 
 # ============================================================================
@@ -39,6 +40,21 @@ def square_wave(t, f=F_LO, duty=0.5, delay=0.0, high=1.2):
 
 def centred_wave(t, peak_to_peak, f=F_LO, mid=0.6):
     return mid + peak_to_peak * (square(t * f, 0.5) - 0.5)
+
+
+def pulse(t, at, width, edge=10e-12):
+    # one trapezoid of unit height, crossing one half at at and at + width
+    return (np.clip((t - at) / edge + 0.5, 0.0, 1.0)
+            - np.clip((t - at - width) / edge + 0.5, 0.0, 1.0))
+
+
+def spiked(t, v, at, width=80e-12, high=1.2):
+    return np.maximum(v, high * pulse(t, at, width))
+
+
+def notched(t, v, delay=0.0):
+    # a dip from 1.2 to 0.4 V, 0.06 to 0.14 periods after every rising edge
+    return v - 0.8 * square((t - delay) * F_LO - 0.06, 0.08)
 
 
 # ============================================================================
@@ -207,6 +223,61 @@ def test_coarse_record_is_refused():
         F_LO, rel=1e-3)
 
 
+def test_spike_in_one_low_half_cycle_is_refused():
+    # an 80 ps full-swing spike 0.75 periods into one cycle, which read 895.6 MHz
+    t = uneven_time(60e-9)
+    v = spiked(t, square_wave(t), 40.75 / F_LO)
+    message = (r"^20 to 60 ns: the cycle from 46.84 ns lasts 287.4 ps, -75 % from the median "
+               r"period of 1149 ps \(at most 20 %\)$")
+    with pytest.raises(MeasureError, match=message):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match=message):
+        duty_cycle(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+def test_notch_after_each_rising_edge_is_refused():
+    # read 1758.6 MHz, twice the carrier
+    t = uneven_time(60e-9)
+    v = notched(t, square_wave(t))
+    message = (r"^20 to 60 ns: the cycle from 35.79 ns lasts 994.3 ps, \+541 % from the median "
+               r"period of 155.2 ps")
+    with pytest.raises(MeasureError, match=message):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match=message):
+        duty_cycle(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+@pytest.mark.parametrize("first, second", [(0.75, 0.6), (0.6, 0.75)])
+def test_worst_cycle_is_named_in_both_orders(first, second):
+    # A spike at 0.75 of a period leaves a cycle 75 % short, one at 0.6 a
+    # cycle 60 % short, so the first is named wherever it lies.
+    t = uneven_time(60e-9)
+    v = spiked(t, spiked(t, square_wave(t), (30 + first) / F_LO), (40 + second) / F_LO)
+    worst = (30 + first if first > second else 40 + second) / F_LO
+    with pytest.raises(MeasureError, match=f"the cycle from {worst * 1e9:.4g} ns lasts 287.4 ps, -75 %"):
+        frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+
+
+@pytest.mark.parametrize("stretch", [1.15, 0.85, 1.25, 0.75])
+def test_period_tolerance_sits_at_its_value(stretch):
+    # The cycle from 40 periods lasts stretch periods, every other one period.
+    # Its edges straddle the change of rate, which moves them by about 0.3 ps.
+    t = uneven_time(60e-9)
+    times = np.array([0.0, 40.0, 40.0 + stretch, 60e-9 * F_LO]) / F_LO
+    phases = np.array([0.0, 40.0, 41.0, 41.0 + (60e-9 - times[2]) * F_LO])
+    v = 1.2 * square(np.interp(t, times, phases), 0.5)
+    if abs(stretch - 1.0) > 0.2:
+        message = rf"the cycle from 45.98 ns lasts \d+(\.\d)? ps, \{(stretch - 1) * 100:+.0f} % from"
+        with pytest.raises(MeasureError, match=message):
+            frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR)
+        return
+    rising = np.interp(np.arange(18, 52), phases, times)
+    rising = rising[(rising >= 20e-9) & (rising <= 60e-9)]
+    expected = (rising.size - 1) / (rising[-1] - rising[0])
+    assert frequency(t, v, 0.6, 20e-9, 60e-9, min_swing=FLOOR) == pytest.approx(expected, rel=2e-4)
+    assert abs(expected / F_LO - 1) == pytest.approx(0.15 / (rising.size - 1), rel=0.05)
+
+
 def test_check_cycles_returns_the_swings():
     t = uneven_time(20e-9)
     v = centred_wave(t, 0.8)
@@ -273,6 +344,20 @@ def test_phase_rejects_a_dead_output():
         phase_error(t, v_n, square_wave(t), F_LO, 20e-9, 60e-9, min_swing=FLOOR)
 
 
+@pytest.mark.parametrize("glitch", ["spike", "notch"])
+def test_phase_rejects_a_glitch_on_either_output(glitch):
+    t = uneven_time(60e-9)
+    v_p, v_n = square_wave(t), square_wave(t, delay=0.5 / F_LO)
+    if glitch == "spike":
+        broken = spiked(t, v_n, 40.25 / F_LO)
+    else:
+        broken = notched(t, v_n, delay=0.5 / F_LO)
+    with pytest.raises(MeasureError, match="^v_n: 20 to 60 ns: the cycle from"):
+        phase_error(t, v_p, broken, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
+    with pytest.raises(MeasureError, match="^v_p: 20 to 60 ns: the cycle from"):
+        phase_error(t, broken, v_p, F_LO, 20e-9, 60e-9, min_swing=FLOOR)
+
+
 def test_phase_rejects_an_output_at_twice_the_frequency():
     t = uneven_time(40e-9)
     with pytest.raises(MeasureError, match="^v_n has no fundamental at 8.7e"):
@@ -318,7 +403,7 @@ def test_settle_time(tau_amplitude, tau_frequency):
 
     # 90 % of the amplitude after tau ln 10, 1 % of the frequency after tau ln 20
     expected = max(tau_amplitude * np.log(10), tau_frequency * np.log(20)) * 1e9
-    assert settle_time(t, v_p, v_n, 5e-9, min_swing=1.0) == pytest.approx(expected, abs=1.0 / F_LO * 1e9 * 1.5)
+    assert settle_time(t, v_p, v_n, 5e-9, **STARTUP) == pytest.approx(expected, abs=1.0 / F_LO * 1e9 * 1.5)
 
 
 def test_settle_time_rejects_a_dead_pair():
@@ -326,7 +411,7 @@ def test_settle_time_rejects_a_dead_pair():
     t = uneven_time(150e-9, step=4e-12)
     ripple = 1e-3 * np.sin(2 * np.pi * F_LO * t)
     with pytest.raises(MeasureError, match="final 20 ns: the smallest cycle swings 4(\\.000)? mV"):
-        settle_time(t, 0.6 + ripple, 0.6 - ripple, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + ripple, 0.6 - ripple, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_decaying_pair():
@@ -334,23 +419,23 @@ def test_settle_time_rejects_a_decaying_pair():
     v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
     fade = np.interp(t, [130e-9, 150e-9], [1.0, 0.6])
     with pytest.raises(MeasureError, match="final 20 ns: the swing decays"):
-        settle_time(t, 0.6 + fade * (v_p - 0.6), 0.6 + fade * (v_n - 0.6), 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + fade * (v_p - 0.6), 0.6 + fade * (v_n - 0.6), 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_late_enable():
     t = uneven_time(150e-9, step=4e-12)
     v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
     with pytest.raises(MeasureError, match="^enable at 1.3e-07 s leaves no final 2e-08 s"):
-        settle_time(t, v_p, v_n, 130e-9, min_swing=1.0)
+        settle_time(t, v_p, v_n, 130e-9, **STARTUP)
     with pytest.raises(MeasureError, match="^enable at 1.6e-07 s leaves no final 2e-08 s"):
-        settle_time(t, v_p, v_n, 160e-9, min_swing=1.0)
+        settle_time(t, v_p, v_n, 160e-9, **STARTUP)
 
 
 def test_settle_time_rejects_one_crossing():
     t = uneven_time(150e-9, step=4e-12)
     difference = np.clip((t - 50e-9) / 1e-9, -1.0, 1.0)
     with pytest.raises(MeasureError, match="^the output pair does not oscillate after enable$"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_burst_of_two_cycles():
@@ -359,7 +444,7 @@ def test_settle_time_rejects_a_burst_of_two_cycles():
     difference = np.where((t > 10e-9) & (t < 10e-9 + 1.5 / F_LO),
                           np.sin(2 * np.pi * F_LO * (t - 10e-9) + 0.1), -0.5)
     with pytest.raises(MeasureError, match="^the output pair in the final 20 ns: 0 whole cycles"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_step_inside_the_final_window():
@@ -370,24 +455,103 @@ def test_settle_time_rejects_a_step_inside_the_final_window():
     cycles = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(t))))
     difference = np.sin(2 * np.pi * cycles)
     with pytest.raises(MeasureError, match="^the output pair does not settle before the final"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_wandering_and_silent():
     t = uneven_time(150e-9, step=4e-12)
     difference = (1.0 + 0.5 * np.sin(2 * np.pi * t / 25e-9)) * np.sin(2 * np.pi * F_LO * t)
     with pytest.raises(MeasureError, match="final 20 ns: the swing decays"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
     # frequency wandering by 3 % at a steady amplitude
     difference = np.sin(2 * np.pi * F_LO * (t + 0.03 * 25e-9 / (2 * np.pi)
                                               * np.sin(2 * np.pi * t / 25e-9)))
     with pytest.raises(MeasureError, match="does not settle before the final window"):
-        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, min_swing=1.0)
+        settle_time(t, 0.6 + difference / 2, 0.6 - difference / 2, 5e-9, **STARTUP)
 
     flat = np.full_like(t, 0.6)
     with pytest.raises(MeasureError, match="oscillate"):
-        settle_time(t, flat, flat, 5e-9, min_swing=1.0)
+        settle_time(t, flat, flat, 5e-9, **STARTUP)
+
+
+@pytest.mark.parametrize("tau", [30e-9, 35e-9, 40e-9, 45e-9, 50e-9, 60e-9])
+def test_settle_time_refuses_a_growing_final_window(tau):
+    # Before the growth limit these read 81.5, 87.2, 91.8 and 97.6 ns from
+    # 40 ns on, against true 90 % times of tau ln 10 (92.1 to 138.2 ns).
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, tau, 5e-9)
+    if tau >= 40e-9:
+        with pytest.raises(MeasureError, match="^the output pair in the final 20 ns: the swing still grows"):
+            settle_time(t, v_p, v_n, 5e-9, **STARTUP)
+        return
+
+    # The final amplitude is the mean over the last 20 ns, which still lies
+    # a share d short of the asymptote at its centre, so the 90 % mark is met
+    # tau ln(1 + 9 d) early: 2.9 ns of 69.1 at 30 ns and 6.1 ns of 80.6 at
+    # 35 ns, the slowest envelope under the limit. The figure is the start
+    # of a whole cycle, so one period is allowed beside that.
+    true = tau * np.log(10)
+    short = tau * np.log(1 + 9 * np.exp(-(140e-9 - 5e-9) / tau))
+    reading = settle_time(t, v_p, v_n, 5e-9, **STARTUP) * 1e-9
+    assert reading == pytest.approx(true - short, abs=1.0 / F_LO)
+    assert reading < true
+
+
+@pytest.mark.parametrize("growth", [0.008, 0.012])
+def test_growth_limit_sits_at_its_value(growth):
+    # the swing steps up by growth at 140 ns, halfway through the final window
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 2e-9, 2e-9)
+    scale = np.where(t > 140e-9, 1.0 + growth, 1.0)
+    v_p, v_n = 0.6 + scale * (v_p - 0.6), 0.6 + scale * (v_n - 0.6)
+    if growth > 0.01:
+        with pytest.raises(MeasureError, match="the swing still grows from 2000 to 2024 mV peak to peak"):
+            settle_time(t, v_p, v_n, 5e-9, **STARTUP)
+    else:
+        assert settle_time(t, v_p, v_n, 5e-9, **STARTUP) == pytest.approx(
+            2 * np.log(20), abs=1.5e9 / F_LO)
+
+
+def test_settle_time_refuses_a_glitch_in_the_final_window():
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
+    low = crossings(t, v_p, 0.6, "falling")[-10] + 0.25 / F_LO
+    message = "^the output pair in the final 20 ns: the cycle from 139.1 ns lasts 280.7 ps, -76 %"
+    with pytest.raises(MeasureError, match=message):
+        settle_time(t, spiked(t, v_p, low), v_n, 5e-9, **STARTUP)
+
+
+@pytest.mark.parametrize("dead", ["v_p", "v_n"])
+def test_settle_time_holds_each_output_to_its_floor(dead):
+    # The live output swings 1.2 V, so the pair passes its 1 V floor with
+    # the other output at mid-rail, as LO_N read 11.49 ns after a restart.
+    t = uneven_time(150e-9, step=4e-12)
+    live, _ = startup(t, 5e-9, 5e-9, 5e-9, amplitude=1.2)
+    outputs = {"flat": np.full_like(t, 0.6), "ripple": 0.6 + 1e-3 * np.sin(2 * np.pi * F_LO * t),
+               "weak": 0.6 + (live - 0.6) / 3}
+    messages = {"flat":   "no rising crossing of 0.6$",
+                "ripple": r"the smallest cycle swings 2(\.000)? mV peak to peak, below the floor of 500 mV$",
+                "weak":   "the smallest cycle swings 400 mV peak to peak, below the floor of 500 mV$"}
+    for kind, output in outputs.items():
+        pair = (live, 1.2 - output) if dead == "v_n" else (output, 1.2 - live)
+        with pytest.raises(MeasureError, match=f"^{dead} in the final 20 ns: {messages[kind]}"):
+            settle_time(t, *pair, 5e-9, **STARTUP)
+
+    # both outputs at 450 mV peak to peak pass a floor of 400 mV, and the
+    # frequency settles last, 1 % after 5 ns ln 20
+    small = startup(t, 5e-9, 5e-9, 5e-9, amplitude=0.45)
+    assert settle_time(t, *small, 5e-9, min_swing=0.8, min_output_swing=0.4) == pytest.approx(
+        5 * np.log(20), abs=1.5e9 / F_LO)
+
+
+def test_settle_time_needs_an_output_floor():
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
+    with pytest.raises(TypeError, match="min_output_swing"):
+        settle_time(t, v_p, v_n, 5e-9, min_swing=1.0)
+    with pytest.raises(MeasureError, match="^v_p in the final 20 ns: the swing floor must be positive"):
+        settle_time(t, v_p, v_n, 5e-9, min_swing=1.0, min_output_swing=0.0)
 
 
 # ============================================================================
