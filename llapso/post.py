@@ -29,6 +29,7 @@ class PostError(Exception):
 # ============================================================================
 
 CARRIER_WINDOW     = 40e-9
+SEGMENT_WINDOW     = 15e-9
 POWERDOWN_WINDOW   = 30e-9
 SETTLE_FRACTION    = 0.6
 VCNT_ENDS          = (0.3, 0.9)
@@ -200,8 +201,15 @@ def _segment_frequencies(plot: Plot) -> dict[tuple[int, float], float]:
         key = (code, nearest)
         if key in table:
             raise PostError(f"{where}: code {code} at Vcnt {nearest} V is set twice")
+
+        # Each setting is read over the end of its segment only, so the range
+        # and overlap decks must hold it long enough to settle before that
+        # window.
+        if segment.stop - segment.start < 1.5 * SEGMENT_WINDOW:
+            raise PostError(f"{where}: segment of {(segment.stop - segment.start) * 1e9:.1f} ns "
+                            f"leaves no time to settle before its {SEGMENT_WINDOW * 1e9:g} ns window")
         with _about(f"{where}, v(lo_p) frequency"):
-            table[key] = frequency(t, plot["v(lo_p)"], vdd / 2.0, segment.settled,
+            table[key] = frequency(t, plot["v(lo_p)"], vdd / 2.0, segment.stop - SEGMENT_WINDOW,
                                    segment.stop, min_swing=OUTPUT_FLOOR * vdd)
     return table
 

@@ -89,10 +89,10 @@ def carrier_record(f=F_LO, skew=10e-12, tau=5e-9, drop=(), wander=0.0):
     return record(t, {name: vector for name, vector in vectors.items() if name not in drop})
 
 
-def segment_record(settings):
-    # settings: (code, vcnt, f) for each 40 ns segment, with 0.5 ns ramps
-    t = uneven_time(40e-9 * len(settings), step=4e-12)
-    edges = 40e-9 * np.arange(len(settings) + 1)
+def segment_record(settings, length=40e-9):
+    # settings: (code, vcnt, f) for each segment, with 0.5 ns ramps
+    t = uneven_time(length * len(settings), step=4e-12)
+    edges = length * np.arange(len(settings) + 1)
 
     def pwl(levels):
         times, values = [0.0], [levels[0]]
@@ -584,8 +584,22 @@ def test_spike_in_one_segment_fails(tmp_path):
     at = in_low_half(data, "v(lo_p)", 70e-9)
     replace(data, "v(lo_p)", lambda t, v: spiked(t, v, at, high=VDD))
     check_fails(run_in_process("range", [data], tmp_path),
-                "segment at 40.5 ns, v(lo_p) frequency: 64.2 to 80 ns: the cycle from",
+                "segment at 40.5 ns, v(lo_p) frequency: 65 to 80 ns: the cycle from",
                 "from the median period of 1176 ps")
+
+
+def test_segment_read_over_its_last_15_ns_only(tmp_path):
+    # code 7 at 0.3 V runs 5 % fast for its first 40 ns, as while settling
+    settings = [RANGE_SETTINGS[0], (7, 0.3, 892.5e6), (7, 0.3, 850e6)] + RANGE_SETTINGS[2:]
+    figures = dict(parse(run_in_process("range", [segment_record(settings)], tmp_path)))
+    assert figures["f_code7_vcnt0p3_mhz"] == pytest.approx(850.0, abs=0.02)
+    assert figures["f_low_mhz"] == pytest.approx(830.0, abs=0.02)
+
+
+def test_segment_shorter_than_its_window_and_settling_fails(tmp_path):
+    data = segment_record(RANGE_SETTINGS, length=20e-9)
+    check_fails(run_in_process("range", [data], tmp_path),
+                "segment at 0.0 ns: segment of 20.0 ns leaves no time to settle before its 15 ns window")
 
 
 def test_spike_in_one_overlap_segment_fails(tmp_path):
@@ -594,7 +608,7 @@ def test_spike_in_one_overlap_segment_fails(tmp_path):
     at = in_low_half(data, "v(lo_p)", 150e-9, share=0.8)
     replace(data, "v(lo_p)", lambda t, v: spiked(t, v, at, high=VDD))
     check_fails(run_in_process("overlap", [data], tmp_path),
-                "segment at 120.5 ns, v(lo_p) frequency: 144.2 to 160 ns: the cycle from",
+                "segment at 120.5 ns, v(lo_p) frequency: 145 to 160 ns: the cycle from",
                 "from the median period of 1099 ps")
 
 
