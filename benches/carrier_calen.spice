@@ -27,8 +27,8 @@ btrim2  trim2_set 0 v = (1 - {slow}) * {vdd}
 alterparam cal_on = 1
 reset
 save v(en) v(lo_p) v(lo_n) v(vdd) i(vsup) v(cal_en)
-tran 10p 150n 0 10p
+tran 10p 100n 0 10p
 write carrier_calen.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
-meas tran cal_en_v avg v(cal_en) from=100n to=150n
+meas tran cal_en_v avg v(cal_en) from=60n to=100n
 .endc
 .end

@@ -19,10 +19,10 @@ vtrim2  trim2_set 0 {vdd}
 save v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
 set appendwrite
 option temp=0
-tran 10p 120n 0 10p
+tran 10p 100n 0 10p
 write tempco.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
 option temp=70
-tran 10p 120n 0 10p
+tran 10p 100n 0 10p
 write tempco.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
 .endc
 .end
