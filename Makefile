@@ -17,7 +17,7 @@ XSCHEM       := xschem --rcfile $(CURDIR)/xschem/xschemrc -n -s -q -x --tcl 'set
 .PHONY: all schematics netlists venv test carrier signoff check stage-op plots results layout layout-png kit-rules clean \
         model model-fit budget
 
-all: netlists
+all: netlists venv layout model
 
 # ============================================================================
 # Schematics and netlists

@@ -190,9 +190,11 @@ released before its NMOS bias existed.
 Fix: in sleep each stage input is held at the rail opposite its own output
 (INA at VDD, INB at VSS) with the transmission gates off, so both series
 capacitors start from 0 V. A ratioed inverter on NBIAS in the bias block
-holds the kick and the transmission gates off until NBIAS reaches about
-97 % of its level (2.8 to 4.5 ns after EN on the schematic). The stage
-nodes now stay within 0.02 V of the rails after EN (stage_excursion row).
+holds the kick and the transmission gates off until NBIAS is nearly up.
+On the extracted core at ss_cold, code 7 and VCNT 0.9 V it releases at
+88 % of NBIAS's settled level, and the VCNT share of NBIAS arrives 3 to
+5 ns later (design review record, section 8). The stage nodes now stay
+within 0.02 V of the rails after EN (stage_excursion row).
 
 9. Coverage of the band short of the target with wiring included
 ================================================================

@@ -32,9 +32,9 @@ MOS = {
     "XMH":   ("pmos", 10.0, 0.13, 4),     # each half of the 20 um header
 }
 
-# Room is kept for the sizes that the frequency centring may still move: XMN
-# up to 8 um in 4 fingers, the TG up to 1.0 and 2.0 um. Both stay 2 um per
-# finger or less, so only the XMN column needs more than it draws.
+# Room is kept for the TG up to 1.0 and 2.0 um, which stays inside its one
+# finger's column. XMN fills its column of 4 fingers at 8 um, so ROOM_FINGERS
+# only holds that column's width if XMN is ever drawn narrower.
 ROOM_FINGERS = {"XMN": 4}
 
 # name   w     l      (cap_cmim, top plate first in the netlist)
@@ -96,8 +96,9 @@ KICK_GATES = {
 
 # Lower left corners of the capacitor Metal5 plates. CN is below the gap and C
 # above it, C2 stands over C0, and C1 is at the outer end. Plates of different
-# nets stand 1.35 um or more apart, because at the minimum space their side
-# walls add about 0.2 fF per um. TopMetal1 couples over the whole 8 um
+# nets stand 0.75 um (C beside C2), 1.1 um (C over CN), 1.35 um (C2 over C0)
+# and 1.5 um (C0 beside C1) apart, well clear of the minimum space, where
+# their side walls would add about 0.2 fF per um. TopMetal1 couples over the whole 8 um
 # side-wall reach of the extraction, so no top plate of the trim bank faces
 # CN's within it, and the two CN face each other across more than that.
 CAP_AT = {

@@ -32,7 +32,7 @@ PARAMETERS = [
     ("Duty cycle",                 "each output into the mixer load",                ["duty", "inband_duty", "calen_duty"], "%", EXTRACTED),
     ("Swing at the mixer gates",   "peak to peak, share of VDD",                     ["carrier_swing", "inband_swing"], "%", EXTRACTED),
     ("Stage nodes beyond the rails", "after EN",                                     ["stage_excursion"],    "V",      EXTRACTED),
-    ("Supply current",             "oscillating, 1.2 V, 27 C, tt",                   ["supply_current"],     "mA",     EXTRACTED),
+    ("Supply current",             "oscillating, 1.2 V, 27 C, tt, with the 80 uA IBIAS reference drawn from VDD", ["supply_current"], "mA", EXTRACTED),
     ("Power-down current",         "ff, 1.32 V, 70 C, before and after a burst",     ["powerdown_current", "sleep_after_burst"], "uA", EXTRACTED),
     ("Start-up loop gain",         "codes 0 and 7, VCNT 0.3 and 0.9 V",              ["loop_gain"],          "",       "stage copies"),
     ("Phase noise",                "1 MHz offset, in-band setting",                  ["phase_noise"],        "dBc/Hz", "extracted, estimate"),
