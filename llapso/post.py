@@ -44,6 +44,9 @@ LINE_WINDOW_ENDS   = (92e-9, 118e-9, 141e-9, 164e-9)
 STAGE_OP_ORDER     = ((0, 0.3), (7, 0.3), (0, 0.9), (7, 0.9))
 STAGE_NODES        = ("v(xdut.xcore.ina)", "v(xdut.xcore.inb)", "v(xdut.xa)", "v(xdut.xb)")
 CONTROLS           = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
+SHORT_SLEEPS       = (2e-9, 5e-9)
+SLEEP_TOLERANCE    = 0.25e-9
+BUFFER_NODES       = ("v(xdut.xbuf.ia)", "v(xdut.xbuf.ib)")
 
 # Swing floors, peak to peak in every cycle, as shares of VDD. LO_P and LO_N
 # are rail-to-rail buffer outputs that the swing rows hold to 90 %, so half
@@ -435,6 +438,52 @@ def stage_op_figures(plots: list[Plot]) -> list[tuple[str, float]]:
     return results + [("loop_gain_min", min(gains))]
 
 
+def short_sleep_figures(plots: list[Plot]) -> list[tuple[str, float]]:
+    (plot,) = _transient_plots(plots, 1)
+    t = plot["time"]
+    lo_p, lo_n = plot["v(lo_p)"], plot["v(lo_n)"]
+    start, stop = _final_window(plot, CARRIER_WINDOW)
+    vdd = _supply(plot, start, stop)
+
+    # one burst, then a short sleep and a burst for each sleep
+    sequence = f"v(en) must rise, then fall and rise again {len(SHORT_SLEEPS)} times"
+    try:
+        rising = crossings(t, plot["v(en)"], vdd / 2.0, "rising")
+        falling = crossings(t, plot["v(en)"], vdd / 2.0, "falling")
+    except MeasureError:
+        raise PostError(sequence) from None
+    if rising.size != len(SHORT_SLEEPS) + 1 or falling.size != len(SHORT_SLEEPS):
+        raise PostError(sequence)
+    edges = np.empty(rising.size + falling.size)
+    edges[0::2], edges[1::2] = rising, falling
+    if np.any(np.diff(edges) <= 0):
+        raise PostError(sequence)
+
+    first = float(falling[0])
+    with _about("first burst, v(lo_p) frequency"):
+        f = frequency(t, lo_p, vdd / 2.0, first - CARRIER_WINDOW / 2.0, first,
+                      min_swing=OUTPUT_FLOOR * vdd)
+    figures = [("freq_first_mhz", f / 1e6)]
+
+    for index, expected in enumerate(SHORT_SLEEPS):
+        asleep, awake = float(falling[index]), float(rising[index + 1])
+        end = float(falling[index + 1]) if index + 1 < falling.size else float(t[-1])
+        label = f"sleep{expected * 1e9:g}"
+        if abs(awake - asleep - expected) > SLEEP_TOLERANCE:
+            raise PostError(f"sleep {index + 1} lasts {(awake - asleep) * 1e9:.3g} ns, "
+                            f"{expected * 1e9:g} ns expected")
+
+        burst = (t >= awake - 1e-9) & (t <= end)
+        with _about(f"start after {expected * 1e9:g} ns of sleep"):
+            settle = settle_time(t[burst], lo_p[burst], lo_n[burst], awake,
+                                 min_swing=PAIR_FLOOR * vdd)
+        with _about(f"buffer inputs from {expected * 1e9:g} ns of sleep on"):
+            excursion = rail_excursion(t, [plot[name] for name in BUFFER_NODES], plot["v(vdd)"],
+                                       asleep, end)
+        figures += [(f"settle_{label}_ns", settle), (f"buffer_excursion_{label}_v", excursion)]
+    return figures
+
+
 # benches whose .noise runs list device parts, some of them twice
 REPEATED_NAMES = {"noise"}
 
@@ -446,6 +495,7 @@ BENCHES = {
     "startup_code0": carrier_figures,
     "stage_op":  stage_op_figures,
     "restart":   restart_figures,
+    "short_sleep": short_sleep_figures,
     "noise":     noise_figures,
     "range":     range_figures,
     "overlap":   overlap_figures,

@@ -41,8 +41,7 @@ at twice the bias current} -620 -20 0 0 0.25 0.25 {}
 T {an eighth of the
 stage devices} -280 400 0 0 0.25 0.25 {}
 T {24 TG PMOS in parallel} 130 -130 0 0 0.25 0.25 {}
-T {0.8 to 2.3 uA pull-up,
-holds the kick in sleep} 530 -400 0 0 0.25 0.25 {}
+T {0.8 to 2.3 uA pull-up} 530 -400 0 0 0.25 0.25 {}
 T {a quarter of the bias
 diode, 8 times the pull-up} 530 360 0 0 0.25 0.25 {}
 N -2200 -600 1100 -600 {lab=VDD}
@@ -179,6 +178,11 @@ N 500 480 500 600 {lab=VSS}
 N 500 450 510 450 {lab=VSS}
 N 510 450 510 600 {lab=VSS}
 N 500 0 640 0 {lab=DETECT}
+N 600 -170 600 0 {lab=DETECT}
+N 600 -230 600 -250 {lab=VDD}
+N 600 -250 610 -250 {lab=VDD}
+N 600 -200 610 -200 {lab=VDD}
+N 610 -200 610 -250 {lab=VDD}
 N 660 -150 640 -150 {lab=DETECT}
 N 640 -150 640 150 {lab=DETECT}
 N 640 150 660 150 {lab=DETECT}
@@ -238,6 +242,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 80 300 0 0 {name=MNGP w=4u l=0.13u ng=2 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -450 0 0 {name=MGPOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 450 0 0 {name=MKDN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -450 0 0 {name=MKDP w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MKDE w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 150 0 0 {name=MKIN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -150 0 0 {name=MKIP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 150 0 0 {name=MKON w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -280,3 +285,5 @@ C {devices/lab_pin.sym} 460 -450 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 460 450 0 0 {name=l35 lab=NBIAS}
 C {devices/lab_wire.sym} 500 200 0 1 {name=l36 lab=DETECT}
 C {devices/lab_wire.sym} 780 0 0 1 {name=l37 lab=KICK_N}
+C {devices/lab_pin.sym} 560 -200 0 0 {name=l38 lab=EN}
+C {devices/lab_pin.sym} 610 -250 0 1 {name=l39 lab=VDD}
