@@ -30,7 +30,7 @@ schematics: xschem/llapso_trim.sch
 xschem/llapso_trim.sch: xschem/llapso_trim.py
 	$(PYTHON) xschem/llapso_trim.py
 
-netlists: $(NETLISTS) build/spice/llapso_stage_est.spice
+netlists: $(NETLISTS)
 
 # xschem writes a cell with every cell below it; the top level keeps only
 # its own subcircuit, because signoff supplies the listed cells
@@ -38,10 +38,6 @@ build/spice/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 	@mkdir -p build/spice build/xschem "$$HOME/.xschem"
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	$(PYTHON) tools/netlist_cell.py build/xschem/$*.spice $* $(if $(filter llapso,$*),--top-only) -o $@
-
-# stage copies with the wiring estimate, for the broken-loop bench
-build/spice/llapso_stage_est.spice: build/spice/llapso_stage.spice tools/stage_estimate.py
-	$(PYTHON) tools/stage_estimate.py $< -o $@
 
 # ============================================================================
 # Python and tests
@@ -145,7 +141,7 @@ plots: venv
 results: venv
 	$(VENV)/bin/python tools/results_table.py build/signoff/llapso/spec/values.csv \
 	  --netlist "extracted core" \
-	  --netlist-of "stage_op=stage copies, wiring estimate" \
+	  --netlist-of "stage_op=stage copies, extracted loads" \
 	  --netlist-of "model=model against extracted core" \
 	  --netlist-of "cal=RTL around the fitted model" --netlist-of "cal_reset=RTL" \
 	  --netlist-of "cal_flow=routed netlist" \

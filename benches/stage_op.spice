@@ -5,7 +5,8 @@ llapso stage_op: stage operating point and broken-loop gain, Vcnt 0.3 and 0.9 V
 .include build/spice/llapso.spice
 .include benches/mixer_load.spice
 .include benches/fixture.spice
-.include build/spice/llapso_stage_est.spice
+* the stage pair with the extracted core's loads, written by the bench command
+.include stage_loads.spice
 
 * settings, EN held high
 ven     en_edge 0 {vdd}
@@ -22,17 +23,16 @@ btrim2  trim2_set 0 v = v(vlogic) * v(code_bit)
 
 * A copy of the core, cut at stage A's input. Stage A is driven from an AC
 * source through 1 F, which leaves its DC level to its own TG; stage B's C
-* ends on a copy of stage A and B, so the cut node carries its real load.
-* The copies are schematic stages with the wiring estimate, because the
-* drawn core cannot be cut; every figure below is read from them.
+* ends on a second copy of the pair, so the cut node carries its real load.
+* Each pair is a schematic stage A and B with the extracted core's wiring
+* capacitance, because the drawn core cannot be cut; every figure below is
+* read from the first pair.
 xmlgout lg_ibias_m ref_d vdd vdd sg13_lv_pmos w=16u l=1u ng=8
 xmlgsw  lg_ibias en_n lg_ibias_m vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xlgbias vdd 0 en vcnt lg_ibias lg_nbias lg_vgn lg_vgp lg_kick lg_kickn llapso_bias
 xmlghd  lg_vddc en_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-xlga    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ina lg_xa lg_inb llapso_stage_est
-xlgb    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inb lg_xb lg_ret llapso_stage_est
-xlgac   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ret lg_xac lg_inbc llapso_stage_est
-xlgbc   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_inbc lg_xbc lg_ina llapso_stage_est
+xlgp    vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ina lg_xa lg_inb lg_xb lg_ret llapso_pair_loop
+xlgpc   vdd lg_vddc 0 lg_nbias lg_vgn lg_vgp trim0 trim1 trim2 lg_ret lg_xac lg_inbc lg_xbc lg_ina llapso_pair_loop
 vlgac   lg_src 0 dc 0 ac 1
 clgac   lg_src lg_ina 1
 
@@ -67,18 +67,18 @@ foreach vcnt 0.3 0.9
   op
 
   * starving NMOS of stages A and B
-  let headroom_a = v(lg_xa) - @n.xlga.xmn.nsg13_lv_nmos[vdss]
-  let headroom_b = v(lg_xb) - @n.xlgb.xmn.nsg13_lv_nmos[vdss]
+  let headroom_a = v(lg_xa) - @n.xlgp.xsta.xmn.nsg13_lv_nmos[vdss]
+  let headroom_b = v(lg_xb) - @n.xlgp.xstb.xmn.nsg13_lv_nmos[vdss]
 
   * gain stages
-  let r_a = 1 / (@n.xlga.xrn.nsg13_lv_nmos[gds] + @n.xlga.xrp.nsg13_lv_pmos[gds])
-  let r_b = 1 / (@n.xlgb.xrn.nsg13_lv_nmos[gds] + @n.xlgb.xrp.nsg13_lv_pmos[gds])
-  let gm_a = @n.xlga.xmn.nsg13_lv_nmos[gm] + @n.xlga.xmp.nsg13_lv_pmos[gm]
-  let gm_b = @n.xlgb.xmn.nsg13_lv_nmos[gm] + @n.xlgb.xmp.nsg13_lv_pmos[gm]
+  let r_a = 1 / (@n.xlgp.xsta.xrn.nsg13_lv_nmos[gds] + @n.xlgp.xsta.xrp.nsg13_lv_pmos[gds])
+  let r_b = 1 / (@n.xlgp.xstb.xrn.nsg13_lv_nmos[gds] + @n.xlgp.xstb.xrp.nsg13_lv_pmos[gds])
+  let gm_a = @n.xlgp.xsta.xmn.nsg13_lv_nmos[gm] + @n.xlgp.xsta.xmp.nsg13_lv_pmos[gm]
+  let gm_b = @n.xlgp.xstb.xmn.nsg13_lv_nmos[gm] + @n.xlgp.xstb.xmp.nsg13_lv_pmos[gm]
   let gmr_a = gm_a * r_a
   let gmr_b = gm_b * r_b
   let r_tg_kohm = r_a / 1000
-  let stage_ua = @n.xlga.xmn.nsg13_lv_nmos[ids] * 1e6
+  let stage_ua = @n.xlgp.xsta.xmn.nsg13_lv_nmos[ids] * 1e6
   let bias_ua = @n.xlgbias.xmd.nsg13_lv_nmos[ids] * 1e6
   let trip_v = v(lg_xa)
   let nbias_v = v(lg_nbias)
@@ -121,7 +121,7 @@ foreach vcnt 0.3 0.9
 
     * trim bit 0 switch of stage A, on at code 7
     if $bit = 1
-      let r_sw0 = 1e-3 / (@n.xlga.xtrim.xs0n.nsg13_lv_nmos[gds] + @n.xlga.xtrim.xs0p.nsg13_lv_pmos[gds])
+      let r_sw0 = 1e-3 / (@n.xlgp.xsta.xtrim.xs0n.nsg13_lv_nmos[gds] + @n.xlgp.xsta.xtrim.xs0p.nsg13_lv_pmos[gds])
       if $vcnt = 0.3
         echo "r_sw0_kohm_v03 = $&r_sw0"
       else

@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import netlist_cell    # noqa: E402
 import characteristics  # noqa: E402
 import results_table   # noqa: E402
-import stage_estimate  # noqa: E402
 import stage_op_table  # noqa: E402
 
 
@@ -209,43 +208,6 @@ def test_results_table_rejects_a_garbled_value(tmp_path):
     limits, csv, readme = write(tmp_path, VALUES.replace("50.2", "fifty"))
     assert results_table.main([str(csv), "--limits", str(limits), "--readme", str(readme),
                                "--run", "a run"]) == 1
-
-
-# ============================================================================
-# stage_estimate
-# ============================================================================
-
-STAGE = """* llapso_stage
-.subckt llapso_stage VDD VDDC VSS NBIAS VGN VGP TRIM0 TRIM1 TRIM2 IN OUT NEXT
-XMP OUT IN VDDC VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XC OUT NEXT cap_cmim w=6.1u l=6.1u
-XTRIM VDD VSS TRIM0 TRIM1 TRIM2 OUT NEXT llapso_trim
-XWOUT OUT VSS cparasitic C=3f
-.ends llapso_stage
-
-.subckt llapso_trim VDD VSS TRIM0 TRIM1 TRIM2 A B
-XC0 B M0 cap_cmim w=3.7u l=3.7u
-.ends llapso_trim
-"""
-
-
-def test_estimate_renames_and_adds_the_loads():
-    lines = stage_estimate.estimate(STAGE).splitlines()
-    assert lines[0].split()[:2] == [".subckt", "llapso_stage_est"]
-    assert "XTRIM VDD VSS TRIM0 TRIM1 TRIM2 OUT NEXT llapso_trim_est" in lines
-    assert not any("XWOUT" in line for line in lines)
-    loads = {line.split()[1]: line.split()[-1] for line in lines if line.startswith("XEST")}
-    assert loads == {"IN": "c=3f", "OUT": "c=3f", "GN": "c=1f",
-                     "M0": "c=0.5f", "M1": "c=0.5f", "M2": "c=0.5f"}
-    ends = [line for line in lines if line.startswith(".ends")]
-    assert ends == [".ends llapso_stage_est", ".ends llapso_trim_est"]
-    first_end = lines.index(".ends llapso_stage_est")
-    assert lines.index("XESTGN GN VSS cparasitic c=1f") < first_end
-
-
-def test_estimate_needs_both_subcircuits():
-    with pytest.raises(ValueError, match="llapso_trim"):
-        stage_estimate.estimate(STAGE.split(".subckt llapso_trim")[0])
 
 
 # ============================================================================
