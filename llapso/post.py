@@ -487,7 +487,7 @@ def short_sleep_figures(plots: list[Plot]) -> list[tuple[str, float]]:
         burst = (t >= awake - 1e-9) & (t <= end)
         with _about(f"start after {expected * 1e9:g} ns of sleep"):
             settle = settle_time(t[burst], lo_p[burst], lo_n[burst], awake,
-                                 min_swing=PAIR_FLOOR * vdd)
+                                 min_swing=PAIR_FLOOR * vdd, min_output_swing=OUTPUT_FLOOR * vdd)
         with _about(f"buffer inputs from {expected * 1e9:g} ns of sleep on"):
             excursion = rail_excursion(t, [plot[name] for name in BUFFER_NODES], plot["v(vdd)"],
                                        asleep, end)
