@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_tools.py: netlist trimming and the generated doc tables
 # ----------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import netlist_cell    # noqa: E402
 import characteristics  # noqa: E402
 import results_table   # noqa: E402
+import run_times       # noqa: E402
 import stage_op_table  # noqa: E402
 
 
@@ -242,3 +244,75 @@ def test_characteristics_without_a_row_fail(tmp_path, capsys):
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("tempco,")) + "\n")
     assert characteristics.main([str(path), "--out", str(tmp_path / "table"), "--run", "x"]) == 1
     assert "no value of tempco in the run" in capsys.readouterr().err
+
+
+# ============================================================================
+# run_times
+# ============================================================================
+
+def run_folder(folder, start, end, name="run.log"):
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice\n")
+    (folder / name).write_text("done\n")
+    os.utime(folder / "run.log.cmd", (start, start))
+    os.utime(folder / name, (end, end))
+
+
+def fault_folder(folder, build_start, build_end):
+    folder.mkdir(parents=True)
+    for name, at in (("build.log.cmd", build_start), ("build.log", build_end),
+                     ("run.log.cmd", build_end), ("run.log", build_end + 500)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (at, at))
+
+
+def test_run_times_sums_each_bench_and_fault(tmp_path):
+    top = tmp_path / "llapso"
+    run_folder(top / "spec" / "carrier" / "tt", 1000, 1050)
+    run_folder(top / "spec" / "carrier" / "tt_sample_1", 1000, 1030)
+    run_folder(top / "spec" / "overlap" / "tt_pair_0", 2000, 2090, "overlap.raw")
+    fault_folder(top / "faults" / "tg_off", 3000, 3012)
+    run_folder(top / "faults" / "tg_off" / "run" / "spec" / "carrier" / "tt", 3012, 3060)
+
+    totals = run_times.times(top)
+    assert totals == {"carrier": [2, 80.0], "overlap": [1, 90.0], "fault tg_off": [1, 60.0]}
+
+    block = run_times.table([("llapso", totals)], "the run")
+    rows = [line for line in block.splitlines() if line.startswith("| llapso")]
+    assert rows[0] == "| llapso | overlap | 1 | 1.5 | 39 % |"
+    assert rows[-1] == "| llapso | fault tg_off | 1 | 1.0 | 26 % |"
+    assert "| all | | 4 | 3.8 | 100 % |" in block
+
+
+def test_run_times_refuses_a_missing_or_empty_folder(tmp_path):
+    with pytest.raises(run_times.TimesError, match="is not a folder"):
+        run_times.times(tmp_path / "absent")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(run_times.TimesError, match="holds no run"):
+        run_times.times(tmp_path / "empty")
+
+
+def test_run_times_refuses_a_run_that_ends_before_it_starts(tmp_path):
+    run_folder(tmp_path / "spec" / "carrier" / "tt", 1000, 900)
+    with pytest.raises(run_times.TimesError, match="older than run.log.cmd"):
+        run_times.times(tmp_path)
+    (tmp_path / "spec" / "carrier" / "tt" / "run.log").unlink()
+    with pytest.raises(run_times.TimesError, match="holds no file but run.log.cmd"):
+        run_times.times(tmp_path)
+
+
+def test_run_times_refuses_a_stray_run_folder(tmp_path):
+    run_folder(tmp_path / "cells" / "llapso_core", 1000, 1010)
+    with pytest.raises(run_times.TimesError, match="outside spec/BENCH/RUN"):
+        run_times.times(tmp_path)
+
+
+def test_run_times_needs_one_pair_of_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# llapso\n")
+    run_folder(tmp_path / "llapso" / "spec" / "carrier" / "tt", 1000, 1060)
+    assert run_times.main([str(tmp_path / "llapso"), "--readme", str(readme), "--run", "x"]) == 1
+    readme.write_text(f"# llapso\n{run_times.BEGIN}\nold\n{run_times.END}\ntail\n")
+    assert run_times.main([str(tmp_path / "llapso"), "--readme", str(readme), "--run", "x"]) == 0
+    text = readme.read_text()
+    assert "old" not in text and "| llapso | carrier | 1 | 1.0 | 100 % |" in text and text.endswith("tail\n")
