@@ -14,7 +14,7 @@ SYMBOLS      := $(CELLS:%=xschem/%.sym)
 NETLISTS     := $(CELLS:%=build/spice/%.spice)
 XSCHEM       := xschem --rcfile $(CURDIR)/xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlists venv test carrier signoff check stage-op plots results layout layout-png kit-rules clean \
+.PHONY: all schematics netlists venv test carrier signoff check stage-op plots results run-times layout layout-png kit-rules clean \
         model model-fit budget
 
 all: netlists venv layout model
@@ -148,6 +148,12 @@ results: venv
 	  --run "\`signoff run signoff/llapso.toml\` ($$(date -r build/signoff/llapso/report.json +%F))"
 	$(VENV)/bin/python tools/characteristics.py build/signoff/llapso/spec/values.csv \
 	  --run "signoff run signoff/llapso.toml ($$(date -r build/signoff/llapso/report.json +%F))"
+
+# README table of run time per bench, from the last signoff run of each
+# configuration
+run-times: venv
+	$(VENV)/bin/python tools/run_times.py build/signoff/llapso build/signoff/core \
+	  --run "\`signoff run\` of signoff/llapso.toml and signoff/core.toml ($$(date -r build/signoff/llapso/report.json +%F))"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

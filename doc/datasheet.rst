@@ -155,6 +155,12 @@ the transmission gates on, all from the same two lines (KICK and KICK_N).
 The loop therefore starts from the same antiphase kick each time, with its
 NMOS bias already in place.
 
+On EN falling, a PMOS gated by EN raises the detector's output at once, so
+KICK follows EN within 0.5 ns and even a short sleep re-arms the kick. After
+sleeps of 2 and 5 ns at ss_cold the loop settles within 28.9 and 30.9 ns,
+and the buffer inputs stay within 0.12 V of the rails (short_sleep rows,
+signoff sim at ss_cold on the extracted core).
+
 3.2 Power-down
 --------------
 
@@ -236,7 +242,8 @@ process) and typ is the median at tt. "Extracted" means the whole
 oscillator with the core from its extracted layout (wiring capacitance, no
 wire resistance) and the bias block and buffer from their schematics with
 junction areas and estimated wire loads. The start-up loop gain runs on
-copies of the stage with the wiring estimate instead.
+copies of the stage that carry the extracted core's wiring capacitance,
+read from its netlist at each corner.
 
 .. include:: characteristics.table
 

@@ -303,8 +303,8 @@ extracted core, unless the column names another run.
        2.1. The least loop gain of every corner, 1.2 at ss_cold and Vcnt
        0.9 V, misses the target of 2 (failure log, item 11).
      - startup_code0 row (ff_cold and ff_hot); loop_gain row at every
-       corner (stage_op, stage copies with the wiring estimate), unmet and
-       listed.
+       corner (stage_op, stage copies with the extracted loads since E5),
+       unmet and listed.
    * - L3
      - Each series C held VDD in sleep, so on release INB rose to 2.085 V
        at ff_cold, 0.77 V over VDD.
@@ -577,3 +577,178 @@ section 5).
      - CAL_CLK has a 0.12 ns edge in the constraints, and the pulse-width
        slack counts in the slack figure.
      - cal_slack row (0.055 ns, pulse width at the slow corner).
+
+8. Review of the built specification
+====================================
+
+The whole specification, built and signed off on the extracted core, was
+reviewed by three reviewers who had no part in it. One read the schematics
+and benches and ran about 20 short simulations, one read the layout script,
+the extraction and the kit-rule script and ran the core's sign-off, and one
+fed held-out records to the measurement code, ran the model at a coarse
+step and ran held-out scenarios through the calibration search. The layout,
+the error budget and the flow came out clean. E1, E2 and the review of the
+next steps (section 9) are answered by the bias block's second cut, which
+comes after the repairs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - IBIAS pin at 0.78 to 0.82 V at ss and 1.08 V, so the bench's 80 uA
+       mirror leaves saturation and delivers 70 to 72 uA; every ss figure
+       was taken at that current.
+     - high
+     - IBIAS into its own low-Vgs diode, mirrored into NBIAS; the bench's
+       reference switched at its mirror gate (bias block, second cut).
+     - not covered yet: bias block's second cut, listed on
+       signoff/pending.
+   * - E2
+     - VCNT transconductor in triode over the top of the VCNT range
+       (VDS - VDSAT down to -0.28 V at ss_hot, 1.08 V, 0.9 V), so the
+       tuning gain collapses there and follows the supply.
+     - high
+     - Transconductor kept saturated to 0.9 V at every corner and supply
+       (bias block, second cut); the model's law gains a knee term
+       meanwhile (E3).
+     - not covered yet: bias block's second cut, listed on
+       signoff/pending.
+   * - E3
+     - The model was 2.66 % off inside the tuning range (ss_cold, code 3,
+       0.7 V), where the locked row never looks.
+     - high
+     - MODEL_E3_FIX
+     - MODEL_E3_COVER
+   * - E4
+     - A sleep of 2 ns at ss_cold restarted without a kick, and one of
+       5 ns fired the kick after EN had risen, driving the buffer input IB
+       over VDD.
+     - medium
+     - A PMOS from VDD to DETECT gated by EN, so KICK follows EN down
+       within 0.5 ns (failure log, item 18).
+     - short_sleep2_settle, short_sleep5_settle (28.9 and 30.9 ns) and
+       short_sleep2_buffer, short_sleep5_buffer (0.12 and 0.11 V) at
+       ss_cold.
+   * - E5
+     - The loop-gain row loaded its stage copies with the first-circuit
+       estimate, not the extracted loads.
+     - medium
+     - The stage_op bench reads the extracted core's capacitors from the
+       signoff netlist at each corner, couplings between the copies
+       included.
+     - loop_gain row, 1.16 at ss_cold (code 0, VCNT 0.9 V), out of reach
+       and listed; tests of the capacitor reading.
+   * - E6
+     - A spike near a crossing added a cycle: 895.6 MHz read from an
+       870 MHz record, and 1761.5 MHz from one with a notch after each
+       rising edge.
+     - high
+     - Every counted cycle within 20 % of the window's median period, or
+       the figure fails (failure log, item 19).
+     - pytest records with a spike and a notch, at measure and bench
+       level.
+   * - E7
+     - The settling time accepted a final window still growing, so
+       start-ups of up to 138 ns passed the 100 ns rows.
+     - high
+     - The final window is refused while its last quarter swings more
+       than 1 % above its first.
+     - pytest records with first-order envelopes of 30 to 60 ns.
+   * - E8
+     - A dead LO_N passed the restart figure and went into the fitted
+       amplitude.
+     - medium
+     - Each output is held to its own floor wherever a figure reads the
+       pair (carrier benches, restart, short sleeps, model fit run).
+     - pytest records with LO_N dead after the second EN, in a carrier
+       record and in the fit run.
+   * - E9
+     - The Verilog-A model aliased 868 MHz to 132.7 MHz at a 1 ns step.
+     - medium
+     - MODEL_E9_FIX
+     - MODEL_E9_COVER
+
+Smaller items of the same review were mended as well: the failure log's
+detector release (item 8, now 88 % of NBIAS at ss_cold), two stale comments
+of the layout script, the calibration note's largest distance from 870 MHz
+(2.73 MHz), the supply current's note that it includes the bench's 80 uA
+reference, and the search's repeat, which now first steps VCNT_CODE toward
+the band (failure log, item 20). The bias-ready detector's NMOS is a quarter
+of the bias diode since the diode grew to 8 um, not the full copy that K1
+gave it. The failure log says so, and kick_release holds it.
+
+9. Review of the next steps
+===========================
+
+The plan's next steps (the bias block's second cut, the repairs of
+section 8, the bias block and buffer drawn, a second band) were reviewed by
+one reviewer who had no part in them, by reading, arithmetic and five short
+runs on a copy. The plan was changed before anything was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A pin at VDD - 0.35 V still leaves the bench's mirror 3 to 7 %
+       short at ss and 1.08 V, and the pin rides on NBIAS.
+     - high
+     - The target is the delivered current, within 2 % at every corner
+       and supply, with IBIAS into its own diode.
+     - not covered yet: bias block's second cut.
+   * - P2
+     - A PTAT reference cuts the drift at tt only from 11.8 to 9.4 %.
+     - medium
+     - The TG gate drive backed off at the cold end, or a super-PTAT
+       term, each kept only after a five-corner spread run.
+     - not covered yet: bias block's second cut (tempco stretch row,
+       listed).
+   * - P3
+     - -87 dBc/Hz at ff_cold is out of reach by a bias-line filter, and
+       the estimate's own scatter is about 4.6 dB.
+     - medium
+     - The own target is the -85 limit, from an estimate steadied to 1 dB
+       between runs; more signal energy at the stage nodes.
+     - not covered yet: bias block's second cut (phase_noise stretch
+       row, listed).
+   * - P4
+     - CI time: the extracted core costs 17 % more CPU per transient, and
+       the planned rows would take CI to about 200 CPU-minutes.
+     - medium
+     - Range and overlap decks shortened to 195 ns with one VCNT step;
+       carrier_calen and tempco on 100 ns decks; run time of each bench
+       in the README.
+     - README, run time of each bench in the CI run.
+   * - P5
+     - A coverage ratio of 1.30 leaves about 5 MHz at 928 MHz at 3 sigma.
+     - medium
+     - Coverage of 1.33 or more, with 25 MHz at both band edges.
+     - not covered yet: bias block's second cut and the second band.
+
+Three savings that the plan named for P4 could not be made as written.
+
+* Range and overlap were to be one sweep per corner. The locked trim_overlap
+  row sets pair 0 to 6, and signoff refuses a deck that never uses {pair},
+  so the overlap bench still runs once for each pair. Each of its runs and
+  the range run were cut from 260 to 195 ns instead, which reads every
+  setting closer to its settled value than before (code 0 at 0.3 V at
+  ss_cold: 951.1 MHz against 951.3 MHz settled, where the 260 ns deck read
+  948.8 MHz).
+* The tempco runs at ss_hot and ff_hot repeat those at ss_cold and ff_cold,
+  but the locked tempco row names no corners, and a project's configuration
+  cannot narrow a locked row. They stay, on 100 ns at each temperature.
+* antiphase_mismatch reads the carrier bench, which also carries the
+  startup row. A 100 ns carrier deck could read a first-order start-up only
+  up to a 90 % time of about 45 ns, against 83 ns at 150 ns, so the carrier
+  deck stays at 150 ns.

@@ -429,6 +429,13 @@ headroom back. The core keeps a TG of 0.665/1.33 um, which centres code 4
 at tt with the replica of item 13, and the loop_gain row stays on
 signoff/pending as out of reach, with its best figure.
 
+The stage copies of the row first carried the wiring estimate of the first
+circuit (3 fF on each stage input and output). They now take their loads
+from the extracted core's netlist at each corner, with the couplings
+between the copies and the top level's wire loads on XA and XB. The least
+gain at ss_cold is then 1.16 (code 0, VCNT 0.9 V), against 1.30 on the
+estimate (stage_op run on the merged design, signoff sim at ss_cold).
+
 12. Range segments too short for the cycle floor
 ================================================
 
@@ -536,3 +543,66 @@ bench's reference. The frequency at code 4 and 0.6 V moved by less than
 1 % at tt, ff_cold and ss_hot, and band_bottom gave mean plus 3 sigma of
 850.6 MHz (sigma 2.5 %) at ff_cold (signoff sim of the band-edge bench,
 30 samples).
+
+The bias-ready detector's NMOS kept its 2 um, so since this change it is a
+quarter of the bias diode rather than the full copy that item 14 gave it.
+It carries the diode's current density at 80 uA, four times what it had,
+against the same pull-up, and the kick_release row holds it (0.14 mV at
+worst over 30 samples at ss_cold and 1.32 V).
+
+18. Kick not re-armed by a short sleep
+======================================
+
+At ss_cold KICK was still low 5 ns after EN fell. A sleep of 2 ns restarted
+the loop from its residue without a kick, and a sleep of 5 ns fired the
+kick about 1 ns after EN had risen again, which drove the buffer input IB
+to 1.62 V, 0.54 V over VDD (short_sleep bench at code 4 and 0.6 V).
+
+Cause: in sleep the detector's output was raised only by its 0.8 to 2.3 uA
+pull-up, so KICK followed EN down only after NBIAS had drained and the
+pull-up had charged the node.
+
+Fix: a PMOS from VDD to DETECT, gated by EN, raises DETECT as soon as EN
+falls. KICK now follows 0.48 ns after EN, the buffer inputs stay within
+0.12 V of the rails, and the loop settles 28.9 and 30.9 ns after sleeps of
+2 and 5 ns (short_sleep rows at ss_cold).
+
+19. Glitched and still-growing records read as figures
+======================================================
+
+An 80 ps spike in one half-cycle of an 870 MHz record read 895.6 MHz, a
+notch after each rising edge read 1761.5 MHz, and first-order start-ups of
+40 to 60 ns read 81.6 to 97.7 ns where their true 90 % times are 92.1 to
+138.2 ns. A restart with LO_N at mid-rail after the second EN read a
+settling time and a frequency with exit 0.
+
+Cause: the floors on swing and cycle count checked each cycle's size but
+not its length, the settling time took the mean of a final window that was
+still growing as the final amplitude, and the settling time read only the
+difference of the pair.
+
+Fix: every counted cycle must lie within 20 % of the window's median
+period, the final window is refused while its last quarter swings more than
+1 % above its first, and each output is held to its own floor where a
+figure reads the pair. The records above are pytest cases, and each now
+fails. A first-order start-up is readable up to a 90 % time of about 83 ns
+in a 150 ns record, so no start-up slower than the 100 ns limit can pass.
+
+20. Calibration search ends in ERROR beside an in-band setting
+==============================================================
+
+With the setting that a search chose at ss_hot reading 20 MHz low at its
+final count, as a disturbed count would, the search repeated the VCNT_CODE
+search on the next slower code, which tops out at 836.9 MHz, and ended in
+ERROR, though the neighbouring VCNT_CODE was in band (calibration testbench
+on the fitted model).
+
+Cause: the repeat on the slower code was the only answer to a final miss.
+It suits a DAC step across the band at the steep end of a code's span, but
+not a count that reads off on its own.
+
+Fix: a final miss first moves VCNT_CODE one step toward the band and
+counts again, once a search, and the repeat on the slower code follows
+only if that count misses too. The directed cases with the answer 20 MHz
+low and 20 MHz high at its final count end in band on the same code.
+

@@ -20,11 +20,11 @@ thresholds.
 
 The figures below come from benches/stage_op.spice, at the DC operating
 point with EN high and from an AC run of the loop broken at stage A's
-input with its load copied (codes 0 and 7). The broken loop runs on
-copies of the stage with the wiring estimate of the first-circuit review
-(3 fF on each stage input and output, 1 fF on GN, 0.5 fF on each trim
-switch node), not on the drawn core. They are made by ``make stage-op``,
-which writes the table that follows.
+input with its load copied (codes 0 and 7). The drawn core cannot be cut,
+so the broken loop runs on copies of the stage that carry the extracted
+core's wiring capacitance, read from its netlist at each corner, with the
+couplings between the copies and the top level's wire loads on XA and XB.
+They are made by ``make stage-op``, which writes the table that follows.
 
 .. include:: stage_operating_point.table
 
@@ -45,18 +45,19 @@ frequency at tt with its gates at the rails, and R runs from 4.0 kOhm
 (ss_cold, 0.9 V) to 10.0 kOhm (ff_hot, 0.3 V). gm R runs from 10.9 to
 23.2 (R1, L4).
 
-The start-up loop gain is 1.34 to 2.49 at code 0 and 1.30 to 3.41 at
+The start-up loop gain is 1.16 to 2.10 at code 0 and 1.21 to 3.25 at
 code 7. It is least at Vcnt 0.9 V at ss, where the NMOS headroom is
-least, and it is 2.12 or more at every code and Vcnt at ff (L2). The
-target of 2 is missed at tt, ss_cold and ss_hot, and the loop_gain row is
-listed as out of reach (failure log, items 11 and 13). Every code still
+least, and most at ff_hot, the only corner where it is 2 or more at every
+code and Vcnt (L2). The target of 2 is missed at tt, ss_cold, ss_hot and
+ff_cold (1.84 at code 0 and 0.9 V), and the loop_gain row is listed as out
+of reach (failure log, items 11 and 13). Every code still
 starts at every corner, and the carrier settles within 34 ns (carrier,
 carrier_inband, restart and startup_code0 rows).
 
 The oscillation runs above the small-signal start frequency, where the
 plan expected it to settle well below the frequency of equation (3) (R10).
-At tt and Vcnt 0.3 V, the broken loop passes a whole turn at 1045 MHz at
-code 0 and 594 MHz at code 7, while the range bench oscillates at 1211 and
+At tt and Vcnt 0.3 V, the broken loop passes a whole turn at 895 MHz at
+code 0 and 503 MHz at code 7, while the range bench oscillates at 1211 and
 616 MHz there on the extracted core (signoff run). The likely cause is the large swing,
 which drives both inverter devices far past their bias point and raises
 their average transconductance. Sizes were therefore set from transient
