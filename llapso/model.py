@@ -23,30 +23,39 @@ class FitError(ValueError):
 # The trim switches code units of capacitance, bit k carrying 2**k of them.
 # The period at each Vcnt end is a cubic in that capacitance through the node
 # codes, whose bits 0 and 2 are equal. Between the ends the log-frequency is
-# a parabola in Vcnt; its bow, as a share of the half-span, is measured at
-# codes 0 and 7 and taken linear in code between them.
-NODE_CODES  = (0, 2, 5, 7)
-BOW_CODES   = (0, 7)
-VCNT_LOW    = 0.3
-VCNT_MID    = 0.6
-VCNT_HIGH   = 0.9
-VCNT_BOW    = 0.5
-CODES       = range(8)
-LN10        = math.log(10.0)
+# a cubic in Vcnt through both ends,
+#
+#     ln f = centre + half_span * (x + bow * (x**2 - 1) + knee * x * (x**2 - 1))
+#
+# with x running from -1 to 1 over the Vcnt range. The bow and knee terms are
+# shared by every code. Because the Vcnt transconductor leaves saturation over
+# the top of the range, the tuning gain falls there; the knee term carries
+# that, and the two shape points measure both terms.
+NODE_CODES   = (0, 2, 5, 7)
+SHAPE_POINTS = ((7, 0.5), (0, 0.8))
+VCNT_LOW     = 0.3
+VCNT_MID     = 0.6
+VCNT_HIGH    = 0.9
+CODES        = range(8)
+LN10         = math.log(10.0)
 
 # transistor figures that the fit takes, as (code, Vcnt)
-FIT_POINTS = tuple((code, vcnt) for code in NODE_CODES for vcnt in (VCNT_LOW, VCNT_HIGH)) + tuple(
-    (code, VCNT_BOW) for code in BOW_CODES)
+FIT_POINTS = tuple((code, vcnt) for code in NODE_CODES for vcnt in (VCNT_LOW, VCNT_HIGH)) + SHAPE_POINTS
+
+# Settings that the fit never takes, where the model is compared with the
+# transistors: the locked comparison, and the held-out settings
 COMPARISON = (4, VCNT_MID)
+HELD_OUT   = ((6, 0.8), (3, 0.7), (4, 0.5), (1, 0.4))
 
 FREQUENCY_KEYS = tuple(f"f_{end}_code{code}_mhz" for end in ("low", "high") for code in NODE_CODES)
-BOW_KEYS       = tuple(f"bow_code{code}" for code in BOW_CODES)
+SHAPE_KEYS     = ("bow", "knee")
 OUTPUT_KEYS    = ("swing_v", "level_v", "tau_ns")
-KEYS           = FREQUENCY_KEYS + BOW_KEYS + OUTPUT_KEYS
+KEYS           = FREQUENCY_KEYS + SHAPE_KEYS + OUTPUT_KEYS
 
 # comparison figures kept beside each fit, for the error budget
-MEASURED_KEYS  = ("f_transistor_mhz", "f_model_mhz", "freq_error_pct", "settle_transistor_ns",
-                  "settle_model_ns", "cpu_s")
+MEASURED_KEYS  = ("f_transistor_mhz", "f_model_mhz", "freq_error_pct", "heldout_error_pct",
+                  "step_error_pct", "settle_transistor_ns", "settle_model_ns", "cpu_s")
+ERROR_KEYS     = ("freq_error_pct", "heldout_error_pct", "step_error_pct")
 
 
 def node_weights(code: float) -> tuple[float, ...]:
@@ -73,14 +82,18 @@ def _end_logs(parameters: Mapping[str, float], code: float) -> tuple[float, floa
     return logs[0], logs[1]
 
 
-def _bow(parameters: Mapping[str, float], code: float) -> float:
-    first, last = (parameters[key] for key in BOW_KEYS)
-    return first + (last - first) * (code - BOW_CODES[0]) / (BOW_CODES[1] - BOW_CODES[0])
+def vcnt_x(vcnt: float) -> float:
+    return (vcnt - VCNT_MID) / (VCNT_HIGH - VCNT_MID)
+
+
+def shape(bow: float, knee: float, x: float) -> float:
+    """Log-frequency between the Vcnt ends, -1 at the low end and 1 at the high end."""
+    return x + bow * (x * x - 1.0) + knee * x * (x * x - 1.0)
 
 
 def frequency_mhz(parameters: Mapping[str, float], code: int, vcnt: float) -> float:
     """Carrier frequency of the law at a trim code and a Vcnt within 0.3 to 0.9 V."""
-    missing = [key for key in FREQUENCY_KEYS + BOW_KEYS if key not in parameters]
+    missing = [key for key in FREQUENCY_KEYS + SHAPE_KEYS if key not in parameters]
     if missing:
         raise FitError(f"parameters lack {', '.join(missing)}")
     if int(code) != code or code not in CODES:
@@ -90,8 +103,7 @@ def frequency_mhz(parameters: Mapping[str, float], code: int, vcnt: float) -> fl
 
     low, high = _end_logs(parameters, code)
     centre, half_span = (low + high) / 2.0, (high - low) / 2.0
-    x = (vcnt - VCNT_MID) / (VCNT_HIGH - VCNT_MID)
-    return math.exp(centre + half_span * x + _bow(parameters, code) * half_span * (x * x - 1.0))
+    return math.exp(centre + half_span * shape(parameters["bow"], parameters["knee"], vcnt_x(vcnt)))
 
 
 # ============================================================================
@@ -114,6 +126,10 @@ def _positive(value, label: str) -> float:
     return _number(value, label)
 
 
+def _key(code, vcnt) -> tuple[int, float]:
+    return int(code), round(float(vcnt), 6)
+
+
 def fit(frequencies: Mapping[tuple[int, float], float], swing_v: float, level_v: float,
         settle_ns: float) -> dict[str, float]:
     """Law parameters from the fit run's figures.
@@ -122,13 +138,14 @@ def fit(frequencies: Mapping[tuple[int, float], float], swing_v: float, level_v:
     envelope time constant puts the model's 90 % amplitude at the settling
     time of the run's first segment.
     """
+    kept = {_key(*point) for point in (COMPARISON,) + HELD_OUT}
     table = {}
     for (code, vcnt), value in frequencies.items():
-        key = (int(code), round(float(vcnt), 6))
-        if key == (COMPARISON[0], round(COMPARISON[1], 6)):
-            raise FitError(f"code {code} at Vcnt {vcnt} V is the comparison point, which the fit never uses")
+        key = _key(code, vcnt)
+        if key in kept:
+            raise FitError(f"code {code} at Vcnt {vcnt} V is a comparison setting, which the fit never uses")
         table[key] = _positive(value, f"frequency at code {code}, Vcnt {vcnt} V")
-    wanted = [(code, round(vcnt, 6)) for code, vcnt in FIT_POINTS]
+    wanted = [_key(*point) for point in FIT_POINTS]
     missing = [point for point in wanted if point not in table]
     if missing:
         code, vcnt = missing[0]
@@ -143,25 +160,38 @@ def fit(frequencies: Mapping[tuple[int, float], float], swing_v: float, level_v:
         parameters[f"f_low_code{code}_mhz"] = table[code, VCNT_LOW]
         parameters[f"f_high_code{code}_mhz"] = table[code, VCNT_HIGH]
 
-    # bow of the parabola through the two ends and the point at VCNT_BOW
-    x = (VCNT_BOW - VCNT_MID) / (VCNT_HIGH - VCNT_MID)
-    for code in BOW_CODES:
+    # Bow and knee from the two shape points, each taken against its own
+    # code's ends: shape(x) - x = bow * (x**2 - 1) + knee * x * (x**2 - 1)
+    rows, residuals = [], []
+    for code, vcnt in SHAPE_POINTS:
         low, high = math.log(table[code, VCNT_LOW]), math.log(table[code, VCNT_HIGH])
         centre, half_span = (low + high) / 2.0, (high - low) / 2.0
         if abs(half_span) < 1e-4:
-            raise FitError(f"code {code} does not tune with Vcnt, so its bow is undefined")
-        bow = (math.log(table[code, VCNT_BOW]) - centre - half_span * x) / (x * x - 1.0)
-        parameters[f"bow_code{code}"] = bow / half_span
+            raise FitError(f"code {code} does not tune with Vcnt, so the shape of the law is undefined")
+        x = vcnt_x(vcnt)
+        rows.append((x * x - 1.0, x * (x * x - 1.0)))
+        residuals.append((math.log(table[_key(code, vcnt)]) - centre) / half_span - x)
+    (a, b), (c, d) = rows
+    determinant = a * d - b * c
+    parameters["bow"] = (residuals[0] * d - b * residuals[1]) / determinant
+    parameters["knee"] = (a * residuals[1] - c * residuals[0]) / determinant
 
     parameters["swing_v"] = _positive(swing_v, "swing")
     parameters["level_v"] = _positive(level_v, "output level")
     parameters["tau_ns"] = _positive(settle_ns, "settling time") / LN10
 
+    # The calibration search needs f to fall with code and rise with Vcnt.
+    steps = [VCNT_LOW + k * (VCNT_HIGH - VCNT_LOW) / 60 for k in range(61)]
     for code in CODES:
-        for vcnt in (VCNT_LOW, VCNT_MID, VCNT_HIGH):
-            f = frequency_mhz(parameters, code, vcnt)
-            if not (math.isfinite(f) and f > 0):
-                raise FitError(f"the fitted law gives {f} MHz at code {code}, Vcnt {vcnt} V")
+        curve = [frequency_mhz(parameters, code, vcnt) for vcnt in steps]
+        if not all(math.isfinite(f) and f > 0 for f in curve):
+            raise FitError(f"the fitted law is not a positive frequency at code {code}")
+        if any(later <= earlier for earlier, later in zip(curve, curve[1:])):
+            raise FitError(f"the fitted law does not rise with Vcnt at code {code}")
+    for vcnt in (VCNT_LOW, VCNT_MID, VCNT_HIGH):
+        by_code = [frequency_mhz(parameters, code, vcnt) for code in CODES]
+        if any(later >= earlier for earlier, later in zip(by_code, by_code[1:])):
+            raise FitError(f"the fitted law does not fall with code at Vcnt {vcnt} V")
     return parameters
 
 
@@ -169,6 +199,17 @@ def error_pct(model_mhz: float, transistor_mhz: float) -> float:
     model_mhz = _positive(model_mhz, "model frequency")
     transistor_mhz = _positive(transistor_mhz, "transistor frequency")
     return abs(model_mhz - transistor_mhz) / transistor_mhz * 100.0
+
+
+def setting_errors(model_mhz: Mapping, transistor_mhz: Mapping) -> tuple[dict, float]:
+    """Error of each setting in percent, and the worst, between two tables of the same settings."""
+    if not transistor_mhz:
+        raise FitError("no settings to compare")
+    if set(model_mhz) != set(transistor_mhz):
+        absent = sorted(set(model_mhz) ^ set(transistor_mhz))
+        raise FitError(f"the two tables differ in their settings ({absent})")
+    errors = {point: error_pct(model_mhz[point], transistor_mhz[point]) for point in transistor_mhz}
+    return errors, max(errors.values())
 
 
 # ============================================================================
@@ -184,7 +225,7 @@ def _checked(parameters: Mapping, where: str) -> dict[str, float]:
     checked = {}
     for key in KEYS:
         value = parameters[key]
-        if key in BOW_KEYS:
+        if key in SHAPE_KEYS:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise FitError(f"{where}: {key} is not a finite number ({value!r})")
             checked[key] = float(value)
@@ -227,7 +268,7 @@ def load_measured(path: str | Path) -> dict[str, dict[str, float]]:
         missing = [key for key in MEASURED_KEYS if key not in table]
         if missing:
             raise FitError(f"{path}: measured {corner} lacks {', '.join(missing)}")
-        found[corner] = {key: _number(table[key], f"{path}: measured {corner} {key}", key != "freq_error_pct")
+        found[corner] = {key: _number(table[key], f"{path}: measured {corner} {key}", key not in ERROR_KEYS)
                          for key in MEASURED_KEYS}
     return found
 
@@ -290,7 +331,8 @@ def main(argv: list[str] | None = None) -> int:
             "Each [corner.NAME] is fitted from the model bench's transistor run at",
             "that corner, extracted core, and llapso/model.py gives the law. Each",
             "[measured.NAME] holds the bench's transistor and model figures at code 4",
-            "and Vcnt 0.6 V, the point that the fit never uses.",
+            "and Vcnt 0.6 V, the worst error at the held-out settings, and the worst",
+            "change of the model's frequency from a 10 ps to a 1 ns time step.",
         ]
         write_fit(arguments.output, fits, header, measured)
     except FitError as error:

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from llapso import model
-from llapso.measure import MeasureError, frequency, segments, settle_time, swing
+from llapso.measure import MeasureError, crossings, frequency, segments, settle_time, swing
 from llapso.post import PostError, enable_time
 from llapso.rawfile import RawFileError, read_raw
 
@@ -33,8 +33,12 @@ EDGE              = 0.1e-9
 SEGMENT_WINDOW    = 15e-9
 COMPARISON_STOP   = 100e-9
 COMPARISON_WINDOW = 30e-9
+MODEL_SEGMENT     = 25e-9
+FINE_STEP         = "10p"
+COARSE_STEP       = "1n"
 OUTPUT_FLOOR      = 0.5
 PAIR_FLOOR        = 1.0
+PAIR_TOLERANCE    = 0.005
 VCNT_TOLERANCE    = 0.005
 CONTROLS          = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
 OUTPUTS           = ("v(en)", "v(lo_p)", "v(lo_n)", "v(vdd)")
@@ -48,15 +52,22 @@ PROJECT_FILES = {
     "osdi":    "build/model/llapso_vco.osdi",
 }
 
-# Segments of the fit run: (code, Vcnt) and length. The run starts at Vcnt
-# 0.5 V and steps Vcnt only twice, because after a step the frequency
-# settles with a time constant of about 8 ns at ss_cold, against about 6 ns
-# after a code step. Each figure is taken over the last SEGMENT_WINDOW.
+# Segments of the fit run: (code, Vcnt) and length. The fit points come
+# first and the held-out settings, which the fit never takes, ride at the
+# end. Vcnt steps get the longer segments, because after a step the
+# frequency settles with a time constant of about 8 ns at ss_cold, against
+# about 6 ns after a code step. Each figure is taken over the last
+# SEGMENT_WINDOW.
 PLAN = (
-    ((0, 0.5), 65e-9), ((7, 0.5), 35e-9),
+    ((7, 0.5), 65e-9),
     ((7, 0.3), 50e-9), ((5, 0.3), 35e-9), ((2, 0.3), 35e-9), ((0, 0.3), 35e-9),
-    ((0, 0.9), 60e-9), ((2, 0.9), 35e-9), ((5, 0.9), 35e-9), ((7, 0.9), 35e-9),
+    ((0, 0.8), 60e-9), ((0, 0.9), 40e-9), ((2, 0.9), 35e-9), ((5, 0.9), 35e-9), ((7, 0.9), 35e-9),
+    ((6, 0.8), 40e-9), ((3, 0.7), 40e-9), ((4, 0.5), 45e-9), ((1, 0.4), 40e-9),
 )
+
+# The model's own run: the comparison setting, then each held-out setting.
+# The model follows its inputs at once, so its segments are short.
+MODEL_PLAN = ((model.COMPARISON, COMPARISON_STOP),) + tuple((point, MODEL_SEGMENT) for point in model.HELD_OUT)
 
 # Lines of an ngspice log that void its results
 NGSPICE_ERRORS = re.compile(
@@ -118,20 +129,26 @@ def _pwl(levels: list[str], starts: list[float]) -> str:
     return "pwl(" + " ".join(points) + ")"
 
 
-def plan_points() -> list[tuple[int, float]]:
-    points = [point for point, _ in PLAN]
-    if sorted(points) != sorted(model.FIT_POINTS):
-        raise BenchError("the fit run's plan does not hold the fit points exactly once each")
-    return points
+def check_plans() -> None:
+    for name, plan, wanted in (("fit run", PLAN, model.FIT_POINTS + model.HELD_OUT),
+                               ("model run", MODEL_PLAN, (model.COMPARISON,) + model.HELD_OUT)):
+        if sorted(plan_points(plan)) != sorted(wanted):
+            raise BenchError(f"the {name}'s plan does not hold its settings exactly once each")
+    if plan_points(MODEL_PLAN)[0] != model.COMPARISON:
+        raise BenchError("the model run must start at the comparison setting")
 
 
-def plan_starts() -> list[float]:
-    lengths = [length for _, length in PLAN]
+def plan_points(plan=PLAN) -> list[tuple[int, float]]:
+    return [point for point, _ in plan]
+
+
+def plan_starts(plan=PLAN) -> list[float]:
+    lengths = [length for _, length in plan]
     return [sum(lengths[:index]) for index in range(len(lengths))]
 
 
-def plan_stop() -> float:
-    return sum(length for _, length in PLAN)
+def plan_stop(plan=PLAN) -> float:
+    return sum(length for _, length in plan)
 
 
 def settings_lines(points: list[tuple[int, float]], starts: list[float]) -> list[str]:
@@ -149,7 +166,7 @@ def settings_lines(points: list[tuple[int, float]], starts: list[float]) -> list
 
 
 def deck(title: str, setting: Setting, circuit: list[str], points: list[tuple[int, float]],
-         starts: list[float], stop: float, raw: str, preload: list[str] = ()) -> str:
+         starts: list[float], stop: float, raw: str, preload: list[str] = (), step: str = FINE_STEP) -> str:
     vectors = " ".join(OUTPUTS + CONTROLS)
     root = setting.root
     lines = [
@@ -165,7 +182,7 @@ def deck(title: str, setting: Setting, circuit: list[str], points: list[tuple[in
         ".control",
         *preload,
         f"save {vectors}",
-        f"tran 10p {stop:.4g} 0 10p",
+        f"tran {step} {stop:.4g} 0 {step}",
         f"write {raw} {vectors}",
         ".endc",
         ".end",
@@ -232,6 +249,43 @@ def _enable(plot, vdd: float) -> float:
 # Measurements
 # ============================================================================
 
+def pair_frequency(t, lo_p, lo_n, vdd: float, start: float, stop: float) -> float:
+    """LO_P's frequency over a window, with LO_N held to its own floor and frequency."""
+    frequencies, counts = [], []
+    for name, output in (("v(lo_p)", lo_p), ("v(lo_n)", lo_n)):
+        try:
+            frequencies.append(frequency(t, output, vdd / 2.0, start, stop, min_swing=OUTPUT_FLOOR * vdd))
+            rising = crossings(t, output, vdd / 2.0, "rising")
+        except MeasureError as error:
+            raise BenchError(f"{name}: {error}") from None
+        counts.append(np.count_nonzero((rising >= start) & (rising <= stop)))
+
+    # A frequency counts only the cycles it finds, so an output that stops
+    # part-way through the window is caught by its count.
+    f_p, f_n = frequencies
+    if counts[1] < counts[0] - 1:
+        raise BenchError(f"v(lo_n) crosses {counts[1]} times in the window, against {counts[0]} on v(lo_p)")
+    if abs(f_n - f_p) > PAIR_TOLERANCE * f_p:
+        raise BenchError(f"v(lo_n) runs at {f_n / 1e6:.6g} MHz against {f_p / 1e6:.6g} MHz on v(lo_p)")
+    return f_p
+
+
+def _checked_segments(plot, vdd: float, points: list[tuple[int, float]], name: str):
+    """Segments of a run, each checked against the code and Vcnt of its plan."""
+    found = segments(plot["time"], [plot[control] for control in CONTROLS], 0.0)
+    if len(found) != len(points):
+        raise BenchError(f"{name}: {len(found)} control segments, {len(points)} expected")
+    for segment, (code, vcnt) in zip(found, points):
+        where = f"{name}: segment at {segment.start * 1e9:.1f} ns"
+        applied, *trims = segment.values
+        if abs(applied - vcnt) > VCNT_TOLERANCE:
+            raise BenchError(f"{where}: Vcnt is {applied:.4f} V, the plan has {vcnt} V")
+        bits = [int(level > vdd / 2.0) for level in trims]
+        if any(0.25 * vdd < level < 0.75 * vdd for level in trims) or bits != list(_bits(code)):
+            raise BenchError(f"{where}: trim levels {trims} are not code {code}")
+    return found
+
+
 @dataclass
 class FitRun:
     frequencies: dict[tuple[int, float], float]
@@ -241,32 +295,21 @@ class FitRun:
 
 
 def measure_fit_run(raw: Path, vdd: float) -> FitRun:
+    """Every setting's frequency, and the output level, swing and start-up of the fit run."""
     plot = _plot(raw)
     t = plot["time"]
     lo_p, lo_n = plot["v(lo_p)"], plot["v(lo_n)"]
     enable = _enable(plot, vdd)
-
     points = plan_points()
-    found = segments(t, [plot[name] for name in CONTROLS], 0.0)
-    if len(found) != len(points):
-        raise BenchError(f"{raw.name}: {len(found)} control segments, {len(points)} expected")
+    found = _checked_segments(plot, vdd, points, raw.name)
 
     frequencies, swings, levels = {}, [], []
-    for segment, (code, vcnt) in zip(found, points):
-        where = f"segment at {segment.start * 1e9:.1f} ns"
-        applied, *trims = segment.values
-        if abs(applied - vcnt) > VCNT_TOLERANCE:
-            raise BenchError(f"{where}: Vcnt is {applied:.4f} V, the plan has {vcnt} V")
-        bits = [int(level > vdd / 2.0) for level in trims]
-        if any(0.25 * vdd < level < 0.75 * vdd for level in trims) or bits != list(_bits(code)):
-            raise BenchError(f"{where}: trim levels {trims} are not code {code}")
-
+    for segment, point in zip(found, points):
         start, stop = segment.stop - SEGMENT_WINDOW, segment.stop
         try:
-            frequencies[code, vcnt] = frequency(t, lo_p, vdd / 2.0, start, stop,
-                                                min_swing=OUTPUT_FLOOR * vdd) / 1e6
-        except MeasureError as error:
-            raise BenchError(f"{where}, v(lo_p): {error}") from None
+            frequencies[point] = pair_frequency(t, lo_p, lo_n, vdd, start, stop) / 1e6
+        except BenchError as error:
+            raise BenchError(f"{raw.name}: segment at {segment.start * 1e9:.1f} ns, {error}") from None
         for output in (lo_p, lo_n):
             swings.append(swing(t, output, start, stop))
             inside = output[(t >= start) & (t <= stop)]
@@ -282,83 +325,133 @@ def measure_fit_run(raw: Path, vdd: float) -> FitRun:
 
 
 def measure_carrier(raw: Path, vdd: float) -> tuple[float, float]:
-    """Frequency (MHz) over the final window, and the settling time (ns)."""
+    """Frequency (MHz) over the final window of the comparison run, and the settling time (ns)."""
     plot = _plot(raw)
     t = plot["time"]
     stop = float(t[-1])
     enable = _enable(plot, vdd)
+    _checked_segments(plot, vdd, [model.COMPARISON], raw.name)
     try:
-        f = frequency(t, plot["v(lo_p)"], vdd / 2.0, stop - COMPARISON_WINDOW, stop,
-                      min_swing=OUTPUT_FLOOR * vdd)
+        f = pair_frequency(t, plot["v(lo_p)"], plot["v(lo_n)"], vdd, stop - COMPARISON_WINDOW, stop)
         settle = settle_time(t, plot["v(lo_p)"], plot["v(lo_n)"], enable, min_swing=PAIR_FLOOR * vdd)
-    except MeasureError as error:
+    except (BenchError, MeasureError) as error:
         raise BenchError(f"{raw.name}: {error}") from None
     return f / 1e6, settle
+
+
+def measure_model_run(raw: Path, vdd: float, with_settle: bool = True) -> tuple[dict, float | None]:
+    """The model run's frequency (MHz) at every setting, and its settling time (ns) at the first."""
+    plot = _plot(raw)
+    t = plot["time"]
+    lo_p, lo_n = plot["v(lo_p)"], plot["v(lo_n)"]
+    points = plan_points(MODEL_PLAN)
+    found = _checked_segments(plot, vdd, points, raw.name)
+
+    frequencies = {}
+    for index, (segment, point) in enumerate(zip(found, points)):
+        window = COMPARISON_WINDOW if index == 0 else SEGMENT_WINDOW
+        try:
+            frequencies[point] = pair_frequency(t, lo_p, lo_n, vdd, segment.stop - window, segment.stop) / 1e6
+        except BenchError as error:
+            raise BenchError(f"{raw.name}: segment at {segment.start * 1e9:.1f} ns, {error}") from None
+
+    settle = None
+    if with_settle:
+        first = t <= found[0].stop
+        try:
+            settle = settle_time(t[first], lo_p[first], lo_n[first], _enable(plot, vdd),
+                                 min_swing=PAIR_FLOOR * vdd)
+        except MeasureError as error:
+            raise BenchError(f"{raw.name}: first segment start-up: {error}") from None
+    return frequencies, settle
 
 
 # ============================================================================
 # Bench
 # ============================================================================
 
-def _point_name(code: int, vcnt: float) -> str:
-    return f"f_code{code}_vcnt{vcnt:.1f}_mhz".replace(".", "p")
+def _point_name(code: int, vcnt: float, prefix: str = "f", unit: str = "mhz") -> str:
+    return f"{prefix}_code{code}_vcnt{vcnt:.2g}_{unit}".replace(".", "p")
 
 
 def bench(setting: Setting) -> list[tuple[str, float]]:
     vdd = setting.vdd
-    starts = plan_starts()
-    points = plan_points()
+    check_plans()
 
-    # transistors at the fit points
+    # transistors at the fit points and the held-out settings
     text = deck("llapso model bench: fit run on the transistors", setting, transistor_circuit(setting),
-                points, starts, plan_stop(), "fit.raw")
+                plan_points(), plan_starts(), plan_stop(), "fit.raw")
     raw, cpu_fit = run(setting, "fit", text)
     measured = measure_fit_run(raw, vdd)
+    fit_frequencies = {point: measured.frequencies[point] for point in model.FIT_POINTS}
+    held_transistor = {point: measured.frequencies[point] for point in model.HELD_OUT}
     try:
-        parameters = model.fit(measured.frequencies, measured.swing_v, measured.level_v, measured.settle_ns)
+        parameters = model.fit(fit_frequencies, measured.swing_v, measured.level_v, measured.settle_ns)
     except model.FitError as error:
         raise BenchError(f"fit: {error}") from None
 
-    # transistors and model at the comparison point
-    comparison = [model.COMPARISON]
+    # transistors at the comparison point
     text = deck("llapso model bench: comparison on the transistors", setting, transistor_circuit(setting),
-                comparison, [0.0], COMPARISON_STOP, "transistor.raw")
+                [model.COMPARISON], [0.0], COMPARISON_STOP, "transistor.raw")
     raw, cpu_transistor = run(setting, "transistor", text)
     f_transistor, settle_transistor = measure_carrier(raw, vdd)
 
+    # Verilog-A model at the comparison point and the held-out settings, at
+    # the fine step and again at a 1 ns step
     preload = [f"pre_osdi {setting.root / PROJECT_FILES['osdi']}"]
-    text = deck("llapso model bench: comparison on the Verilog-A model", setting,
-                model_circuit(setting, parameters), comparison, [0.0], COMPARISON_STOP, "model.raw", preload)
+    circuit = model_circuit(setting, parameters)
+    points, starts, stop = plan_points(MODEL_PLAN), plan_starts(MODEL_PLAN), plan_stop(MODEL_PLAN)
+    text = deck("llapso model bench: comparison on the Verilog-A model", setting, circuit,
+                points, starts, stop, "model.raw", preload)
     raw, cpu_model = run(setting, "model", text)
-    f_model, settle_model = measure_carrier(raw, vdd)
+    fine, settle_model = measure_model_run(raw, vdd)
+    text = deck("llapso model bench: Verilog-A model at a 1 ns step", setting, circuit,
+                points, starts, stop, "model_coarse.raw", preload, COARSE_STEP)
+    raw, cpu_coarse = run(setting, "model_coarse", text)
+    coarse, _ = measure_model_run(raw, vdd, with_settle=False)
+
+    f_model = fine[model.COMPARISON]
+    held_model = {point: fine[point] for point in model.HELD_OUT}
+    try:
+        held_errors, held_worst = model.setting_errors(held_model, held_transistor)
+        step_errors, step_worst = model.setting_errors(coarse, fine)
+    except model.FitError as error:
+        raise BenchError(str(error)) from None
 
     measured_figures = {
         "f_transistor_mhz":     f_transistor,
         "f_model_mhz":          f_model,
         "freq_error_pct":       model.error_pct(f_model, f_transistor),
+        "heldout_error_pct":    held_worst,
+        "step_error_pct":       step_worst,
         "settle_transistor_ns": settle_transistor,
         "settle_model_ns":      settle_model,
-        "cpu_s":                cpu_fit + cpu_transistor + cpu_model,
+        "cpu_s":                cpu_fit + cpu_transistor + cpu_model + cpu_coarse,
     }
     header = [f"fit of the model bench at {setting.corner} (vdd {vdd:g} V), extracted core"]
     model.write_fit(setting.folder / "fit.toml", {setting.corner: parameters}, header,
                     {setting.corner: measured_figures})
 
-    law = model.frequency_mhz(parameters, *model.COMPARISON)
     figures = [
         ("freq_error_pct",        measured_figures["freq_error_pct"]),
         ("f_model_mhz",           f_model),
         ("f_transistor_mhz",      f_transistor),
-        ("f_law_mhz",             law),
+        ("f_law_mhz",             model.frequency_mhz(parameters, *model.COMPARISON)),
         ("settle_model_ns",       settle_model),
         ("settle_transistor_ns",  settle_transistor),
+        ("heldout_error_pct",     held_worst),
     ]
-    figures += [(_point_name(code, vcnt), measured.frequencies[code, vcnt]) for code, vcnt in points]
-    figures += [(key, parameters[key]) for key in model.BOW_KEYS + model.OUTPUT_KEYS]
+    figures += [(_point_name(*point, "heldout_error", "pct"), held_errors[point]) for point in model.HELD_OUT]
+    figures += [(_point_name(*point, "f_model"), held_model[point]) for point in model.HELD_OUT]
+    figures += [("step_error_pct", step_worst)]
+    figures += [(_point_name(*point, "f_model_1ns"), coarse[point]) for point in points]
+    figures += [(_point_name(*point), measured.frequencies[point]) for point in plan_points()]
+    figures += [(key, parameters[key]) for key in model.SHAPE_KEYS + model.OUTPUT_KEYS]
     figures += [
-        ("cpu_fit_s",        cpu_fit),
-        ("cpu_transistor_s", cpu_transistor),
-        ("cpu_model_s",      cpu_model),
+        ("cpu_fit_s",          cpu_fit),
+        ("cpu_transistor_s",   cpu_transistor),
+        ("cpu_model_s",        cpu_model),
+        ("cpu_model_coarse_s", cpu_coarse),
     ]
     for name, value in figures:
         if not math.isfinite(value):

@@ -9,7 +9,7 @@
 + f_low_code5_mhz={f_low_code5_mhz} f_low_code7_mhz={f_low_code7_mhz}
 + f_high_code0_mhz={f_high_code0_mhz} f_high_code2_mhz={f_high_code2_mhz}
 + f_high_code5_mhz={f_high_code5_mhz} f_high_code7_mhz={f_high_code7_mhz}
-+ bow_code0={bow_code0} bow_code7={bow_code7}
++ bow={bow} knee={knee}
 + swing_v={swing_v} level_v={level_v} tau_ns={tau_ns}
 
 .subckt llapso VDD VSS EN VCNT IBIAS TRIM0 TRIM1 TRIM2 CAL_EN LO_P LO_N CAL_CLK

@@ -23,8 +23,8 @@ module llapso_vco(VDD, VSS, EN, VCNT, IBIAS, TRIM0, TRIM1, TRIM2, CAL_EN, LO_P, 
     parameter real f_high_code2_mhz = 845.0  from (0:inf);
     parameter real f_high_code5_mhz = 590.0  from (0:inf);
     parameter real f_high_code7_mhz = 500.0  from (0:inf);
-    parameter real bow_code0        = 0.0;
-    parameter real bow_code7        = 0.0;
+    parameter real bow              = 0.0;
+    parameter real knee             = 0.0;
     parameter real swing_v          = 1.2    from (0:inf);
     parameter real level_v          = 0.6    from (0:inf);
     parameter real tau_ns           = 10.0   from (0:inf);
@@ -36,7 +36,7 @@ module llapso_vco(VDD, VSS, EN, VCNT, IBIAS, TRIM0, TRIM1, TRIM2, CAL_EN, LO_P, 
     parameter real logic_width      = 0.02   from (0:inf);
 
     real supply, on, cal, code, x, weight0, weight2, weight5, weight7;
-    real period_low, period_high, centre, half_span, bow, freq, shape, high, mid;
+    real period_low, period_high, centre, half_span, shape, freq, wave, high, mid;
 
     analog function real level;
         input value, threshold, width;
@@ -68,11 +68,16 @@ module llapso_vco(VDD, VSS, EN, VCNT, IBIAS, TRIM0, TRIM1, TRIM2, CAL_EN, LO_P, 
         period_high = weight0 / f_high_code0_mhz + weight2 / f_high_code2_mhz
                     + weight5 / f_high_code5_mhz + weight7 / f_high_code7_mhz;
 
-        // parabola in Vcnt of the log-frequency
+        // cubic in Vcnt of the log-frequency, with the knee at the top
         centre    = -0.5 * (ln(period_low) + ln(period_high));
         half_span = 0.5 * (ln(period_low) - ln(period_high));
-        bow       = bow_code0 + (bow_code7 - bow_code0) * code / 7.0;
-        freq      = 1e6 * exp(centre + half_span * x + bow * half_span * (x * x - 1.0));
+        shape     = x + bow * (x * x - 1.0) + knee * x * (x * x - 1.0);
+        freq      = 1e6 * exp(centre + half_span * shape);
+
+        // The phase integrator never shortens the step by itself, so a coarse
+        // transient step would alias the carrier. Bound it to 1/40 of a period,
+        // which leaves a measurement its 20 points a cycle.
+        $bound_step(0.025 / freq);
 
         // Phase in cycles, while enabled. The leak only defines the node at
         // the operating point, and stays below 1e-15 of the integrating current.
@@ -82,12 +87,12 @@ module llapso_vco(VDD, VSS, EN, VCNT, IBIAS, TRIM0, TRIM1, TRIM2, CAL_EN, LO_P, 
         I(envelope) <+ 1e-6 * (1e-9 * tau_ns * ddt(V(envelope)) - (on - V(envelope)));
 
         // outputs in antiphase, low in power-down
-        shape = tanh(sharpness * sin(`M_TWO_PI * V(phase))) / tanh(sharpness);
-        mid   = V(envelope) * level_v;
-        high  = V(envelope) * swing_v / 2.0;
-        I(LO_P, VSS)    <+ (V(LO_P, VSS) - (mid + high * shape)) / r_out;
-        I(LO_N, VSS)    <+ (V(LO_N, VSS) - (mid - high * shape)) / r_out;
-        I(CAL_CLK, VSS) <+ (V(CAL_CLK, VSS) - cal * (mid + high * shape)) / r_out;
+        wave = tanh(sharpness * sin(`M_TWO_PI * V(phase))) / tanh(sharpness);
+        mid  = V(envelope) * level_v;
+        high = V(envelope) * swing_v / 2.0;
+        I(LO_P, VSS)    <+ (V(LO_P, VSS) - (mid + high * wave)) / r_out;
+        I(LO_N, VSS)    <+ (V(LO_N, VSS) - (mid - high * wave)) / r_out;
+        I(CAL_CLK, VSS) <+ (V(CAL_CLK, VSS) - cal * (mid + high * wave)) / r_out;
 
         // IBIAS sinks its reference current near the bias diode's level
         I(IBIAS, VSS) <+ V(IBIAS, VSS) / r_ibias;

@@ -3,11 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from llapso import model
+from llapso.measure import frequency
+from llapso.rawfile import read_raw
 
 from test_rawfile import write_raw
 
@@ -21,21 +27,21 @@ LOW_PERIOD  = (1 / 1200.0, 1 / 2400.0)     # us at code 0, and per code
 HIGH_PERIOD = (1 / 1600.0, 1 / 3200.0)
 
 
-def linear_law(bow0=0.0, bow7=0.0):
+def linear_law(bow=0.0, knee=0.0):
     parameters = {}
     for code in model.NODE_CODES:
         parameters[f"f_low_code{code}_mhz"] = 1.0 / (LOW_PERIOD[0] + code * LOW_PERIOD[1])
         parameters[f"f_high_code{code}_mhz"] = 1.0 / (HIGH_PERIOD[0] + code * HIGH_PERIOD[1])
-    parameters.update(bow_code0=bow0, bow_code7=bow7, swing_v=1.25, level_v=0.6, tau_ns=10.0)
+    parameters.update(bow=bow, knee=knee, swing_v=1.25, level_v=0.6, tau_ns=10.0)
     return parameters
 
 
-def measured_points(parameters):
-    return {point: model.frequency_mhz(parameters, *point) for point in model.FIT_POINTS}
+def measured_points(parameters, points=model.FIT_POINTS):
+    return {point: model.frequency_mhz(parameters, *point) for point in points}
 
 
 def test_law_at_the_ends_is_the_node_frequency():
-    law = linear_law(0.3, -0.2)
+    law = linear_law(-0.3, -0.2)
     assert model.frequency_mhz(law, 2, 0.3) == pytest.approx(law["f_low_code2_mhz"], rel=1e-12)
     assert model.frequency_mhz(law, 7, 0.9) == pytest.approx(law["f_high_code7_mhz"], rel=1e-12)
 
@@ -51,7 +57,7 @@ def test_law_between_nodes_follows_linear_periods():
 
 
 def test_bow_raises_the_middle_by_its_share_of_the_half_span():
-    flat, bowed = linear_law(), linear_law(-0.25, -0.25)
+    flat, bowed = linear_law(), linear_law(-0.25, 0.0)
     low, high = (model.frequency_mhz(flat, 4, vcnt) for vcnt in (0.3, 0.9))
     half_span = math.log(high / low) / 2.0
     ratio = model.frequency_mhz(bowed, 4, 0.6) / model.frequency_mhz(flat, 4, 0.6)
@@ -59,10 +65,28 @@ def test_bow_raises_the_middle_by_its_share_of_the_half_span():
     assert ratio > 1.0
 
 
-def test_bow_is_linear_in_code():
-    law = linear_law(-0.4, 0.0)
-    middle = linear_law(-0.4 * 3 / 7, -0.4 * 3 / 7)
-    assert model.frequency_mhz(law, 4, 0.45) == pytest.approx(model.frequency_mhz(middle, 4, 0.45), rel=1e-12)
+def test_knee_moves_the_upper_half_against_the_lower():
+    flat, kneed = linear_law(-0.25, 0.0), linear_law(-0.25, -0.3)
+    low, high = (model.frequency_mhz(flat, 4, vcnt) for vcnt in (0.3, 0.9))
+    half_span = math.log(high / low) / 2.0
+
+    # x (x**2 - 1) is -8/27 at 0.7 V, 8/27 at 0.5 V and 0 at 0.6 V
+    upper = model.frequency_mhz(kneed, 4, 0.7) / model.frequency_mhz(flat, 4, 0.7)
+    lower = model.frequency_mhz(kneed, 4, 0.5) / model.frequency_mhz(flat, 4, 0.5)
+    assert upper == pytest.approx(math.exp(0.3 * 8 / 27 * half_span), rel=1e-12)
+    assert lower == pytest.approx(math.exp(-0.3 * 8 / 27 * half_span), rel=1e-12)
+    assert model.frequency_mhz(kneed, 4, 0.6) == pytest.approx(model.frequency_mhz(flat, 4, 0.6), rel=1e-12)
+    for vcnt in (0.3, 0.9):
+        assert model.frequency_mhz(kneed, 2, vcnt) == pytest.approx(model.frequency_mhz(flat, 2, vcnt), rel=1e-12)
+
+
+def test_shape_is_shared_by_every_code():
+    law = linear_law(-0.2, -0.1)
+    shapes = []
+    for code in model.CODES:
+        low, mid, high = (math.log(model.frequency_mhz(law, code, vcnt)) for vcnt in (0.3, 0.7, 0.9))
+        shapes.append((mid - (low + high) / 2.0) / ((high - low) / 2.0))
+    assert shapes == pytest.approx([model.shape(-0.2, -0.1, 1 / 3)] * 8, rel=1e-9)
 
 
 def test_frequency_falls_with_code_and_rises_with_vcnt():
@@ -91,7 +115,7 @@ def test_law_refuses_missing_parameters():
 # ============================================================================
 
 def test_fit_recovers_known_parameters():
-    law = linear_law(-0.31, 0.17)
+    law = linear_law(-0.31, -0.17)
     recovered = model.fit(measured_points(law), 1.25, 0.6, 10.0 * math.log(10.0))
     for key in model.KEYS:
         assert recovered[key] == pytest.approx(law[key], rel=1e-9, abs=1e-9), key
@@ -103,9 +127,10 @@ def test_fit_time_constant_puts_ninety_percent_at_the_settling_time():
     assert 1.0 - math.exp(-23.0 / fitted["tau_ns"]) == pytest.approx(0.9, rel=1e-12)
 
 
-def test_fit_never_takes_the_comparison_point():
+@pytest.mark.parametrize("point", [model.COMPARISON, *model.HELD_OUT])
+def test_fit_never_takes_a_comparison_setting(point):
     points = measured_points(linear_law())
-    points[model.COMPARISON] = 800.0
+    points[point] = 800.0
     with pytest.raises(model.FitError, match="comparison"):
         model.fit(points, 1.2, 0.6, 20.0)
 
@@ -114,6 +139,15 @@ def test_fit_points_hold_no_code_whose_bits_0_and_2_differ():
     # the trim-swap fault changes exactly those codes
     assert all((code & 1) == (code >> 2) & 1 for code, _ in model.FIT_POINTS)
     assert model.COMPARISON not in model.FIT_POINTS
+
+
+def test_held_out_settings_are_spread_and_never_fitted():
+    held = model.HELD_OUT
+    assert len(held) >= 4 and len(set(held)) == len(held)
+    assert (3, 0.7) in held
+    assert len({code for code, _ in held}) >= 3 and len({vcnt for _, vcnt in held}) >= 3
+    assert not set(held) & set(model.FIT_POINTS)
+    assert model.COMPARISON not in held
 
 
 def test_fit_refuses_a_missing_point():
@@ -151,10 +185,36 @@ def test_fit_refuses_a_code_that_does_not_tune():
         model.fit(points, 1.2, 0.6, 20.0)
 
 
+def test_fit_refuses_a_law_that_falls_over_the_top_of_vcnt():
+    # a knee this deep bends the curve back down before 0.9 V
+    points = measured_points(linear_law(-0.3, -0.5))
+    with pytest.raises(model.FitError, match="does not rise with Vcnt"):
+        model.fit(points, 1.2, 0.6, 20.0)
+    model.fit(measured_points(linear_law(-0.3, -0.15)), 1.2, 0.6, 20.0)
+
+
 def test_error_is_taken_against_the_transistors_in_both_orders():
     assert model.error_pct(102.0, 100.0) == pytest.approx(2.0)
     assert model.error_pct(98.0, 100.0) == pytest.approx(2.0)
     assert model.error_pct(100.0, 98.0) == pytest.approx(2.0 / 0.98)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_setting_errors_give_each_error_and_the_worst(order):
+    transistor = dict(list({(3, 0.7): 800.0, (6, 0.8): 500.0, (1, 0.4): 1000.0}.items())[::order])
+    modelled = {(3, 0.7): 788.0, (6, 0.8): 502.5, (1, 0.4): 1003.0}
+    errors, worst = model.setting_errors(modelled, transistor)
+    assert errors == pytest.approx({(3, 0.7): 1.5, (6, 0.8): 0.5, (1, 0.4): 0.3})
+    assert worst == pytest.approx(1.5)
+
+
+def test_setting_errors_refuse_unmatched_or_garbled_tables():
+    with pytest.raises(model.FitError, match="differ"):
+        model.setting_errors({(3, 0.7): 800.0}, {(3, 0.7): 800.0, (1, 0.4): 900.0})
+    with pytest.raises(model.FitError, match="no settings"):
+        model.setting_errors({}, {})
+    with pytest.raises(model.FitError):
+        model.setting_errors({(3, 0.7): math.nan}, {(3, 0.7): 800.0})
 
 
 # ============================================================================
@@ -162,11 +222,12 @@ def test_error_is_taken_against_the_transistors_in_both_orders():
 # ============================================================================
 
 MEASURED = {"f_transistor_mhz": 872.5, "f_model_mhz": 869.5, "freq_error_pct": 0.34,
-            "settle_transistor_ns": 22.8, "settle_model_ns": 25.3, "cpu_s": 140.0}
+            "heldout_error_pct": 1.1, "step_error_pct": 0.0, "settle_transistor_ns": 22.8,
+            "settle_model_ns": 25.3, "cpu_s": 140.0}
 
 
 def test_fit_file_round_trip(tmp_path):
-    laws = {"tt": linear_law(-0.3, -0.2), "ff_hot": linear_law(0.1, 0.0)}
+    laws = {"tt": linear_law(-0.3, -0.2), "ff_hot": linear_law(0.1, 0.05)}
     path = tmp_path / "fit.toml"
     model.write_fit(path, laws, ["generated by a test"], {"tt": MEASURED})
     assert path.read_text().startswith("# generated by a test\n")
@@ -179,7 +240,6 @@ def test_fit_file_round_trip(tmp_path):
 
 
 def test_committed_fit_file_loads_with_every_corner():
-    from pathlib import Path
     path = Path(__file__).resolve().parents[1] / "model" / "llapso_fit.toml"
     loaded = model.load_fit(path)
     assert set(loaded) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
@@ -244,13 +304,19 @@ def test_collect_refuses_a_fit_without_its_figures(tmp_path):
 # Fit run of the model bench
 # ============================================================================
 
-def _fit_record(frequencies, vdd=1.2, step=5e-12, swap=None):
-    """LO pair and controls of a fit run, each segment at its own frequency."""
+def _run_record(frequencies, plan=None, vdd=1.2, step=5e-12, swap=None, lo_n_dead_from=None,
+                lo_n_ripple=0.0, lo_n_ratio=1.0):
+    """LO pair and controls of a run, each segment at its own frequency.
+
+    From lo_n_dead_from on, LO_N sits at VDD/2 with a ripple of lo_n_ripple
+    volts at the carrier; lo_n_ratio scales its frequency.
+    """
     from llapso import model_bench
 
-    points = model_bench.plan_points()
-    t = np.arange(0.0, model_bench.plan_stop() + step / 2, step)
-    index = np.searchsorted(model_bench.plan_starts(), t, side="right") - 1
+    plan = plan or model_bench.PLAN
+    points = model_bench.plan_points(plan)
+    t = np.arange(0.0, model_bench.plan_stop(plan) + step / 2, step)
+    index = np.searchsorted(model_bench.plan_starts(plan), t, side="right") - 1
     applied = [(swap or {}).get(point, point) for point in points]
     controls = {"v(vcnt_set)": np.array([vcnt for _, vcnt in applied])[index]}
     for bit in range(3):
@@ -259,21 +325,31 @@ def _fit_record(frequencies, vdd=1.2, step=5e-12, swap=None):
     phase = np.concatenate(([0.0], np.cumsum(f[1:] * np.diff(t))))
     enable = vdd * np.clip((t - 5e-9) / 1e-10, 0.0, 1.0)
     on = t > 5.05e-9
-    wave = np.where(on, np.tanh(4 * np.sin(2 * np.pi * (phase - phase[np.argmax(on)]))) / np.tanh(4), -1.0)
+    start = phase[np.argmax(on)]
+    wave = np.where(on, np.tanh(4 * np.sin(2 * np.pi * (phase - start))) / np.tanh(4), -1.0)
+    wave_n = np.where(on, np.tanh(4 * np.sin(2 * np.pi * lo_n_ratio * (phase - start))) / np.tanh(4), 1.0)
     lo_p = vdd / 2 * (1 + wave)
-    lo_n = vdd / 2 * (1 - np.where(on, wave, 1.0))
+    lo_n = vdd / 2 * (1 - wave_n)
+    if lo_n_dead_from is not None:
+        lo_n = np.where(t >= lo_n_dead_from, vdd / 2 - lo_n_ripple * wave_n, lo_n)
     vectors = {"v(en)": enable, "v(lo_p)": lo_p, "v(lo_n)": lo_n, "v(vdd)": np.full_like(t, vdd), **controls}
     names = list(vectors)
     return {"variables": [("time", "time")] + [(name, "voltage") for name in names],
             "table": np.column_stack([t] + [vectors[name] for name in names])}
 
 
+def _plan_frequencies(law=None):
+    return {point: 3.0 * f for point, f in
+            measured_points(law or linear_law(-0.2, -0.1), model.FIT_POINTS + model.HELD_OUT).items()}
+
+
 def test_fit_run_gives_each_segment_its_frequency(tmp_path):
     from llapso import model_bench
 
-    frequencies = {point: 3.0 * f for point, f in measured_points(linear_law(-0.2, -0.1)).items()}
-    path = write_raw(tmp_path / "fit.raw", [_fit_record(frequencies)])
+    frequencies = _plan_frequencies()
+    path = write_raw(tmp_path / "fit.raw", [_run_record(frequencies)])
     run = model_bench.measure_fit_run(path, 1.2)
+    assert set(run.frequencies) == set(model.FIT_POINTS + model.HELD_OUT)
     for point, f in frequencies.items():
         assert run.frequencies[point] == pytest.approx(f, rel=2e-4), point
     assert run.swing_v == pytest.approx(1.2, rel=0.01)
@@ -283,10 +359,28 @@ def test_fit_run_gives_each_segment_its_frequency(tmp_path):
 def test_fit_run_refuses_a_segment_at_the_wrong_code(tmp_path):
     from llapso import model_bench
 
-    frequencies = {point: 3.0 * f for point, f in measured_points(linear_law()).items()}
-    record = _fit_record(frequencies, swap={(5, 0.3): (4, 0.3)})
+    record = _run_record(_plan_frequencies(), swap={(5, 0.3): (4, 0.3)})
     path = write_raw(tmp_path / "fit.raw", [record])
     with pytest.raises(model_bench.BenchError, match="not code 5"):
+        model_bench.measure_fit_run(path, 1.2)
+
+
+@pytest.mark.parametrize("dead_from, ripple", [(0.0, 0.05), (0.0, 0.0), (560e-9, 0.05), (585e-9, 0.0)])
+def test_fit_run_refuses_a_dead_lo_n(tmp_path, dead_from, ripple):
+    # from the start, within the last held-out segment, and part-way through its window
+    from llapso import model_bench
+
+    record = _run_record(_plan_frequencies(), lo_n_dead_from=dead_from, lo_n_ripple=ripple)
+    path = write_raw(tmp_path / "fit.raw", [record])
+    with pytest.raises(model_bench.BenchError, match="v\\(lo_n\\)"):
+        model_bench.measure_fit_run(path, 1.2)
+
+
+def test_fit_run_refuses_lo_n_at_another_frequency(tmp_path):
+    from llapso import model_bench
+
+    path = write_raw(tmp_path / "fit.raw", [_run_record(_plan_frequencies(), lo_n_ratio=1.02)])
+    with pytest.raises(model_bench.BenchError, match="v\\(lo_n\\) runs at"):
         model_bench.measure_fit_run(path, 1.2)
 
 
@@ -294,12 +388,59 @@ def test_fit_run_refuses_a_truncated_record(tmp_path):
     from llapso import model_bench
     from llapso.rawfile import RawFileError
 
-    frequencies = {point: 3.0 * f for point, f in measured_points(linear_law()).items()}
-    path = write_raw(tmp_path / "fit.raw", [_fit_record(frequencies)])
+    path = write_raw(tmp_path / "fit.raw", [_run_record(_plan_frequencies())])
     blob = path.read_bytes()
     path.write_bytes(blob[: len(blob) // 2])
     with pytest.raises(RawFileError):
         model_bench.measure_fit_run(path, 1.2)
+
+
+# ============================================================================
+# Comparison and model runs of the model bench
+# ============================================================================
+
+def test_model_run_gives_each_setting_its_frequency(tmp_path):
+    from llapso import model_bench
+
+    frequencies = {point: 880.0 + 40.0 * k for k, point in enumerate([model.COMPARISON, *model.HELD_OUT])}
+    path = write_raw(tmp_path / "model.raw", [_run_record(frequencies, model_bench.MODEL_PLAN)])
+    found, settle = model_bench.measure_model_run(path, 1.2)
+    assert found == pytest.approx(frequencies, rel=2e-4)
+    assert 0.0 < settle < 10.0
+
+
+def test_model_run_refuses_a_dead_lo_n(tmp_path):
+    from llapso import model_bench
+
+    frequencies = {point: 880.0 for point in [model.COMPARISON, *model.HELD_OUT]}
+    record = _run_record(frequencies, model_bench.MODEL_PLAN, lo_n_dead_from=120e-9, lo_n_ripple=0.05)
+    path = write_raw(tmp_path / "model.raw", [record])
+    with pytest.raises(model_bench.BenchError, match="v\\(lo_n\\).*floor"):
+        model_bench.measure_model_run(path, 1.2, with_settle=False)
+
+
+@pytest.mark.parametrize("dead_from", [None, 60e-9, 80e-9])
+def test_comparison_run_holds_lo_n_to_its_floor(tmp_path, dead_from):
+    from llapso import model_bench
+
+    plan = ((model.COMPARISON, model_bench.COMPARISON_STOP),)
+    record = _run_record({model.COMPARISON: 871.5}, plan, lo_n_dead_from=dead_from, lo_n_ripple=0.05)
+    path = write_raw(tmp_path / "transistor.raw", [record])
+    if dead_from is None:
+        f, _ = model_bench.measure_carrier(path, 1.2)
+        assert f == pytest.approx(871.5, rel=2e-4)
+    else:
+        with pytest.raises(model_bench.BenchError, match="v\\(lo_n\\)"):
+            model_bench.measure_carrier(path, 1.2)
+
+
+def test_plans_hold_their_settings_exactly_once(monkeypatch):
+    from llapso import model_bench
+
+    model_bench.check_plans()
+    monkeypatch.setattr(model_bench, "PLAN", model_bench.PLAN[:-1])
+    with pytest.raises(model_bench.BenchError, match="fit run"):
+        model_bench.check_plans()
 
 
 def test_bench_refuses_to_run_outside_signoff(tmp_path):
@@ -307,3 +448,61 @@ def test_bench_refuses_to_run_outside_signoff(tmp_path):
 
     with pytest.raises(model_bench.BenchError, match="SIGNOFF_DIR"):
         model_bench.setting_from({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}, tmp_path)
+
+
+# ============================================================================
+# Verilog-A model alone in ngspice
+# ============================================================================
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+# settings of model_alone.spice: (code, Vcnt) and the end of each segment
+ALONE_SETTINGS = (((4, 0.6), 40e-9), ((3, 0.7), 65e-9), ((6, 0.85), 90e-9), ((1, 0.35), 115e-9))
+
+
+def _alone_law() -> dict[str, float]:
+    text = (CASES / "model_alone.spice").read_text()
+    return {key: float(value) for key, value in re.findall(r"(\w+)\s*=\s*(-?[\d.]+)", text)
+            if key in model.KEYS}
+
+
+@pytest.fixture(scope="module")
+def model_alone(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_alone")
+    tools = {name: shutil.which(name) for name in ("openvaf", "ngspice")}
+    absent = [name for name, path in tools.items() if path is None]
+    if absent:
+        pytest.fail(f"{', '.join(absent)} not on PATH, so the Verilog-A model cannot be run")
+
+    compiled = subprocess.run([tools["openvaf"], str(ROOT / "model" / "llapso_vco.va"), "-o",
+                               str(folder / "llapso_vco.osdi")], capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    shutil.copy(ROOT / "model" / "llapso_model.spice", folder)
+    run = subprocess.run([tools["ngspice"], "-b", str(CASES / "model_alone.spice")], cwd=folder,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "error" not in run.stdout.lower(), run.stdout
+
+    found = {}
+    for name in ("fine", "coarse"):
+        (plot,) = read_raw(folder / f"model_{name}.raw")
+        found[name] = {point: frequency(plot["time"], plot["v(lo_p)"], 0.6, stop - 15e-9, stop - 0.5e-9,
+                                        min_swing=0.6) / 1e6
+                       for point, stop in ALONE_SETTINGS}
+    return found
+
+
+def test_case_law_covers_every_frequency_key():
+    assert set(_alone_law()) == set(model.KEYS)
+
+
+def test_verilog_a_model_follows_the_law(model_alone):
+    law = _alone_law()
+    for point, f in model_alone["fine"].items():
+        assert f == pytest.approx(model.frequency_mhz(law, *point), rel=5e-4), point
+
+
+def test_verilog_a_model_holds_its_frequency_at_a_1ns_step(model_alone):
+    for point, f in model_alone["coarse"].items():
+        assert f == pytest.approx(model_alone["fine"][point], rel=5e-4), point
