@@ -39,6 +39,7 @@ COARSE_STEP       = "1n"
 OUTPUT_FLOOR      = 0.5
 PAIR_FLOOR        = 1.0
 PAIR_TOLERANCE    = 0.005
+EDGE_GAP          = 1.5
 VCNT_TOLERANCE    = 0.005
 CONTROLS          = ("v(vcnt_set)", "v(trim0_set)", "v(trim1_set)", "v(trim2_set)")
 OUTPUTS           = ("v(en)", "v(lo_p)", "v(lo_n)", "v(vdd)")
@@ -251,20 +252,24 @@ def _enable(plot, vdd: float) -> float:
 
 def pair_frequency(t, lo_p, lo_n, vdd: float, start: float, stop: float) -> float:
     """LO_P's frequency over a window, with LO_N held to its own floor and frequency."""
-    frequencies, counts = [], []
+    frequencies = []
     for name, output in (("v(lo_p)", lo_p), ("v(lo_n)", lo_n)):
         try:
-            frequencies.append(frequency(t, output, vdd / 2.0, start, stop, min_swing=OUTPUT_FLOOR * vdd))
+            f = frequency(t, output, vdd / 2.0, start, stop, min_swing=OUTPUT_FLOOR * vdd)
             rising = crossings(t, output, vdd / 2.0, "rising")
         except MeasureError as error:
             raise BenchError(f"{name}: {error}") from None
-        counts.append(np.count_nonzero((rising >= start) & (rising <= stop)))
 
-    # A frequency counts only the cycles it finds, so an output that stops
-    # part-way through the window is caught by its count.
+        # A frequency counts only the cycles that it finds, so an output that
+        # stops part-way through the window is caught by its first and last edge.
+        rising = rising[(rising >= start) & (rising <= stop)]
+        gap = max(rising[0] - start, stop - rising[-1])
+        if gap > EDGE_GAP / f:
+            raise BenchError(f"{name} has no edge for {gap * 1e9:.3g} ns at an end of "
+                             f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+        frequencies.append(f)
+
     f_p, f_n = frequencies
-    if counts[1] < counts[0] - 1:
-        raise BenchError(f"v(lo_n) crosses {counts[1]} times in the window, against {counts[0]} on v(lo_p)")
     if abs(f_n - f_p) > PAIR_TOLERANCE * f_p:
         raise BenchError(f"v(lo_n) runs at {f_n / 1e6:.6g} MHz against {f_p / 1e6:.6g} MHz on v(lo_p)")
     return f_p

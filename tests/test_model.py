@@ -376,6 +376,17 @@ def test_fit_run_refuses_a_dead_lo_n(tmp_path, dead_from, ripple):
         model_bench.measure_fit_run(path, 1.2)
 
 
+def test_fit_run_refuses_lo_p_that_stops_within_its_window(tmp_path):
+    from llapso import model_bench
+
+    record = _run_record(_plan_frequencies())
+    column = [name for name, _ in record["variables"]].index("v(lo_p)")
+    record["table"][record["table"][:, 0] >= 585e-9, column] = 0.0
+    path = write_raw(tmp_path / "fit.raw", [record])
+    with pytest.raises(model_bench.BenchError, match="v\\(lo_p\\) has no edge for 5"):
+        model_bench.measure_fit_run(path, 1.2)
+
+
 def test_fit_run_refuses_lo_n_at_another_frequency(tmp_path):
     from llapso import model_bench
 
