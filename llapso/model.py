@@ -28,9 +28,9 @@ class FitError(ValueError):
 #     ln f = centre + half_span * (x + bow * (x**2 - 1) + knee * x * (x**2 - 1))
 #
 # with x running from -1 to 1 over the Vcnt range. The bow and knee terms are
-# shared by every code. Because the Vcnt transconductor leaves saturation over
-# the top of the range, the tuning gain falls there; the knee term carries
-# that, and the two shape points measure both terms.
+# shared by every code. The Vcnt transconductor leaves saturation over the
+# top of the range, where the tuning gain falls. The knee term carries that
+# fall, and the two shape points measure both terms.
 NODE_CODES   = (0, 2, 5, 7)
 SHAPE_POINTS = ((7, 0.5), (0, 0.8))
 VCNT_LOW     = 0.3
@@ -43,7 +43,7 @@ LN10         = math.log(10.0)
 FIT_POINTS = tuple((code, vcnt) for code in NODE_CODES for vcnt in (VCNT_LOW, VCNT_HIGH)) + SHAPE_POINTS
 
 # Settings that the fit never takes, where the model is compared with the
-# transistors: the locked comparison, and the held-out settings
+# transistors
 COMPARISON = (4, VCNT_MID)
 HELD_OUT   = ((6, 0.8), (3, 0.7), (4, 0.5), (1, 0.4))
 
