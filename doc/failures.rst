@@ -587,6 +587,9 @@ period, the final window is refused while its last quarter swings more than
 figure reads the pair. The records above are pytest cases, and each now
 fails. A first-order start-up is readable up to a 90 % time of about 83 ns
 in a 150 ns record, so no start-up slower than the 100 ns limit can pass.
+An output that stopped part-way through a window was still read from the
+cycles before it stopped, so every window now needs a rising edge within a
+tolerated period of both its ends.
 
 20. Calibration search ends in ERROR beside an in-band setting
 ==============================================================

@@ -104,8 +104,13 @@ def cycle_swings(t, v, rising, level: float) -> tuple[np.ndarray, np.ndarray]:
     return swings, last - first
 
 
-def check_cycles(t, v, rising, level: float, min_swing: float) -> np.ndarray:
-    """Swings of the cycles between rising crossings, once they pass every floor."""
+def check_cycles(t, v, rising, level: float, min_swing: float, window=None) -> np.ndarray:
+    """Swings of the cycles between rising crossings, once they pass every floor.
+
+    With a window (start, stop), the first and last crossing must also lie
+    within a tolerated period of its ends, so an output that starts late or
+    stops early in the window is refused.
+    """
     if not min_swing > 0:
         raise MeasureError(f"the swing floor must be positive, not {min_swing}")
     cycles = max(len(rising) - 1, 0)
@@ -131,6 +136,19 @@ def check_cycles(t, v, rising, level: float, min_swing: float) -> np.ndarray:
             f"the cycle from {rising[worst] * 1e9:.4g} ns lasts {periods[worst] * 1e12:.4g} ps, "
             f"{deviation[worst] * 100:+.0f} % from the median period of {median * 1e12:.4g} ps "
             f"(at most {PERIOD_TOLERANCE * 100:g} %)")
+
+    # edges up to both ends of the window
+    if window is not None:
+        longest = (1.0 + PERIOD_TOLERANCE) * median
+        start, stop = window
+        if rising[0] - start > longest:
+            raise MeasureError(
+                f"no rising edge for the first {(rising[0] - start) * 1e9:.4g} ns, "
+                f"over {PERIOD_TOLERANCE * 100 + 100:g} % of the median period of {median * 1e12:.4g} ps")
+        if stop - rising[-1] > longest:
+            raise MeasureError(
+                f"no rising edge for the last {(stop - rising[-1]) * 1e9:.4g} ns, "
+                f"over {PERIOD_TOLERANCE * 100 + 100:g} % of the median period of {median * 1e12:.4g} ps")
 
     quarter = max(1, cycles // 4)
     first, last = swings[:quarter].mean(), swings[-quarter:].mean()
@@ -170,7 +188,7 @@ def _cycles_in_window(t, v, level, t_start, t_stop, min_swing):
     rising = crossings(t, v, level, "rising")
     rising = rising[(rising >= start) & (rising <= stop)]
     try:
-        check_cycles(t, v, rising, level, min_swing)
+        check_cycles(t, v, rising, level, min_swing, window=(start, stop))
     except MeasureError as error:
         raise _labelled(f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns", error) from None
     return t, v, rising
@@ -327,7 +345,8 @@ def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float, min_output_sw
 
     # final window of the pair, which must have stopped growing
     try:
-        swings = check_cycles(t, difference, rising[rising >= final_start], 0.0, min_swing)
+        swings = check_cycles(t, difference, rising[rising >= final_start], 0.0, min_swing,
+                              window=(final_start, t[-1]))
     except MeasureError as error:
         raise _labelled(f"the output pair {where}", error) from None
     quarter = max(1, swings.size // 4)
@@ -344,7 +363,7 @@ def settle_time(t, v_p, v_n, t_enable: float, *, min_swing: float, min_output_sw
         try:
             output_rising = crossings(t, v, level, "rising")
             check_cycles(t, v, output_rising[output_rising >= final_start], level,
-                         min_output_swing)
+                         min_output_swing, window=(final_start, t[-1]))
         except MeasureError as error:
             raise _labelled(f"{label} {where}", error) from None
 

@@ -87,6 +87,29 @@ def test_frequency():
     assert frequency(t, v, 0.6, 60e-9, 100e-9, min_swing=FLOOR) == pytest.approx(F_LO, rel=1e-6)
 
 
+@pytest.mark.parametrize("stop_at, edge", [(92e-9, "last"), (100e-9, None)])
+def test_frequency_refuses_an_output_that_stops_in_the_window(stop_at, edge):
+    # held low from stop_at on; 8 ns before the window's end are 7 periods
+    t = uneven_time(100e-9)
+    v = np.where(t < stop_at, square_wave(t), 0.0)
+    if edge is None:
+        assert frequency(t, v, 0.6, 60e-9, 100e-9, min_swing=FLOOR) == pytest.approx(F_LO, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match=f"60 to 100 ns: no rising edge for the {edge} 8"):
+            frequency(t, v, 0.6, 60e-9, 100e-9, min_swing=FLOOR)
+
+
+def test_frequency_refuses_an_output_that_starts_late_in_the_window():
+    # starts in a low half-cycle, so its first edge is a whole one at 66.7 ns
+    t = uneven_time(100e-9)
+    v = np.where(t > 57.75 / F_LO, square_wave(t), 0.0)
+    with pytest.raises(MeasureError, match="60 to 100 ns: no rising edge for the first 6"):
+        frequency(t, v, 0.6, 60e-9, 100e-9, min_swing=FLOOR)
+    # a window that opens just after an edge still reads
+    start = 60e-9 + 0.9 / F_LO
+    assert frequency(t, square_wave(t), 0.6, start, 100e-9, min_swing=FLOOR) == pytest.approx(F_LO, rel=1e-6)
+
+
 @pytest.mark.parametrize("duty", [0.45, 0.5, 0.55])
 def test_duty_cycle(duty):
     t = uneven_time(60e-9)
@@ -412,6 +435,15 @@ def test_settle_time_rejects_a_dead_pair():
     ripple = 1e-3 * np.sin(2 * np.pi * F_LO * t)
     with pytest.raises(MeasureError, match="final 20 ns: the smallest cycle swings 4(\\.000)? mV"):
         settle_time(t, 0.6 + ripple, 0.6 - ripple, 5e-9, **STARTUP)
+
+
+def test_settle_time_rejects_a_pair_that_stops_in_the_final_window():
+    t = uneven_time(150e-9, step=4e-12)
+    v_p, v_n = startup(t, 5e-9, 5e-9, 5e-9)
+    stopped = t > 142e-9
+    v_p, v_n = np.where(stopped, 0.6, v_p), np.where(stopped, 0.6, v_n)
+    with pytest.raises(MeasureError, match="the output pair in the final 20 ns: no rising edge for the last 8"):
+        settle_time(t, v_p, v_n, 5e-9, **STARTUP)
 
 
 def test_settle_time_rejects_a_decaying_pair():

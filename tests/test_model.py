@@ -383,7 +383,7 @@ def test_fit_run_refuses_lo_p_that_stops_within_its_window(tmp_path):
     column = [name for name, _ in record["variables"]].index("v(lo_p)")
     record["table"][record["table"][:, 0] >= 585e-9, column] = 0.0
     path = write_raw(tmp_path / "fit.raw", [record])
-    with pytest.raises(model_bench.BenchError, match="v\\(lo_p\\) has no edge for 5"):
+    with pytest.raises(model_bench.BenchError, match="v\\(lo_p\\).*no rising edge for the last 5"):
         model_bench.measure_fit_run(path, 1.2)
 
 
