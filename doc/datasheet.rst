@@ -377,24 +377,70 @@ are low in power-down.
 
 The frequency law is empirical. At each end of the VCNT range the period
 is a cubic in the switched capacitance (binary weights of the trim code)
-through codes 0, 2, 5 and 7, and between the ends the logarithm of the
-frequency is a parabola in VCNT, whose bow is measured at 0.5 V at codes 0
-and 7 and taken as linear in the code. A law through the tail current
-fitted worse (2.5 to 7 % over the same points). The parameters of each
-corner are fitted by the model bench from one transistor run of ten
-segments on the extracted core, which never visits code 4 at 0.6 V, and
-model/llapso_fit.toml holds them (``make model-fit``). The model_agreement
-row compares the model with a transistor run at code 4 and 0.6 V at every
-corner.
+through codes 0, 2, 5 and 7. Between the ends the logarithm of the
+frequency follows
 
-Against 56 transistor points a corner (codes 0 to 7, VCNT 0.3 to 0.9 V in
-0.1 V steps, extracted core, run once outside CI) the law's mean error is
-0.2 to 0.9 % and its largest 2.7 % (ss_cold, code 3, 0.7 V). The model
-leaves out the supply current, the supply and temperature within a corner,
-mismatch, phase noise, duty-cycle and antiphase errors, the settling of
-the frequency after a VCNT or trim step (about 8 and 6 ns on the
-transistors), the IBIAS dependence (the pin is a 6.9 kOhm load), LO_N
-going high at EN, and the power-down leakage.
+.. math::
+
+   \ln f = c + h \left( x + b (x^2 - 1) + k x (x^2 - 1) \right)
+
+where x runs from -1 to 1 over 0.3 to 0.9 V, c and h are the centre and
+half-span of each code's ends, and the bow b and the knee k are shared by
+every code. The knee term carries the fall of the tuning gain at the top of
+the range, where the VCNT transconductor leaves saturation. Both terms are
+measured at code 7 and 0.5 V and at code 0 and 0.8 V. A law through the
+tail current fitted worse (2.5 to 7 % over the same points). The
+parameters of each corner are fitted by the model bench from one
+transistor run of the extracted core in 14 segments (590 ns). Ten of them
+are the fit points. The other four, codes 6, 3, 4 and 1 at 0.8, 0.7, 0.5
+and 0.4 V, are held out, so the fit never sees them, nor code 4 at 0.6 V.
+model/llapso_fit.toml holds the parameters (``make model-fit``). The
+Verilog-A model bounds its time step to 1/40 of its own period, so a
+receiver-level run at a coarse step keeps the carrier's frequency.
+
+The table below gives the model's rows over the five corners (model bench,
+``make model-fit``, extracted core). model_agreement compares the model
+with a transistor run at code 4 and 0.6 V, model_heldout takes the worst of
+the four held-out settings, with the model's figures from its own
+Verilog-A run, and model_step compares the model at a 1 ns step with the
+model at 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Most
+     - Worst corner and setting
+   * - model_agreement
+     - 2 %
+     - 0.027 %
+     - 0.51 %
+     - ss_cold
+   * - model_heldout
+     - 2 %
+     - 0.66 %
+     - 1.75 %
+     - ss_hot, code 1 at 0.4 V
+   * - model_step
+     - 0.1 %
+     - 3.1e-5 %
+     - 2.8e-4 %
+     - ff_cold
+
+At code 3 and 0.7 V at ss_cold, where the earlier parabola was 2.7 % off,
+the model is within 0.98 % (807.8 MHz on the transistors, 799.8 MHz from
+the model). Most of the error at code 1 comes from the cubic's
+interpolation between codes 0 and 2. The fit does not use codes whose bits
+0 and 2 differ, because a swap of those two trim bits (the planted fault
+trim_swap_stage_a) must move model_agreement, which it does by 17.7 % at
+tt. The model leaves out the supply current, the supply and temperature
+within a corner, mismatch, phase noise, duty-cycle and antiphase errors,
+the settling of the frequency after a VCNT or trim step (about 45 and
+25 ns to 0.05 % on the transistors at ss_cold), the IBIAS dependence (the
+pin is a 6.9 kOhm load), LO_N going high at EN, and the power-down
+leakage.
 
 8. Crossings of the ranges
 ==========================

@@ -623,8 +623,12 @@ comes after the repairs below.
      - The model was 2.66 % off inside the tuning range (ss_cold, code 3,
        0.7 V), where the locked row never looks.
      - high
-     - MODEL_E3_FIX
-     - MODEL_E3_COVER
+     - The law gains a knee term, shared by every code and measured at
+       code 0 and 0.8 V; four held-out settings ride in the fit run, which
+       the fit never takes.
+     - model_heldout row, worst of codes 6, 3, 4 and 1 at 0.8, 0.7,
+       0.5 and 0.4 V at every corner (1.75 % at ss_hot; code 3 at 0.7 V
+       at ss_cold now 0.98 %).
    * - E4
      - A sleep of 2 ns at ss_cold restarted without a kick, and one of
        5 ns fired the kick after EN had risen, driving the buffer input IB
@@ -671,8 +675,10 @@ comes after the repairs below.
    * - E9
      - The Verilog-A model aliased 868 MHz to 132.7 MHz at a 1 ns step.
      - medium
-     - MODEL_E9_FIX
-     - MODEL_E9_COVER
+     - $bound_step of 1/40 of the model's own period.
+     - model_step row, the model at a 1 ns step against 10 ps at
+       every corner (2.8e-4 % at worst); pytest of the model alone at
+       both steps.
 
 Smaller items of the same review were mended as well: the failure log's
 detector release (item 8, now 88 % of NBIAS at ss_cold), two stale comments

@@ -609,3 +609,21 @@ counts again, once a search, and the repeat on the slower code follows
 only if that count misses too. The directed cases with the answer 20 MHz
 low and 20 MHz high at its final count end in band on the same code.
 
+
+21. Model off its fit points and at a coarse step
+=================================================
+
+At ss_cold the model gave 785.9 MHz at code 3 and 0.7 V, where the extracted
+circuit gives 807.4 MHz (2.66 %), a setting that the locked row at code 4
+and 0.6 V never sees. At a 1 ns time step the model's carrier of 868 MHz
+read 132.7 MHz from LO_P's crossings, with no warning.
+
+Cause: the parabola in VCNT missed the fall of the tuning gain at the top
+of the range, where the VCNT transconductor leaves saturation. The phase
+node integrates a constant, so nothing in the model shortened the
+simulator's step below its period.
+
+Fix: the law gains a knee term, and four held-out settings in the fit run
+hold the model within 2 % off the fit points (1.75 % at worst, model_heldout
+row). The model bounds its step to 1/40 of its period, and the model at a
+1 ns step stays within 2.8e-4 % of the model at 10 ps (model_step row).
