@@ -19,7 +19,7 @@ vtrim2  trim2_set 0 {fast * vdd}
 .options method=gear reltol=1e-4
 .control
 save v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
-tran 10p 100n 0 10p
+tran 10p 85n 0 10p
 write band_edge.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup)
 .endc
 .end

@@ -17,7 +17,7 @@ vtrim2  trim2_set 0 {vdd}
 .options method=gear reltol=1e-4
 .control
 save v(en) v(lo_p) v(lo_n) v(vdd) i(vsup) v(xdut.xcore.ina) v(xdut.xcore.inb) v(xdut.xa) v(xdut.xb) v(xdut.nbias) v(xdut.kick)
-tran 10p 150n 0 10p
+tran 10p 130n 0 10p
 write carrier.raw v(en) v(lo_p) v(lo_n) v(vdd) i(vsup) v(xdut.xcore.ina) v(xdut.xcore.inb) v(xdut.xa) v(xdut.xb) v(xdut.nbias) v(xdut.kick)
 .endc
 .end

@@ -733,8 +733,8 @@ runs on a copy. The plan was changed before anything was built.
        the planned rows would take CI to about 200 CPU-minutes.
      - medium
      - Range and overlap decks shortened to 195 ns with one VCNT step;
-       carrier_calen and tempco on 100 ns decks; run time of each bench
-       in the README.
+       carrier_calen and tempco on 100 ns decks, band_edge on 85 ns and
+       the carrier on 130 ns; run time of each bench in the README.
      - README, run time of each bench in the CI run.
    * - P5
      - A coverage ratio of 1.30 leaves about 5 MHz at 928 MHz at 3 sigma.
@@ -756,5 +756,7 @@ Three savings that the plan named for P4 could not be made as written.
   cannot narrow a locked row. They stay, on 100 ns at each temperature.
 * antiphase_mismatch reads the carrier bench, which also carries the
   startup row. A 100 ns carrier deck could read a first-order start-up only
-  up to a 90 % time of about 45 ns, against 83 ns at 150 ns, so the carrier
-  deck stays at 150 ns.
+  up to a 90 % time of about 45 ns, so the carrier deck was cut from 150 to
+  130 ns only, which reads one up to about 67 ns against 33 ns at worst
+  today. band_edge went from 100 to 85 ns, which moved its figures by at
+  most 0.013 % (three samples each at ss_hot and ff_cold).

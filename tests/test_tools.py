@@ -250,11 +250,11 @@ def test_characteristics_without_a_row_fail(tmp_path, capsys):
 # run_times
 # ============================================================================
 
-def run_folder(folder, start, end, name="run.log"):
+def run_folder(folder, start, end, name="run.log", start_file="run.log.cmd"):
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice\n")
+    (folder / start_file).write_text("ngspice\n")
     (folder / name).write_text("done\n")
-    os.utime(folder / "run.log.cmd", (start, start))
+    os.utime(folder / start_file, (start, start))
     os.utime(folder / name, (end, end))
 
 
@@ -273,15 +273,20 @@ def test_run_times_sums_each_bench_and_fault(tmp_path):
     run_folder(top / "spec" / "overlap" / "tt_pair_0", 2000, 2090, "overlap.raw")
     fault_folder(top / "faults" / "tg_off", 3000, 3012)
     run_folder(top / "faults" / "tg_off" / "run" / "spec" / "carrier" / "tt", 3012, 3060)
+    # a fault with no build step
+    run_folder(top / "faults" / "cal_swap", 4000, 4001)
+    run_folder(top / "faults" / "cal_swap" / "run" / "spec" / "cal" / "tt", 4001, 4031,
+               "command.log", "command.log.cmd")
 
     totals = run_times.times(top)
-    assert totals == {"carrier": [2, 80.0], "overlap": [1, 90.0], "fault tg_off": [1, 60.0]}
+    assert totals == {"carrier": [2, 80.0], "overlap": [1, 90.0], "fault tg_off": [1, 60.0],
+                      "fault cal_swap": [1, 30.0]}
 
     block = run_times.table([("llapso", totals)], "the run")
     rows = [line for line in block.splitlines() if line.startswith("| llapso")]
-    assert rows[0] == "| llapso | overlap | 1 | 1.5 | 39 % |"
-    assert rows[-1] == "| llapso | fault tg_off | 1 | 1.0 | 26 % |"
-    assert "| all | | 4 | 3.8 | 100 % |" in block
+    assert rows[0] == "| llapso | overlap | 1 | 1.5 | 35 % |"
+    assert rows[-1] == "| llapso | fault cal_swap | 1 | 0.5 | 12 % |"
+    assert "| all | | 5 | 4.3 | 100 % |" in block
 
 
 def test_run_times_refuses_a_missing_or_empty_folder(tmp_path):

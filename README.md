@@ -118,7 +118,7 @@ notes are in doc/: the stage operating point, the calibration logic, the
 design review record and the failure log.
 
 One carrier run at tt on the extracted core (`signoff sim
-signoff/llapso.toml carrier --corner tt --samples 0 -j 1`, 150 ns at a
+signoff/llapso.toml carrier --corner tt --samples 0 -j 1`, 130 ns at a
 10 ps step) takes 49 s on one thread, extraction and post-processing
 included. CI_TIME_SENTENCE
 
@@ -144,9 +144,11 @@ packages it needs and calls `make check`. `make kit-rules` measures LU.b
 and the wide-metal spacing rules on the core's GDS with the project's own
 script, because signoff runs a command bench only on a netlist. `make
 stage-op` prints the stage operating point at every corner into
-doc/stage_operating_point.table, and after a signoff run `make results`
-and `make plots` regenerate the table above, the datasheet's
-characteristics and its figures.
+doc/stage_operating_point.table, and after a signoff run `make results`,
+`make run-times` and `make plots` regenerate the tables above, the
+datasheet's characteristics and its figures. `make` alone builds all that
+`signoff sim` needs: the netlists, the core's GDS, the compiled model and
+the Python environment.
 
 The model needs OpenVAF: `make model` compiles model/llapso_vco.va into
 build/model, `make model-fit` runs the model bench at the five corners on
