@@ -586,8 +586,8 @@ period, the final window is refused while its last quarter swings more than
 1 % above its first, and each output is held to its own floor where a
 figure reads the pair. The records above are pytest cases, and each now
 fails. A first-order start-up is readable up to a 90 % time of about 67 ns
-in the carrier's 130 ns record (83 ns in the restart's second burst and
-the short sleeps' bursts), so no start-up slower than the 100 ns limit can
+in the carrier's 130 ns record (about 83 ns in the restart's second
+burst of 145 ns), so no start-up slower than the 100 ns limit can
 pass, and one slower than the readable time fails.
 An output that stopped part-way through a window was still read from the
 cycles before it stopped, so every window now needs a rising edge within a
