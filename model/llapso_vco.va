@@ -76,8 +76,10 @@ module llapso_vco(VDD, VSS, EN, VCNT, IBIAS, TRIM0, TRIM1, TRIM2, CAL_EN, LO_P, 
 
         // The phase integrator never shortens the step by itself, so a coarse
         // transient step would alias the carrier. Bound it to 1/40 of a period,
-        // which leaves a measurement its 20 points a cycle.
-        $bound_step(0.025 / freq);
+        // which leaves a measurement its 20 points a cycle. In power-down the
+        // phase stands still, so the bound is relaxed a millionfold there to
+        // keep long sleeps of a receiver-level run fast.
+        $bound_step(0.025 / (freq * max(on, 1e-6)));
 
         // Phase in cycles, while enabled. The leak only defines the node at
         // the operating point, and stays below 1e-15 of the integrating current.

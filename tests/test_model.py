@@ -504,6 +504,39 @@ def model_alone(tmp_path_factory):
     return found
 
 
+@pytest.fixture(scope="module")
+def model_asleep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_asleep")
+    tools = {name: shutil.which(name) for name in ("openvaf", "ngspice")}
+    absent = [name for name, path in tools.items() if path is None]
+    if absent:
+        pytest.fail(f"{', '.join(absent)} not on PATH, so the Verilog-A model cannot be run")
+
+    compiled = subprocess.run([tools["openvaf"], str(ROOT / "model" / "llapso_vco.va"), "-o",
+                               str(folder / "llapso_vco.osdi")], capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    shutil.copy(ROOT / "model" / "llapso_model.spice", folder)
+    run = subprocess.run([tools["ngspice"], "-b", str(CASES / "model_asleep.spice")], cwd=folder,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "error" not in run.stdout.lower(), run.stdout
+    (plot,) = read_raw(folder / "model_asleep.raw")
+    return plot
+
+
+def test_verilog_a_model_steps_freely_while_asleep(model_asleep):
+    # a bound of 1/40 of the period in sleep too took about 35,000 steps here
+    asleep = model_asleep["time"] < 0.99e-6
+    assert np.count_nonzero(asleep) < 2000
+    assert np.max(np.abs(model_asleep["v(lo_p)"][asleep])) < 1e-3
+
+
+def test_verilog_a_model_wakes_at_its_frequency(model_asleep):
+    law = _alone_law()
+    f = frequency(model_asleep["time"], model_asleep["v(lo_p)"], 0.6, 1.08e-6, 1.0995e-6, min_swing=0.6) / 1e6
+    assert f == pytest.approx(model.frequency_mhz(law, 4, 0.6), rel=5e-4)
+
+
 def test_case_law_covers_every_frequency_key():
     assert set(_alone_law()) == set(model.KEYS)
 
