@@ -760,3 +760,14 @@ Three savings that the plan named for P4 could not be made as written.
   130 ns only, which reads one up to about 67 ns against 33 ns at worst
   today. band_edge went from 100 to 85 ns, which moved its figures by at
   most 0.013 % (three samples each at ss_hot and ff_cold).
+
+The CI run of this change took 180.6 CPU-minutes (32.1 minutes on 8
+cores), against 156 for the run recorded before it, on a machine that ran
+the tt carrier in 41 s where this one takes 49 s. Timed on this machine,
+the changed benches save about 17 run-minutes (overlap 5.3, carrier 5.0,
+band_edge 3.3, range 1.4, carrier_calen and tempco about 2), while the
+new rows cost about 11.5 (the model bench's held-out segments 4.9 and
+again 5.2 in the trim-swap fault that reruns it, the short sleeps 1.4).
+The estimate for the previous configuration on this machine is therefore
+about 185 run-minutes, against 179.6 for this one. The ceiling of about
+30 minutes on 8 cores is not kept (32.1).

@@ -26,6 +26,8 @@ PARAMETERS = [
     ("Overlap of adjacent codes",  "every pair of codes",                            ["trim_overlap"],       "MHz",    EXTRACTED),
     ("Start-up time",              "EN to 1 % of frequency and 90 % of amplitude",   ["startup", "inband_startup", "startup_code0"], "ns", EXTRACTED),
     ("Second start-up time",       "after a burst and 100 ns of power-down",         ["restart_settle"],     "ns",     EXTRACTED),
+    ("Start-up after a short sleep", "2 and 5 ns of power-down, ss_cold",            ["short_sleep2_settle", "short_sleep5_settle"], "ns", EXTRACTED),
+    ("Buffer inputs beyond the rails", "from 2 and 5 ns of power-down on, ss_cold",  ["short_sleep2_buffer", "short_sleep5_buffer"], "V", EXTRACTED),
     ("Antiphase error",            "untrimmed, code 4 and in-band setting",          ["antiphase", "inband_antiphase"], "deg", EXTRACTED),
     ("Antiphase error, mismatch",  "30 samples, tt, code 4",                         ["antiphase_mismatch"], "deg",    EXTRACTED),
     ("Antiphase error, CAL_EN high", "in-band setting",                              ["calen_antiphase"],    "deg",    EXTRACTED),
@@ -34,10 +36,12 @@ PARAMETERS = [
     ("Stage nodes beyond the rails", "after EN",                                     ["stage_excursion"],    "V",      EXTRACTED),
     ("Supply current",             "oscillating, 1.2 V, 27 C, tt, with the 80 uA IBIAS reference drawn from VDD", ["supply_current"], "mA", EXTRACTED),
     ("Power-down current",         "ff, 1.32 V, 70 C, before and after a burst",     ["powerdown_current", "sleep_after_burst"], "uA", EXTRACTED),
-    ("Start-up loop gain",         "codes 0 and 7, VCNT 0.3 and 0.9 V",              ["loop_gain"],          "",       "stage copies"),
+    ("Start-up loop gain",         "codes 0 and 7, VCNT 0.3 and 0.9 V",              ["loop_gain"],          "",       "stage copies, extracted loads"),
     ("Phase noise",                "1 MHz offset, in-band setting",                  ["phase_noise"],        "dBc/Hz", "extracted, estimate"),
     ("Frequency drift",            "0 to 70 C, code 4, VCNT 0.6 V",                  ["tempco"],             "%",      EXTRACTED),
     ("Model frequency error",      "code 4, VCNT 0.6 V",                             ["model_agreement"],    "%",      "model against extracted"),
+    ("Model frequency error, held out", "codes 6, 3, 4, 1 at VCNT 0.8, 0.7, 0.5, 0.4 V", ["model_heldout"],   "%",      "model against extracted"),
+    ("Model at a 1 ns time step",  "against a 10 ps step",                           ["model_step"],         "%",      "model"),
 ]
 
 

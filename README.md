@@ -60,53 +60,62 @@ Mismatch samples run at the corners that their row names, tt if none.
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | carrier_tt | 860 to 880 MHz | extracted core | 871.5 |  |  |  |  |
-| carrier_swing | >= 90 % | extracted core | 105.2 | 108.8 | 106.7 to 106.8 | 104.4 | 103.8 |
-| range_low | <= 860 MHz | extracted core | 614.3 | 465.7 | 431 | 793.5 | 740.5 |
+| carrier_swing | >= 90 % | extracted core | 105.2 | 108.8 | 106.7 | 104.4 | 103.8 |
+| range_low | <= 860 MHz | extracted core | 614.4 | 466.8 | 431.1 | 793.4 | 740.5 |
 | range_high | >= 880 MHz | extracted core | 1619 | 1173 | 1078 | 2211 | 1939 |
-| trim_overlap at pair 0 to 6 | >= 0 MHz | extracted core | 96.07 to 191.8 | 56.36 to 124.1 | 39.46 to 75.01 | 201.8 to 413.3 | 123.7 to 248.5 |
-| startup | <= 100 ns | extracted core | 22.56 | 32.75 | 25.94 | 18.23 | 14.93 |
-| antiphase | <= 6 deg | extracted core | 0.009861 | 0.01692 | 0.01198 | 0.005672 | 0.002267 |
-| antiphase_mismatch (30 samples) | <= 6 deg | extracted core | 0.01978 to 1.714 |  |  |  |  |
+| trim_overlap at pair 0 to 6 | >= 0 MHz | extracted core | 96.03 to 191.8 | 55.47 to 121.8 | 39.43 to 74.82 | 201.8 to 413.4 | 123.7 to 248.6 |
+| startup | <= 100 ns | extracted core | 22.55 | 32.74 | 25.94 | 18.22 | 14.94 |
+| antiphase | <= 6 deg | extracted core | 0.01009 | 0.01709 | 0.01214 | 0.005778 | 0.002346 |
+| antiphase_mismatch (30 samples) | <= 6 deg | extracted core | 0.01297 to 1.447 |  |  |  |  |
 | duty | 45 to 55 % | extracted core | 50.07 | 50.06 to 50.07 | 50.03 to 50.04 | 50.09 to 50.1 | 50.24 |
-| supply_current | <= 2 mA | extracted core | 1.044 |  |  |  |  |
+| supply_current | <= 2 mA | extracted core | 1.046 |  |  |  |  |
 | powerdown_current | <= 1 uA | extracted core |  |  |  |  | 0.1941 |
-| model_agreement | <= 2 % | model against extracted core | 0.3642 | 0.2488 | 0.2423 | 0.3211 | 0.4712 |
-| phase_noise (stretch) | <= -85 dBc/Hz | extracted core | -87.53 | -86.69 | -86.68 | -83.98 | -87.82 |
+| model_agreement | <= 2 % | model against extracted core | 0.02721 | 0.5088 | 0.2221 | 0.02845 | 0.2787 |
+| phase_noise (stretch) | <= -85 dBc/Hz | extracted core | -87.85 | -86.73 | -86.85 | -83.95 | -87.91 |
 | tempco (stretch) | <= 8 % | extracted core | 11.8 | 11.05 | 11.05 | 11.2 | 11.2 |
 | cal_bench | <= 0 | RTL around the fitted model | 0 |  |  |  |  |
 | cal_reset | <= 0 | RTL | 0 |  |  |  |  |
 | cal_slack | >= 0 ns | routed netlist | 0.0553 |  |  |  |  |
 | cal_route | <= 0 | routed netlist | 0 |  |  |  |  |
-| sleep_after_burst | <= 1 uA | extracted core |  |  |  |  | 0.1957 |
-| restart_settle | <= 100 ns | extracted core | 22.54 | 32.76 | 25.95 | 18.2 | 15 |
+| sleep_after_burst | <= 1 uA | extracted core |  |  |  |  | 0.195 |
+| restart_settle | <= 100 ns | extracted core | 22.53 | 32.74 | 25.96 | 18.19 | 15.01 |
 | inband_carrier | 860 to 880 MHz | extracted core | 871.5 | 873 | 872.1 | 870.5 | 869.3 |
-| inband_startup | <= 100 ns | extracted core | 22.56 | 32.98 | 28.4 | 20.22 | 14.88 |
+| inband_startup | <= 100 ns | extracted core | 22.55 | 32.97 | 28.39 | 20.22 | 14.88 |
 | inband_swing | >= 90 % | extracted core | 105.2 | 108.6 to 108.7 | 106.9 | 104.4 | 103.8 |
 | inband_duty | 45 to 55 % | extracted core | 50.07 | 50.49 to 50.51 | 50.58 to 50.59 | 49.8 to 49.81 | 50.1 to 50.11 |
-| inband_antiphase | <= 6 deg | extracted core | 0.009861 | 0.02027 | 0.01874 | 0.005572 | 0.002967 |
-| calen_carrier | 860 to 880 MHz | extracted core | 871.5 | 873 | 872.1 | 870.4 | 869.3 |
-| calen_antiphase | <= 6 deg | extracted core | 0.261 | 0.367 | 0.3717 | 0.1943 | 0.1998 |
-| calen_duty | 45 to 55 % | extracted core | 50.08 to 50.1 | 50.49 to 50.53 | 50.6 to 50.63 | 49.83 to 49.85 | 50.14 to 50.15 |
+| inband_antiphase | <= 6 deg | extracted core | 0.009876 | 0.02024 | 0.01824 | 0.004959 | 0.002933 |
+| calen_carrier | 860 to 880 MHz | extracted core | 871.5 | 872.9 | 872.1 | 870.4 | 869.3 |
+| calen_antiphase | <= 6 deg | extracted core | 0.261 | 0.3649 | 0.3719 | 0.1944 | 0.1997 |
+| calen_duty | 45 to 55 % | extracted core | 50.08 to 50.1 | 50.49 to 50.53 | 50.6 to 50.62 | 49.83 to 49.85 | 50.14 to 50.15 |
 | calen_level | >= 1 V | extracted core | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 |
-| band_top (30 samples, 3sigma) | >= 880 MHz | extracted core |  |  | 993.7 to 1153 |  |  |
-| band_bottom (30 samples, 3sigma) | <= 860 MHz | extracted core |  |  |  | 731.7 to 850.6 |  |
-| startup_code0 | <= 100 ns | extracted core |  |  |  | 24.28 | 21.23 |
-| kick_release (30 samples) at vdd 1.32 | <= 0.05 V | extracted core |  | 4e-06 to 0.000146 |  |  |  |
-| stage_excursion | <= 0.3 V | extracted core | 0.01717 | 0.02053 | 0.02029 | 0.01646 | 0.06808 |
-| loop_gain | >= 2 | stage copies, wiring estimate | 1.771 | 1.301 | 1.576 | 2.121 | 2.458 |
+| band_top (30 samples, 3sigma) | >= 880 MHz | extracted core |  |  | 1030 to 1125 |  |  |
+| band_bottom (30 samples, 3sigma) | <= 860 MHz | extracted core |  |  |  | 743.5 to 843.2 |  |
+| startup_code0 | <= 100 ns | extracted core |  |  |  | 24.26 | 21.21 |
+| kick_release (30 samples) at vdd 1.32 | <= 0.05 V | extracted core |  | 5.828e-06 to 0.00014 |  |  |  |
+| stage_excursion | <= 0.3 V | extracted core | 0.01779 | 0.02111 | 0.02088 | 0.0171 | 0.06254 |
+| loop_gain | >= 2 | stage copies, extracted loads | 1.537 | 1.159 | 1.353 | 1.836 | 2.087 |
+| short_sleep2_settle | <= 100 ns | extracted core |  | 28.93 |  |  |  |
+| short_sleep2_buffer | <= 0.3 V | extracted core |  | 0.1181 |  |  |  |
+| short_sleep5_settle | <= 100 ns | extracted core |  | 30.91 |  |  |  |
+| short_sleep5_buffer | <= 0.3 V | extracted core |  | 0.11 |  |  |  |
+| model_heldout | <= 2 % | model against extracted core | 1.096 | 1.46 | 1.745 | 1.355 | 0.662 |
+| model_step | <= 0.1 % | model against extracted core | 0.0001017 | 7.783e-05 | 3.087e-05 | 0.0003254 | 0.0001713 |
 
 <!-- end of results -->
 
 In the same run, on the extracted core, the margins of the band edges over
-the mismatch set are 114 MHz at the top
-(ss_hot, code 0 at 0.9 V: mean 1073.3 MHz, sigma 26.6 MHz or 2.5 %, mean
-less 3 sigma 993.7 MHz against 880) and 9.4 MHz at the bottom (ff_cold,
-code 7 at 0.3 V: mean 791.2 MHz, sigma 19.8 MHz or 2.5 %, mean plus
-3 sigma 850.6 MHz against 860). The spread of f at code 4 and 0.6 V over
-the five corners is 1.95 (601.8 MHz at ss_hot to 1175.4 MHz at ff_cold),
-and the coverage ratio f(ss_hot, code 0, 0.9 V) / f(ff_cold, code 7,
-0.3 V) is 1.36. Each adjacent pair's trim step is at most 0.75 of its
-Vcnt span (ss_hot, pair 3).
+the mismatch set are 149.8 MHz at the top (ss_hot, code 0 at 0.9 V: mean
+1077.5 MHz, sigma 15.9 MHz or 1.5 %, mean less 3 sigma 1029.8 MHz against
+880) and 16.8 MHz at the bottom (ff_cold, code 7 at 0.3 V: mean 793.4 MHz,
+sigma 16.6 MHz or 2.1 %, mean plus 3 sigma 843.2 MHz against 860). These
+margins are wider than the run before (114 and 9.4 MHz at a sigma of
+2.5 %) because the bias block gained a device, which reorders the
+instances, so each fixed-seed sample draws other values. The design's
+frequency did not move. The spread of f at code 4 and 0.6 V over the five
+corners is 1.95 (601.8 MHz at ss_hot to 1175.4 MHz at ff_cold), and the
+coverage ratio f(ss_hot, code 0, 0.9 V) / f(ff_cold, code 7, 0.3 V) is
+1.36. Each adjacent pair's trim step is at most 0.75 of its Vcnt span
+(ss_hot, pair 3).
 
 Rows not met are listed in [signoff/pending](signoff/pending), which CI
 prints: the start-up loop gain, which is out of reach with its attempts in
@@ -120,9 +129,43 @@ design review record and the failure log.
 One carrier run at tt on the extracted core (`signoff sim
 signoff/llapso.toml carrier --corner tt --samples 0 -j 1`, 130 ns at a
 10 ps step) takes 49 s on one thread, extraction and post-processing
-included. CI_TIME_SENTENCE
+included. The whole of `.ci/run` took 180.6 CPU-minutes, or 32.1 minutes
+on 8 cores, on a clean clone with an empty HOME. The run recorded before it
+took 156 CPU-minutes on a machine that ran the same carrier in 41 s. The
+table below comes from the same run and gives each bench's share.
 
 <!-- run times: generated by tools/run_times.py; do not edit by hand -->
+
+The table gives the run time of each bench in `signoff run` of signoff/llapso.toml and signoff/core.toml (2026-12-25), summed over its
+runs (corners, samples, pairs and fault copies), largest first.
+
+| Configuration | Bench | Runs | Run-minutes | Share |
+|---|---|---|---|---|
+| llapso | overlap | 35 | 37.2 | 21 % |
+| llapso | band_edge | 60 | 27.0 | 15 % |
+| llapso | carrier | 35 | 23.6 | 13 % |
+| llapso | fault trim_swap_stage_a | 5 | 20.1 | 11 % |
+| llapso | model | 5 | 19.1 | 11 % |
+| llapso | restart | 5 | 7.5 | 4 % |
+| llapso | noise | 5 | 6.4 | 4 % |
+| llapso | range | 5 | 5.3 | 3 % |
+| llapso | fault cal_vcnt_compare | 1 | 5.3 | 3 % |
+| llapso | cal_flow | 1 | 5.2 | 3 % |
+| llapso | tempco | 5 | 4.9 | 3 % |
+| llapso | carrier_inband | 5 | 3.9 | 2 % |
+| llapso | kick | 30 | 3.6 | 2 % |
+| llapso | cal | 1 | 3.3 | 2 % |
+| llapso | carrier_calen | 5 | 2.7 | 2 % |
+| llapso | startup_code0 | 2 | 1.8 | 1 % |
+| llapso | short_sleep | 1 | 1.4 | 1 % |
+| llapso | fault tg_off_polarity | 1 | 0.7 | 0 % |
+| llapso | stage_op | 5 | 0.3 | 0 % |
+| core | fault trim_bit0_open | 0 | 0.0 | 0 % |
+| core | core_sleep | 3 | 0.0 | 0 % |
+| llapso | powerdown | 1 | 0.0 | 0 % |
+| llapso | cal_reset | 1 | 0.0 | 0 % |
+| all | | 217 | 179.6 | 100 % |
+
 <!-- end of run times -->
 
 ## Use
