@@ -433,9 +433,9 @@ model at 10 ps.
      - ss_hot, code 1 at 0.4 V
    * - model_step
      - 0.1 %
-     - 3.1e-5 %
-     - 2.8e-4 %
-     - ff_cold
+     - 3.3e-5 %
+     - 3.4e-4 %
+     - ss_cold
 
 At code 3 and 0.7 V at ss_cold, where the earlier parabola was 2.7 % off,
 the model is within 0.98 % (807.8 MHz on the transistors, 799.8 MHz from

@@ -628,4 +628,4 @@ simulator's step below its period.
 Fix: the law gains a knee term, and four held-out settings in the fit run
 hold the model within 2 % off the fit points (1.75 % at worst, model_heldout
 row). The model bounds its step to 1/40 of its period, and the model at a
-1 ns step stays within 2.8e-4 % of the model at 10 ps (model_step row).
+1 ns step stays within 3.4e-4 % of the model at 10 ps (model_step row).
