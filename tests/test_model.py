@@ -478,9 +478,8 @@ def _alone_law() -> dict[str, float]:
             if key in model.KEYS}
 
 
-@pytest.fixture(scope="module")
-def model_alone(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model_alone")
+def _run_model_case(folder: Path, case: str) -> None:
+    """Compile the Verilog-A model into folder and run one deck of tests/cases there."""
     tools = {name: shutil.which(name) for name in ("openvaf", "ngspice")}
     absent = [name for name, path in tools.items() if path is None]
     if absent:
@@ -490,10 +489,16 @@ def model_alone(tmp_path_factory):
                                str(folder / "llapso_vco.osdi")], capture_output=True, text=True, timeout=120)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     shutil.copy(ROOT / "model" / "llapso_model.spice", folder)
-    run = subprocess.run([tools["ngspice"], "-b", str(CASES / "model_alone.spice")], cwd=folder,
+    run = subprocess.run([tools["ngspice"], "-b", str(CASES / case)], cwd=folder,
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "error" not in run.stdout.lower(), run.stdout
+
+
+@pytest.fixture(scope="module")
+def model_alone(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_alone")
+    _run_model_case(folder, "model_alone.spice")
 
     found = {}
     for name in ("fine", "coarse"):
@@ -507,19 +512,7 @@ def model_alone(tmp_path_factory):
 @pytest.fixture(scope="module")
 def model_asleep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_asleep")
-    tools = {name: shutil.which(name) for name in ("openvaf", "ngspice")}
-    absent = [name for name, path in tools.items() if path is None]
-    if absent:
-        pytest.fail(f"{', '.join(absent)} not on PATH, so the Verilog-A model cannot be run")
-
-    compiled = subprocess.run([tools["openvaf"], str(ROOT / "model" / "llapso_vco.va"), "-o",
-                               str(folder / "llapso_vco.osdi")], capture_output=True, text=True, timeout=120)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    shutil.copy(ROOT / "model" / "llapso_model.spice", folder)
-    run = subprocess.run([tools["ngspice"], "-b", str(CASES / "model_asleep.spice")], cwd=folder,
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "error" not in run.stdout.lower(), run.stdout
+    _run_model_case(folder, "model_asleep.spice")
     (plot,) = read_raw(folder / "model_asleep.raw")
     return plot
 
