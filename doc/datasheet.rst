@@ -406,8 +406,9 @@ so a receiver-level run at a coarse step keeps the carrier's frequency. In
 power-down the bound is relaxed a millionfold, so long sleeps cost few
 steps (about 1000 for 1 us at a 1 ns step, pytest of the model alone).
 
-The table below gives the model's rows over the five corners (model bench,
-``make model-fit``, extracted core). model_agreement compares the model
+The table below gives the model's rows over the five corners, from the
+model bench in the final signoff run of signoff/llapso.toml (the README's
+results table), on the extracted core. model_agreement compares the model
 with a transistor run at code 4 and 0.6 V, model_heldout takes the worst of
 the four held-out settings, with the model's figures from its own
 Verilog-A run, and model_step compares the model at a 1 ns step with the
