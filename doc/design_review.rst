@@ -761,8 +761,9 @@ Three savings that the plan named for P4 could not be made as written.
   today. band_edge went from 100 to 85 ns, which moved its figures by at
   most 0.013 % (three samples each at ss_hot and ff_cold).
 
-The final CI run of this change took 187.2 CPU-minutes (32.8 minutes on 8
-cores), and a run of the same benches an hour earlier took 180.6, against
+The final CI run of this change took 212.6 CPU-minutes (37.4 minutes on 8
+cores), and two runs of the same benches earlier took 180.6 and 187.2,
+against
 156 for the run recorded before this change. That run was on a machine
 that ran the tt carrier in 41 s, where this one takes 49 s. Timed on this
 machine, the changed benches save about 17 run-minutes (overlap 5.3,
@@ -770,6 +771,6 @@ carrier 5.0, band_edge 3.3, range 1.4, carrier_calen and tempco about 2),
 while the new rows cost about 11.5 (the model bench's held-out segments
 4.9 and again 5.2 in the trim-swap fault that reruns it, the short sleeps
 1.4). The previous configuration is therefore estimated at about 185
-run-minutes on this machine, against 179.6 and 186.0 for the two runs of
-this one, so the change costs about what it saves. The ceiling of about
-30 minutes on 8 cores is not kept (32.8).
+run-minutes on this machine, against 179.6, 186.0 and 211.4 for the three
+runs of this one, so the change costs at least what it saves. The ceiling
+of about 30 minutes on 8 cores is not kept (32.1 to 37.4).

@@ -129,10 +129,10 @@ design review record and the failure log.
 One carrier run at tt on the extracted core (`signoff sim
 signoff/llapso.toml carrier --corner tt --samples 0 -j 1`, 130 ns at a
 10 ps step) takes 49 s on one thread, extraction and post-processing
-included. The whole of `.ci/run` took 187.2 CPU-minutes, or 32.8 minutes
-on 8 cores, on a clean clone with an empty HOME. A run of the same benches
-an hour earlier on the same machine took 180.6, so runs differ by a few
-per cent. The run recorded before it
+included. The whole of `.ci/run` took 212.6 CPU-minutes, or 37.4 minutes
+on 8 cores, on a clean clone with an empty HOME. Two runs of the same
+benches earlier that night on the same machine took 180.6 and 187.2, so
+the CPU time of a run varies by about 15 % here. The run recorded before it
 took 156 CPU-minutes on a machine that ran the same carrier in 41 s. The
 table below comes from the same run and gives each bench's share.
 
@@ -143,30 +143,30 @@ runs (corners, samples, pairs and fault copies), largest first.
 
 | Configuration | Bench | Runs | Run-minutes | Share |
 |---|---|---|---|---|
-| llapso | overlap | 35 | 39.4 | 21 % |
-| llapso | band_edge | 60 | 27.7 | 15 % |
-| llapso | carrier | 35 | 24.8 | 13 % |
-| llapso | fault trim_swap_stage_a | 5 | 19.4 | 10 % |
-| llapso | model | 5 | 19.1 | 10 % |
-| llapso | range | 5 | 7.9 | 4 % |
-| llapso | restart | 5 | 7.7 | 4 % |
-| llapso | noise | 5 | 6.4 | 3 % |
-| llapso | cal_flow | 1 | 5.4 | 3 % |
-| llapso | fault cal_vcnt_compare | 1 | 5.4 | 3 % |
-| llapso | tempco | 5 | 4.9 | 3 % |
-| llapso | carrier_inband | 5 | 4.1 | 2 % |
-| llapso | kick | 30 | 3.7 | 2 % |
-| llapso | cal | 1 | 3.2 | 2 % |
-| llapso | carrier_calen | 5 | 2.7 | 1 % |
-| llapso | startup_code0 | 2 | 1.8 | 1 % |
-| llapso | short_sleep | 1 | 1.4 | 1 % |
+| llapso | overlap | 35 | 41.9 | 20 % |
+| llapso | band_edge | 60 | 32.1 | 15 % |
+| llapso | carrier | 35 | 26.9 | 13 % |
+| llapso | model | 5 | 23.6 | 11 % |
+| llapso | fault trim_swap_stage_a | 5 | 22.5 | 11 % |
+| llapso | restart | 5 | 9.6 | 5 % |
+| llapso | noise | 5 | 8.0 | 4 % |
+| llapso | tempco | 5 | 6.3 | 3 % |
+| llapso | cal_flow | 1 | 6.2 | 3 % |
+| llapso | range | 5 | 6.1 | 3 % |
+| llapso | fault cal_vcnt_compare | 1 | 5.9 | 3 % |
+| llapso | carrier_inband | 5 | 5.2 | 2 % |
+| llapso | kick | 30 | 4.5 | 2 % |
+| llapso | cal | 1 | 4.2 | 2 % |
+| llapso | carrier_calen | 5 | 3.3 | 2 % |
+| llapso | startup_code0 | 2 | 2.3 | 1 % |
+| llapso | short_sleep | 1 | 1.6 | 1 % |
 | llapso | fault tg_off_polarity | 1 | 0.7 | 0 % |
 | llapso | stage_op | 5 | 0.3 | 0 % |
-| core | fault trim_bit0_open | 0 | 0.1 | 0 % |
+| core | fault trim_bit0_open | 0 | 0.0 | 0 % |
 | core | core_sleep | 3 | 0.0 | 0 % |
 | llapso | powerdown | 1 | 0.0 | 0 % |
 | llapso | cal_reset | 1 | 0.0 | 0 % |
-| all | | 217 | 186.0 | 100 % |
+| all | | 217 | 211.4 | 100 % |
 
 <!-- end of run times -->
 
