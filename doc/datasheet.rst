@@ -64,9 +64,13 @@ The top-level cell is ``llapso``. Its ports are listed below.
    * - IBIAS
      - in
      - 80 uA into the pin
-     - bias from the receiver's reference; the pin sits at the bias
-       diode's gate, 0.48 to 0.67 V over the corners and Vcnt (NBIAS in
-       the stage operating-point table, schematic); see section 3
+     - bias from the receiver's reference. The pin sits above NBIAS,
+       behind the bias block's enable pass gate, at 0.78 to 0.82 V at ss
+       and 1.08 V with the bench's reference, which delivers only 70 to
+       72 uA there, and higher at 80 uA (design review record, section 8,
+       E1). The reference must therefore deliver 80 uA from VDD with at
+       most 0.26 V of headroom. The ss figures of section 4 were taken at
+       the bench's current. See section 3.
    * - TRIM0 to TRIM2
      - in
      - CMOS
@@ -227,7 +231,16 @@ At a fixed setting the carrier falls as the temperature rises. From the
 drift of each process and the largest frequency error that a search can
 leave (section 5), the carrier stays in the band for at least 4.3 C, so
 the search must be repeated whenever the temperature has moved by 4 C
-since the last one. In the calibration testbench, on the fitted model at
+since the last one. The carrier also follows the supply: the budget's
+supply term (-9.27 to +8.31 % from 1.08 to 1.32 V at tt, section 5) is
+0.74 % or 6.4 MHz per 10 mV at 870 MHz, so from the same 3.73 MHz residual
+the carrier stays in the band for 9.8 mV of supply change. The search must
+therefore be repeated whenever VDD has moved by 9 mV since the last one,
+or VDD must stay within that window from a search to the end of the
+listening windows that use it. Both moves take from the same room in the
+band, so where temperature and supply both move, the sum of each move over
+its own interval must stay below one. The budget has the supply term at tt
+only. In the calibration testbench, on the fitted model at
 every corner and at scales of 0.91 to 1.09, no search left the carrier
 more than 2.7 MHz from 870 MHz.
 
@@ -250,11 +263,25 @@ read from its netlist at each corner.
 A swing above 100 % is edge overshoot of about 30 mV beyond each rail
 (carrier run at tt), which the peak-to-peak figure counts.
 
+The in-band setting of each corner is the code and VCNT of the
+carrier_inband bench: code 4 at 0.6 V at tt, 2 at 0.615 V at ss_cold, 1 at
+0.557 V at ss_hot, 7 at 0.432 V at ff_cold and 6 at 0.502 V at ff_hot.
+The antiphase error is the phase of the fundamental of LO_N against that
+of LO_P, less 180 deg, over the last 40 ns of each run. Timing single
+edges, from each LO_P edge to the next LO_N edge of the same sense, also
+reads the difference of the two duty cycles as phase, which the duty row
+bounds.
+
 The start-up loop gain misses the design target of 2 at ss, where the
 NMOS headroom is least, and the phase noise and the frequency drift miss
 their stretch targets. signoff/pending lists these rows with their best
-figures. The carrier still starts and settles within 34 ns at every
-corner and code that was run.
+figures. The carrier starts and settles within 33 ns at every corner at
+the settings of the start-up row: code 4 at VCNT 0.6 V, the in-band
+settings and, at ff, code 0 at 0.3 V. Start-up is slower at low VCNT,
+where the stage current is least, and the search tends to land there,
+because it takes the fastest code that reaches the target from 0.3 V
+(section 3.4). No start-up row runs such settings at ss, where start-up
+is slowest.
 
 4.1 Tuning
 ----------

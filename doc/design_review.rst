@@ -774,3 +774,26 @@ while the new rows cost about 11.5 (the model bench's held-out segments
 run-minutes on this machine, against 179.6, 186.0 and 211.4 for the three
 runs of this one, so the change costs at least what it saves. The ceiling
 of about 30 minutes on 8 cores is not kept (32.1 to 37.4).
+
+10. Review of the datasheet
+===========================
+
+A later review of the datasheet found four statements that were false or
+left out a condition that an integrator needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - IBIAS pin level given as NBIAS's; antiphase error undefined; no
+       supply rule after a search; start-up settings unnamed.
+     - medium
+     - Pin level from E1, antiphase by fundamentals, 9 mV supply interval,
+       start-up settings named.
+     - datasheet, sections 2.1, 3.4 and 4.

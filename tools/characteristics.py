@@ -18,19 +18,22 @@ from results_table import CORNERS, TableError, values  # noqa: E402
 
 EXTRACTED = "extracted"
 
+# how every antiphase row is taken
+ANTIPHASE = "phase of the fundamental of LO_N against that of LO_P, less 180 deg"
+
 # parameter, conditions, rows, unit, source
 PARAMETERS = [
     ("Carrier frequency",          "code 4, VCNT 0.6 V, tt",                         ["carrier_tt"],         "MHz",    EXTRACTED),
     ("Lowest frequency",           "code 7, VCNT 0.3 or 0.9 V",                      ["range_low"],          "MHz",    EXTRACTED),
     ("Highest frequency",          "code 0, VCNT 0.3 or 0.9 V",                      ["range_high"],         "MHz",    EXTRACTED),
     ("Overlap of adjacent codes",  "every pair of codes",                            ["trim_overlap"],       "MHz",    EXTRACTED),
-    ("Start-up time",              "EN to 1 % of frequency and 90 % of amplitude",   ["startup", "inband_startup", "startup_code0"], "ns", EXTRACTED),
+    ("Start-up time",              "EN to 1 % of frequency and 90 % of amplitude; code 4 at VCNT 0.6 V, the in-band settings, and code 0 at 0.3 V at ff", ["startup", "inband_startup", "startup_code0"], "ns", EXTRACTED),
     ("Second start-up time",       "after a burst and 100 ns of power-down",         ["restart_settle"],     "ns",     EXTRACTED),
     ("Start-up after a short sleep", "2 and 5 ns of power-down, ss_cold",            ["short_sleep2_settle", "short_sleep5_settle"], "ns", EXTRACTED),
     ("Buffer inputs beyond the rails", "from 2 and 5 ns of power-down on, ss_cold",  ["short_sleep2_buffer", "short_sleep5_buffer"], "V", EXTRACTED),
-    ("Antiphase error",            "untrimmed, code 4 and in-band setting",          ["antiphase", "inband_antiphase"], "deg", EXTRACTED),
-    ("Antiphase error, mismatch",  "30 samples, tt, code 4",                         ["antiphase_mismatch"], "deg",    EXTRACTED),
-    ("Antiphase error, CAL_EN high", "in-band setting",                              ["calen_antiphase"],    "deg",    EXTRACTED),
+    ("Antiphase error",            f"{ANTIPHASE}; untrimmed, code 4 and in-band setting", ["antiphase", "inband_antiphase"], "deg", EXTRACTED),
+    ("Antiphase error, mismatch",  f"{ANTIPHASE}; 30 samples, tt, code 4", ["antiphase_mismatch"], "deg",    EXTRACTED),
+    ("Antiphase error, CAL_EN high", f"{ANTIPHASE}; in-band setting", ["calen_antiphase"],    "deg",    EXTRACTED),
     ("Duty cycle",                 "each output into the mixer load",                ["duty", "inband_duty", "calen_duty"], "%", EXTRACTED),
     ("Swing at the mixer gates",   "peak to peak, share of VDD",                     ["carrier_swing", "inband_swing"], "%", EXTRACTED),
     ("Stage nodes beyond the rails", "after EN",                                     ["stage_excursion"],    "V",      EXTRACTED),
