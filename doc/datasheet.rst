@@ -277,11 +277,13 @@ NMOS headroom is least, and the phase noise and the frequency drift miss
 their stretch targets. signoff/pending lists these rows with their best
 figures. The carrier starts and settles within 33 ns at every corner at
 the settings of the start-up row: code 4 at VCNT 0.6 V, the in-band
-settings and, at ff, code 0 at 0.3 V. Start-up is slower at low VCNT,
-where the stage current is least, and the search tends to land there,
-because it takes the fastest code that reaches the target from 0.3 V
-(section 3.4). No start-up row runs such settings at ss, where start-up
-is slowest.
+settings and, at ff, code 0 at 0.3 V (startup, inband_startup and
+startup_code0 rows, extracted). Start-up is slower at low VCNT, where the
+stage current is least: at ff_cold and ff_hot, code 0 at 0.3 V settles in
+24.3 and 21.2 ns against 18.2 and 14.9 ns at code 4 and 0.6 V (same
+run; the two settings differ in code as well). The search tends to land at low VCNT, because it takes the fastest
+code that reaches the target from 0.3 V (section 3.4), and no start-up
+row runs such settings at ss, where start-up is slowest.
 
 4.1 Tuning
 ----------
